@@ -1,0 +1,230 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  failing cases of the prefilter plan
+   ----------------------------------------------------------------------------
+
+=======================
+Prefilter Design Review
+=======================
+
+median3 drives the median of three pixel voltages onto OUT. Each of its three
+median cells is a clamped preamplifier of gain A ahead of a weak-inversion
+steering pair, and shared summing mirrors return the cell currents to the
+output node. defect_cmp compares the centre pixel with that median and raises
+its flag when the pixel exceeds it by more than REFP − REFN. Both blocks run
+from a 20 nA bias and are powered down between frames.
+
+Two reviews worked concrete cases through the plan for these blocks (nevsize
+architecture). Every row below is a case in which the plan, as it then stood,
+misses a row of the specification or fails in function. Where the covering test
+does not exist yet, the row gives the delivery step that adds it (nevsize
+architecture, section 7) and the row of the pending list (signoff/pending) that
+stands for it until then.
+
+
+----------------------------------------------------------------------------
+1  First review
+----------------------------------------------------------------------------
+
+The first review (Design review) found the nine cases below, and each was
+fixed in the plan without easing a limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - Every preamplifier pair loads OUT with its OUT-side gate. Three 200/2
+       pairs add 1.13 pF, so the 0.9 V to 2.4 V slew at tt alone takes 207 µs.
+       Even 50/0.5 pairs add about 45 fF each and bring CL near 420 fF.
+     - high
+     - CL includes every OUT-side gate and the INN gate of defect_cmp. Input
+       devices are short and wide (sections 2.3 and 2.8).
+     - The startup bench at every corner (step 5, ``unbuilt:bench:startup``).
+       Start-up prediction of the case check (step 3, ``unbuilt:cases``).
+   * - R2
+     - Every saturated cell clips its preamplifier, and at a crossing the cell
+       that becomes the median must first pull its node back. A review model of
+       the track bench at A = 3 with 10 nA tails gave 68.5 mV (tt) and 107 mV
+       (ss_cold), and one cell lagged 77 mV to 85 mV at 5.4 V/ms.
+     - high
+     - Clamp across the two preamplifier outputs. Predictions use the 6.3 V/ms
+       crossing slope (sections 2.2 and 2.5).
+     - Clamp in median_cell (section 3). The track bench at every corner (step
+       5, ``unbuilt:bench:track``). Tracking prediction at a crossing (step 3,
+       ``unbuilt:cases``).
+   * - R3
+     - With all three inputs equal at tt, the preamplifier pole (0.48 Mrad/s to
+       0.73 Mrad/s) lies below ωu (2.1 Mrad/s to 3.5 Mrad/s). Phase margin is
+       about 25°, and a 350 kHz mirror pole takes it below zero.
+     - high
+     - Pole conditions Ipre/Is ≥ 6A²·Cpre/CL and Cm ≤ CL/(3A) with a large CL,
+       held by the binding step_overshoot row of 20 % (section 2.4).
+     - The step bench at separated inputs and a triple tie, every corner (step
+       5, ``unbuilt:bench:step``), repeated after extraction (step 6,
+       ``prefilter:pex``).
+   * - R4
+     - At ss_cold start-up comes to 109 µs against the specification's 100 µs.
+       Bias-line wake-up dominates (33 µs for the tail line, 76 µs for a bleed
+       line charged from 3 nA) ahead of the slew.
+     - high
+     - A slew boost (section 2.5). The timed start-up boost that section 2.5
+       names as its fall-back is taken, for the reason given in S2. Each bias
+       line on its own branch or a fast buffer, lines not discharged in
+       power-down, droop modelled by the sizer (section 2.5).
+     - The startup bench at ss_cold (step 5, ``unbuilt:bench:startup``).
+       ss_cold start-up case (step 3, ``unbuilt:cases``). Boost (step 4,
+       ``unbuilt:part:slew_boost``).
+   * - R5
+     - The weak-inversion threshold pair of defect_cmp saturates. At a 200 mV
+       threshold a tail ratio one σ (5.5 %) off keeps the flag low for good.
+     - medium
+     - Identical input pairs linearised over ±350 mV. Threshold range 0 mV to
+       300 mV (section 2.9).
+     - The cmp_offset bench at a 300 mV threshold with INN at 0.9 V and 2.4 V,
+       stretch row cmp_threshold (step 5, ``unbuilt:bench:cmp_offset``).
+   * - R6
+     - Mirror gain error dominates the static-error Monte Carlo. With 20 µm²
+       mirrors at tt, mean + 3σ is 27.2 mV against 25 mV. A 1/20 tail is still
+       in weak inversion (gm/ID of 16.3 V⁻¹).
+     - medium
+     - Mirrors take the area as series long-channel devices at low gm/ID, and
+       their capacitance enters the mirror-pole condition (section 2.6).
+     - static_error_mc and static_offset_mc over 40 samples of the static bench
+       (step 5, ``prefilter:spec:*``). σ prediction of the case check (step 3,
+       ``unbuilt:cases``).
+   * - R7
+     - Taken on a figure that is never negative, mean + 3σ reads only about
+       2.6σ of a zero-mean error. At σ = 9 mV the specification's \|mean\| + 3σ
+       is 27 mV and fails, while static_error_mc reads 23.5 mV and passes.
+     - medium
+     - Binding row static_offset_mc on the signed error at (0.8 V, 1.65 V, 2.5
+       V), mean ± 3σ within ±25 mV (section 1.2).
+     - The row itself in the locked limits, read from offset_mv of the static
+       bench (step 5, ``prefilter:spec:*``).
+   * - R8
+     - A good pixel is flagged after every enable. From a median of 0.9 V to a
+       flat frame at 2.4 V with a 100 mV threshold, the flag stays high for 20
+       µs to 35 µs.
+     - medium
+     - defect_cmp has its own EN, asserted once median3 has settled (sections
+       1.1 and 4.2).
+     - flag_false_us of the startup bench with both blocks enabled together
+       (step 5, ``unbuilt:bench:startup``). Enable timing in the datasheet
+       (step 7, ``unbuilt:view:datasheet``).
+   * - R9
+     - The case check would fall below its 80 % share. A single-pole model
+       gives 3.9 µs of 1 % settling where the preamplifier pole makes it about
+       19 µs, and 65 µs to 70 µs of start-up against 92 µs to 109 µs.
+     - medium
+     - Predictions model CL, both poles, the clamp, the boost and every bias
+       line, with an ss_cold case for every quantity (section 3.6).
+     - Case check over tests/cases (step 3, ``unbuilt:cases``).
+
+Sections in the fix column are those of nevsize architecture.
+
+
+----------------------------------------------------------------------------
+2  Second review
+----------------------------------------------------------------------------
+
+The second review found the four cases below by reading the plan, and nothing
+was simulated for it. Every case concerns a part that is not built yet, so
+each row gives the rule that the part must follow when it is built and the
+pending row that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 27 23
+
+   * - id
+     - failing case
+     - severity
+     - rule when built
+     - status and cover
+   * - S1
+     - The startup bench powers down for only 100 µs. A 0.7 pF line at 0.93 V
+       leaking 5 pA loses 0.7 mV there and startup_time passes. Over the 100 ms
+       power-down at 85 °C of section 2.5 it loses 0.7 V, which takes 25 µs to
+       restore from 20 nA and 160 µs from a 3 nA branch. OUT drifts as well,
+       and the first frame after supply-on starts with every line at 0 V.
+     - high
+     - The startup bench also enables after a simulated 100 ms power-down at
+       every corner, and from every bias line and OUT at 0 V. settle_us is the
+       worst of all these cases.
+     - Not built yet. Step 5, ``unbuilt:bench:startup``.
+   * - S2
+     - A dead-zone boost cannot tell a large error at separated inputs from a
+       small one in a flat region. At Is = 9 nA, A = 3, CL = 1 pF and OUT at
+       0.9 V, new inputs (0.8, 2.4, 2.5) leave one cell against two and only 9
+       nA of imbalance, so the 1.5 V slew takes 167 µs. Three equal inputs
+       stepped by 20 mV give 27·tanh(60/115) = 13 nA. A dead zone above 13 nA
+       never acts in the first case, and one below 9 nA acts on 13 mV errors in
+       flat regions and raises the loop gain where the next poles are only
+       twice ωu. Inputs (2.3, 2.4, 2.5) give 27 nA and hide the fault.
+     - high
+     - The boost is the timed start-up boost of section 2.5, which scales every
+       tail together for a fixed time after EN. The startup bench runs (0.8,
+       0.9, 2.5) to (0.8, 2.4, 2.5) and three equal inputs from 0.9 V to 2.4 V,
+       each in both directions.
+     - Not built yet. Step 4, ``unbuilt:part:slew_boost``. Step 5,
+       ``unbuilt:bench:startup``.
+   * - S3
+     - REFP and REFN of defect_cmp have no stated common-mode range, and a
+       ground-referenced threshold fails. With REFN at VSS and REFP at 0.3 V
+       the n-type reference pair carries no current, the comparator trips near
+       INP = INN and good pixels are flagged. References near 1.65 V in the
+       bench hide this.
+     - medium
+     - The port table and the datasheet state the allowed REFP and REFN range
+       (for example both within 0.8 V to 2.5 V). cmp_offset runs with the
+       reference common mode at both ends of that range, set independently of
+       INN.
+     - Not built yet. Step 4, ``unbuilt:cell:defect_cmp``. Step 5,
+       ``unbuilt:bench:cmp_offset``. Step 7, ``unbuilt:view:datasheet``.
+   * - S4
+     - The powerdown bench reads a DC operating point, in which NBIAS falls to
+       its leakage level, while in use NBIAS stays charged. EN low in
+       defect_cmp only turns the tails off and holds OUT low, so the inverter
+       input is held high against the gain-stage sink on NBIAS and draws about
+       10 nA against the specification's 5 nA.
+     - high
+     - EN low in defect_cmp cuts every branch, including the gain stage.
+       powerdown.idd_na comes from a transient that enables both blocks,
+       deasserts EN and reads the current early and late in power-down.
+     - Not built yet. Step 4, ``unbuilt:cell:defect_cmp``. Step 5,
+       ``unbuilt:bench:powerdown``.
+
+Sections in the failing-case and rule columns are those of nevsize
+architecture.
+
+
+----------------------------------------------------------------------------
+3  Covered in step 1
+----------------------------------------------------------------------------
+
+The first delivery step contains the two items below, which bear on rows of
+the first review. This section records only that they exist and claims no
+result from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - item
+     - content
+     - bears on
+   * - static bench (benches/static.spice)
+     - error_mv, offset_mv and tie_error_mv of the median3 schematic at the
+       five corners of the limits file
+     - R6, R7
+   * - preamplifier clamp (design/median_cell.sch)
+     - A p-type device between the two preamplifier outputs, with its gate held
+       by a stack of two p-type diodes, to keep the outputs of a saturated cell
+       about 2a apart
+     - R2

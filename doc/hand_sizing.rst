@@ -1,0 +1,135 @@
+..
+   ----------------------------------------------------------------------------
+   hand_sizing.rst  hand sizes of median3 before the sizer
+   ----------------------------------------------------------------------------
+
+=====================
+median3 Hand Sizing
+=====================
+
+The device sizes in design/params/median3.spice were set by the calculation
+below until the nevsize sizer writes that file. The calculation follows the
+budgets of the nevsize architecture (section 2) at 3.3 V, 27 °C and the tt
+corner. It uses the slope factors of the architecture's device table
+(n = 1.9 to 2.2 for nfet_g5v0d10v5, 1.77 for pfet_g5v0d10v5), UT = 25.9 mV and
+the mismatch coefficients of the same section (12 mV·µm n-type, 20 mV·µm
+p-type).
+
+
+----------------------------------------------------------------------------
+1  Topology
+----------------------------------------------------------------------------
+
+Each median cell holds a preamplifier and a current-steering pair. The
+preamplifier is an n-type pair (VK against OUT) with p-type diode loads, each
+shunted by a p-type bleed source. A p-type clamp device joins the two
+preamplifier outputs A1 and A2, and its gate sits on VCL, two p-type diodes
+below VDD. The steering pair takes its gates from A1 and A2 and returns its
+drains to the summing nodes UP and DN.
+
+The median3 level contains three cells, the bias devices, two p-type summing
+mirrors (UP to OUT, DN to the n-type diode NM), the n-type mirror from NM to
+OUT and a MIM capacitor on OUT. Every mirror leg is a 2/20 device under a 4/2
+device with a common gate (a self-cascode). Every branch to VSS passes through
+an n-type EN switch, and a pass device from IBIAS to NBIAS opens with EN, so
+that NBIAS is left charged in power-down.
+
+
+----------------------------------------------------------------------------
+2  Currents
+----------------------------------------------------------------------------
+
+IBIAS (20 nA) flows into a diode-connected 10/4 device, and every tail mirrors
+it by width at L = 4 µm. The branch currents follow in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - branch
+     - device
+     - current
+     - ratio to IBIAS
+   * - bias reference
+     - 10/4
+     - 20 nA
+     - 1
+   * - preamplifier tail, each cell
+     - 6/4
+     - 12 nA
+     - 0.6
+   * - steering tail, each cell
+     - 4.5/4
+     - 9 nA
+     - 0.45
+   * - bleed reference
+     - 2.2/4
+     - 4.4 nA
+     - 0.22
+   * - clamp stack
+     - 1/4
+     - 2 nA
+     - 0.1
+
+The summing mirrors carry the steering current, 3Is = 27 nA in all, and their
+two outputs add 13.5 nA each with one cell balanced and two saturated. The sum
+is 20 + 36 + 27 + 4.4 + 2 + 27 = 116 nA for median3 with its bias source, which
+leaves 134 nA of the specification's 250 nA for defect_cmp.
+
+
+----------------------------------------------------------------------------
+3  Preamplifier
+----------------------------------------------------------------------------
+
+The input devices are 50/0.5 (two 25/0.5 halves for the common-centroid quad),
+because at 0.8 V input, ss and −40 °C a W/L near 100 keeps VGS low enough to
+leave the tail above 4UT (architecture, section 2.8). At 6 nA a side they run
+in deep weak inversion, gm = 6 nA/(1.9 · 25.9 mV) = 122 nS.
+
+The bleed sources are 2/16 devices that mirror the 4.4 nA bleed reference, so
+a diode load carries 6 − 4.4 = 1.6 nA at balance, gm = 1.6 nA/(1.77 · 25.9 mV)
+= 35 nS. The preamplifier gain is A = 122/35 = 3.5 before the clamp, which
+also conducts a little at balance and lowers A towards 3.
+
+The bleed sets the largest preamplifier offset term. A 2/16 p-type device has
+σ(ΔVT) = 20 mV·µm/√32 µm² = 3.5 mV, that is 7.7 % of 4.4 nA, and 0.34 nA
+divided by gm of the input device gives 2.8 mV at the input.
+
+The clamp is a 0.42/4 p-type device between A1 and A2 with its gate on VCL.
+VCL is two 6/1 diodes at 2 nA below VDD, low in current density, while the
+clamp and the loads run dense, so the clamp starts to conduct the bleed
+current once the high side of a saturated cell stands about 2a above the
+balance level. Both sides of the clamp are p-type, so the limit follows the
+p-type threshold at every corner.
+
+
+----------------------------------------------------------------------------
+4  Steering pair, load and compensation
+----------------------------------------------------------------------------
+
+The steering pair is 4/1 with a 9 nA tail, gm,s = Is/a = 9 nA/115 mV = 78 nS.
+OUT carries the 200 fF load, the OUT-side gates of the three preamplifiers
+(about 45 fF each) and a 30 × 30 µm MIM capacitor of 1.8 pF, so CL is about
+2.1 pF. In a flat region (k = 3) the loop bandwidth is
+ωu = 3 · 3.5 · 78 nS/2.1 pF = 0.39 Mrad/s.
+
+The pole conditions of the architecture (section 2.4) hold at this point. The
+preamplifier condition reads Ipre/Is = 1.33 against 6A²·Cpre/CL = 6 · 12.3 ·
+25 fF/2.1 pF = 0.88. The mirror condition asks for Cm ≤ CL/(3A) = 200 fF, and
+two 2/20 gates with their 4/2 cascodes come to about 170 fF on UP or DN.
+
+
+----------------------------------------------------------------------------
+5  Known shortfalls of the hand point
+----------------------------------------------------------------------------
+
+The slew rate is Is/CL = 9 nA/2.1 pF = 4.3 V/ms. It covers the 3.14 V/ms of a
+1 Vpp sine at 1 kHz, but not the 6.3 V/ms at which two inputs part at a
+crossing, and a 1.5 V start-up slew takes about 350 µs against the 100 µs of
+the specification. The start-up boost that closes this is not built yet
+(signoff/pending, unbuilt:part:slew_boost).
+
+The self-cascode mirrors have a 2/20 lower device, whose ratio σ is about
+4.4 % at 13.5 nA (architecture, section 2.1). The resulting offset,
+1.5 · 0.044 · 115 mV/3.5 = 2.2 mV σ for one mirror, is checked only by the
+Monte Carlo rows, which are not run yet.

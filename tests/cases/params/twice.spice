@@ -1,0 +1,3 @@
+* the same size twice
+.param w_in = 25
+.param w_in = 30

@@ -1,0 +1,2 @@
+* a size given as a word
+.param w_in = wide

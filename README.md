@@ -1,0 +1,52 @@
+# nevsize
+
+nevsize sizes weak-inversion analog blocks on the SKY130 PDK from gm/ID tables
+and closed-form models, and it holds the blocks it sizes: median3, a
+three-input analog median filter, and defect_cmp, a continuous-time defect
+comparator, for in-pixel prefiltering in a duty-cycled image sensor.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+| command      | what it does |
+|--------------|--------------|
+| `make all`   | creates the Python environment in `.venv`, installs nevsize, and builds the views of median3 (numeric netlists in `build/netlist`, layout in `build/gds`) |
+| `make check` | builds every netlist, bench deck and layout from source, runs the tests and the sign-off, and prints `signoff/pending` |
+
+CI runs `.ci/run`, which installs the system packages and calls `make check`.
+
+## Tools
+
+The flow needs the tools below on PATH and `PDK_ROOT` naming the folder that
+holds `sky130A`. `make tools` stops with the name of the first one missing.
+
+| tool      | use |
+|-----------|-----|
+| ngspice   | simulation of the benches |
+| xschem    | schematics, symbols and testbench decks |
+| Magic     | layout from Tcl scripts with the PDK's device generators, extraction |
+| netgen    | LVS, called by the sign-off |
+| KLayout   | DRC, called by the sign-off |
+| signoff   | the project's sign-off command |
+
+`signoff` is installed and tested on this machine and is the project's
+sign-off. `make check` runs `signoff run signoff/prefilter.toml` whole on what
+it has just built. Only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+which CI prints, and no release is cut while that list holds a row.
+
+## Repository
+
+| path             | contents |
+|------------------|----------|
+| src/nevsize      | the sizing tool |
+| design           | xschem schematics and symbols, device sizes in `design/params` |
+| benches          | xschem testbenches and the decks netlisted from them |
+| layout           | Magic Tcl layout scripts |
+| signoff          | sign-off configuration, the locked limits copy and the pending list |
+| tests            | pytest tests, own inputs in `tests/cases`, files from elsewhere in `tests/fixtures` |
+| doc              | hand sizing, design review |
+
+The limits in `signoff/prefilter.limits.toml` are a copy of the locked
+specification, refreshed with `make lock` outside CI and never edited here.
