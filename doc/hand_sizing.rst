@@ -133,3 +133,42 @@ The self-cascode mirrors have a 2/20 lower device, whose ratio σ is about
 4.4 % at 13.5 nA (architecture, section 2.1). The resulting offset,
 1.5 · 0.044 · 115 mV/3.5 = 2.2 mV σ for one mirror, is checked only by the
 Monte Carlo rows, which are not run yet.
+
+
+----------------------------------------------------------------------------
+6  Static results on the schematic
+----------------------------------------------------------------------------
+
+The static testbench was run on the median3 schematic with these sizes by
+``signoff sim signoff/prefilter.toml static --schematic``, at the five corners
+of the limits file and over 40 mismatch samples at tt. Its figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure
+     - result
+     - limit
+     - where
+   * - error_mv
+     - 3.47 mV
+     - 10 mV
+     - worst corner, ss_cold (tt 0.93 mV)
+   * - error_mv, mean + 3σ
+     - 19.9 mV
+     - 25 mV
+     - tt, 40 samples
+   * - offset_mv, mean ± 3σ
+     - −18.1 mV to 18.2 mV
+     - ±25 mV
+     - tt, 40 samples
+   * - tie_error_mv
+     - 21.1 mV
+     - 10 mV (stretch)
+     - worst corner, fs
+
+The tie error is the 0.55a/A offset of section 2.2 of the architecture with
+A near 3, and it misses the stretch row. The layout of median3 is not drawn
+yet, so none of these rows is signed off after extraction.
