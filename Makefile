@@ -20,6 +20,9 @@ export PDK ?= sky130A
 
 .PHONY: all setup tools netlists params benches views layout test signoff check pending lock clean
 
+# keep the raw xschem netlists for inspection
+.SECONDARY:
+
 all: setup netlists layout
 
 # ---- set-up -----------------------------------------------------------------
