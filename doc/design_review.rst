@@ -209,22 +209,27 @@ architecture.
 ----------------------------------------------------------------------------
 
 The first delivery step contains the two items below, which bear on rows of
-the first review. This section records only that they exist and claims no
-result from them.
+the first review. The figures come from the sign-off run of CI
+(``signoff run signoff/prefilter.toml``) on the median3 schematic, because
+median3 has no layout yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 55 20
+   :widths: 22 58 20
 
    * - item
-     - content
+     - content and result
      - bears on
    * - static bench (benches/static.spice)
-     - error_mv, offset_mv and tie_error_mv of the median3 schematic at the
-       five corners of the limits file
+     - error_mv, offset_mv and tie_error_mv of median3 at the five corners of
+       the limits file. The worst static error is 3.47 mV (ss_cold), mean + 3σ
+       over 40 samples at tt is 19.9 mV, and the signed offset spans −18.1 mV
+       to 18.2 mV. These hold only on the schematic until the layout and its
+       extraction exist (step 6).
      - R6, R7
    * - preamplifier clamp (design/median_cell.sch)
      - A p-type device between the two preamplifier outputs, with its gate held
        by a stack of two p-type diodes, to keep the outputs of a saturated cell
-       about 2a apart
+       about 2a apart. Its effect on tracking is not measured until the track
+       bench exists (step 5).
      - R2
