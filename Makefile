@@ -18,7 +18,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools netlists params benches views layout test signoff check pending lock clean
+.PHONY: all setup tools tables fit netlists params benches views layout test signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
@@ -41,6 +41,16 @@ tools:
 	@for tool in ngspice xschem magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "make: $$tool not found on PATH" >&2; exit 1; }; \
 	done
+
+# ---- device data ------------------------------------------------------------
+# The tables and fits are committed; these targets rebuild them, outside CI.
+
+tables: $(VENV)/.installed | tools
+	$(NEVSIZE) tables --workers 6
+
+fit: $(VENV)/.installed | tools
+	$(NEVSIZE) fit
+	$(NEVSIZE) plot
 
 # ---- schematics -------------------------------------------------------------
 

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, params
+from . import fit, kit, netlist, params, spice, tables
 
 
 def command_netlist(arguments) -> None:
@@ -28,6 +28,34 @@ def command_kit(arguments) -> None:
     print(f"{found.name} {found.root}")
 
 
+def command_tables(arguments) -> None:
+    grid = tables.Grid(
+        temp=arguments.temp or tables.TEMPERATURE,
+        length=arguments.length or tables.LENGTH,
+        vsb=arguments.vsb or tables.VSB,
+        vds=arguments.vds or tables.VDS,
+        vgs=tables.vgs_axis(*(arguments.vgs or tables.VGS)))
+    written = tables.generate(arguments.device or tables.DEVICES, arguments.corner or kit.PROCESS_CORNERS,
+                              grid, arguments.output, workers=arguments.workers,
+                              kit_name=arguments.kit, work=arguments.work)
+    for path in written:
+        print(f"nevsize: wrote {path}")
+
+
+def command_fit(arguments) -> None:
+    content = fit.run(arguments.tables, arguments.output, arguments.kit, arguments.seed,
+                      arguments.samples, arguments.work, arguments.workers)
+    for device, entry in content["pelgrom"].items():
+        print(f"nevsize: {device:16s} A_VT {entry['a_vt_mv_um']:6.2f} mV um   "
+              f"A_beta {entry['a_beta_pct_um']:6.3f} % um")
+    print(f"nevsize: wrote {arguments.output}")
+
+
+def command_plot(arguments) -> None:
+    for path in fit.plot(arguments.tables, arguments.fit, arguments.output):
+        print(f"nevsize: wrote {path}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="nevsize", description="weak-inversion sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,10 +75,43 @@ def main(argv=None) -> int:
     where.add_argument("--kit", default=None, help="kit name (default: $PDK or sky130A)")
     where.set_defaults(run=command_kit)
 
+    sweep = commands.add_parser("tables", help="gm/ID tables of the g5v0d10v5 devices")
+    sweep.add_argument("--device", nargs="+", choices=tables.DEVICES, help="devices (default: both)")
+    sweep.add_argument("--corner", nargs="+", choices=kit.PROCESS_CORNERS, help="process corners (default: all)")
+    sweep.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
+    sweep.add_argument("-o", "--output", default="tables", help="output folder (default tables)")
+    sweep.add_argument("--kit", default=None, help="kit name (default: $PDK or sky130A)")
+    sweep.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
+    sweep.add_argument("--temp", nargs="+", type=float, help="temperatures in degC, for a reduced grid")
+    sweep.add_argument("--length", nargs="+", type=float, help="lengths in um, for a reduced grid")
+    sweep.add_argument("--vsb", nargs="+", type=float, help="|VSB| values in V, for a reduced grid")
+    sweep.add_argument("--vds", nargs="+", type=float, help="|VDS| values in V, for a reduced grid")
+    sweep.add_argument("--vgs", nargs=3, type=float, metavar=("START", "STOP", "STEP"),
+                       help="|VGS| sweep in V, for a reduced grid")
+    sweep.set_defaults(run=command_tables)
+
+    fitting = commands.add_parser("fit", help="slope factor, I0 and Pelgrom coefficients")
+    fitting.add_argument("--tables", default="tables", help="folder of the gm/ID tables (default tables)")
+    fitting.add_argument("-o", "--output", default="tables/fit.toml", help="fit file to write")
+    fitting.add_argument("--kit", default=None, help="kit name (default: $PDK or sky130A)")
+    fitting.add_argument("--seed", type=int, default=fit.MC_SEED, help=f"Monte Carlo seed (default {fit.MC_SEED})")
+    fitting.add_argument("--samples", type=int, default=fit.MC_SAMPLES,
+                         help=f"mismatch pairs per area (default {fit.MC_SAMPLES})")
+    fitting.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
+    fitting.add_argument("--work", default=None, help="folder for the runs (default: nevsize-fit under the system temporary folder)")
+    fitting.set_defaults(run=command_fit)
+
+    plots = commands.add_parser("plot", help="gm/ID and slope-factor plots as PNG")
+    plots.add_argument("--tables", default="tables", help="folder of the gm/ID tables (default tables)")
+    plots.add_argument("--fit", default="tables/fit.toml", help="fit file (default tables/fit.toml)")
+    plots.add_argument("-o", "--output", default="build/plots", help="output folder (default build/plots)")
+    plots.set_defaults(run=command_plot)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (kit.KitError, params.ParamError, netlist.NetlistError) as error:
+    except (kit.KitError, params.ParamError, netlist.NetlistError,
+            spice.SpiceError, tables.TableError, fit.FitError) as error:
         print(f"nevsize: error: {error}", file=sys.stderr)
         return 1
     return 0
