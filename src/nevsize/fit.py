@@ -393,13 +393,7 @@ def plot(folder="tables", fit_file="tables/fit.toml", output="build/plots",
         axis.set_title(f"{device}, {corner}, {temperature:g} degC, VDS = {VDS:g} V, VSB = 0")
         axis.set_xlabel("ID/W (A/um)")
         axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("gm/ID (1/V)")
-    axes[0].legend(fontsize=8)
-    figure.tight_layout()
-    path = output / "gm_id.png"
-    figure.savefig(path, dpi=120)
-    pyplot.close(figure)
-    written.append(path)
+    written.append(save_figure(figure, axes, "gm/ID (1/V)", output / "gm_id.png"))
 
     # n against VSB
     figure, axes = pyplot.subplots(1, len(DEVICES), figsize=(10, 4), sharey=True)
@@ -411,11 +405,16 @@ def plot(folder="tables", fit_file="tables/fit.toml", output="build/plots",
         axis.set_title(f"{device}, {corner}, {temperature:g} degC")
         axis.set_xlabel("VSB (V)")
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("fitted n")
+    written.append(save_figure(figure, axes, "fitted n", output / "slope_factor.png"))
+    return written
+
+
+def save_figure(figure, axes, label: str, path: Path) -> Path:
+    from matplotlib import pyplot
+
+    axes[0].set_ylabel(label)
     axes[0].legend(fontsize=8)
     figure.tight_layout()
-    path = output / "slope_factor.png"
     figure.savefig(path, dpi=120)
     pyplot.close(figure)
-    written.append(path)
-    return written
+    return path
