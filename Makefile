@@ -109,7 +109,7 @@ check: netlists params layout benches test
 	@status=0; signoff run signoff/prefilter.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# The lock is copied from the shared folder by hand, never in CI.
+# The lock copy is refreshed with this target outside CI, never in CI.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
