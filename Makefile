@@ -18,7 +18,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools tables fit netlists params benches views layout test signoff check pending lock clean
+.PHONY: all setup tools tables fit netlists params benches views layout test cases signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
@@ -98,6 +98,10 @@ build/gds/%.gds: layout/%.tcl design/params/median3.tcl | tools
 test: $(VENV)/.installed
 	$(PYTEST) -q
 
+# sizes every case of tests/cases and compares the predictions with ngspice
+cases: build/xschem/median3.spice $(VENV)/.installed | tools
+	$(NEVSIZE) check --workers 2
+
 signoff: netlists params layout benches | tools
 	signoff run signoff/prefilter.toml
 
@@ -105,7 +109,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: netlists params layout benches test
+check: netlists params layout benches test cases
 	@status=0; signoff run signoff/prefilter.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

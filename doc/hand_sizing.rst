@@ -7,8 +7,10 @@
 median3 Hand Sizing
 =====================
 
-The device sizes in design/params/median3.spice were set by the calculation
-below until the nevsize sizer writes that file. The calculation follows the
+The device sizes in design/params/median3.spice were first set by the
+calculation below. The file is now written by ``nevsize size``, whose default
+design keeps every hand size except the bleed reference (2.25 µm instead of
+2.2 µm), so the calculation still describes the circuit. The calculation follows the
 budgets of the nevsize architecture (section 2) at 3.3 V, 27 °C and the tt
 corner. It uses the slope factors of the architecture's device table
 (n = 1.9 to 2.2 for nfet_g5v0d10v5, 1.77 for pfet_g5v0d10v5), UT = 25.9 mV and

@@ -538,3 +538,976 @@ In the run that produced the committed fit.toml the unused area gave
 12.5 mV·µm (n-type) and 15.8 mV·µm (p-type). Corners other than tt were not
 run with the Monte Carlo, and the fitted I0 was not compared with a
 separate simulation.
+
+
+----------------------------------------------------------------------------
+3  Sizer
+----------------------------------------------------------------------------
+
+The sizer sets every device of median3 from a specification file, the
+tables of section 1 and the fits of section 2. The topology and the parameter
+names are those of design/params/median3.spice. From the repository root it is
+run by
+
+.. code-block:: sh
+
+   .venv/bin/nevsize size [spec.toml]
+
+which sizes spec/default.toml when no file is given. It writes
+design/params/median3.spice, its Tcl copy design/params/median3.tcl (the same
+text as ``nevsize params`` gives) and build/size/report.md. The parameter file
+says in its first lines that it was written by ``nevsize size`` and from which
+specification.
+
+
+3.1  Specification
+------------------
+
+The specification is a TOML file with the two tables below. Every key of
+[spec] and the first five keys of [limits] are required. A file that is not
+valid TOML, lacks a key, holds an unknown key or a value that is not a
+positive number is refused with a message that names the key, and nothing is
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - key
+     - default file
+     - meaning
+   * - spec.vdd_v
+     - 3.3
+     - nominal supply; a corner scales its own supply by vdd_v/3.3
+   * - spec.ibias_na
+     - 20
+     - bias current into IBIAS
+   * - spec.load_ff
+     - 200
+     - external load on OUT
+   * - spec.input_low_v, spec.input_high_v
+     - 0.8, 2.5
+     - input range
+   * - limits.supply_na, limits.comparator_na
+     - 250, 40
+     - median3 is kept within supply_na − comparator_na
+   * - limits.static_error_mv
+     - 10
+     - static error at every corner
+   * - limits.static_sigma_mv
+     - 25
+     - Monte Carlo bound on mean + 3σ
+   * - limits.tracking_error_mv
+     - 50
+     - tracking error
+   * - limits.startup_us, limits.overshoot_pct, limits.tie_error_mv
+     - 100, 20, 10
+     - optional, with these defaults
+
+3.2  Method
+-----------
+
+The sizer is a chain of closed-form steps with a small search, not a general
+optimiser. The devices that the median cell layout draws keep their hand
+sizes (doc/hand_sizing.rst) except the tail widths, and the search moves the
+steering current Is, the preamplifier gain A, the MIM side and the width of
+the lower mirror devices.
+
+1. The input half width is the smallest of 5 µm to 50 µm at L = 0.5 µm that
+   leaves the preamplifier tail 4UT plus 100 mV of VDS at the low input, at
+   ss, −40 °C and the scaled supply.
+2. For each Is on the grid the steering tail is IBIAS·Is/IBIAS wide in units
+   of the 10 µm reference at L = 4 µm, and the preamplifier tail carries
+   4/3 Is or the current of the preamplifier pole condition of section 2.4 of
+   the nevsize architecture with a margin of 1.2, whichever is larger.
+3. The bleed is set for the asked gain: A = gm,in/(gm,load + 2gclamp), so the
+   load carries (gm,in/A − 2gclamp)·n·UT and the bleed the rest of the half
+   tail. The operating point is solved again after each change, three times.
+4. Each candidate is evaluated at tt, ss_cold and ff_hot against the
+   conditions of section 3.3. The candidates are ranked by the summed shortfall
+   of the hard conditions, then by the start-up slew estimate, then by supply
+   current.
+5. The best eight in turn get the full predictions of section 4 at the three
+   corners. The first without a step-overshoot or static-error miss is taken,
+   otherwise the one that misses least.
+
+3.3  Conditions
+---------------
+
+The conditions below are evaluated for every candidate. The first eight are
+hard; start-up and the tie error are reported, because start-up is set by
+Is/CL and cannot be met without the start-up boost, and the tie error is a
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - condition
+     - limit
+   * - supply of median3 with IBIAS, worst corner
+     - supply_na − comparator_na
+   * - preamplifier pole, Ipre/Is against 6A²Cpre/CL
+     - at least 1
+   * - mirror pole, Cm against CL/(3A)
+     - at most 1
+   * - 3σ of the static error at tt
+     - 70 % of static_sigma_mv, which leaves room for the mean and for the
+       spread of a 40-sample estimate
+   * - share of the mirror gain error in σ
+     - at most 0.75
+   * - tail headroom at the low input, ss_cold
+     - 4UT + 100 mV
+   * - output swing of the self-cascoded legs, ss_cold
+     - reaches both ends of the input range
+   * - tail, switch and steering column beside the input quad
+     - 21.5 µm and w_in − 3.5 µm
+   * - start-up (slew estimate and prediction)
+     - startup_us
+   * - static error, step overshoot, tracking error, tie error
+     - their limits, at tt, ss_cold and ff_hot (tracking at tt and ss_cold)
+
+3.4  Default sizing
+-------------------
+
+The default specification was sized by ``.venv/bin/nevsize size`` over a grid
+of 192 candidates, two of which got the full predictions. The result is the
+hand point with a bleed reference of 2.25 µm instead of 2.2 µm. The tail
+headroom at 0.8 V and ss_cold (182 mV against 180 mV) and 3σ of the static
+error (17.3 mV against 17.5 mV) bind the steering current. With a 27 µm MIM a
+steering tail of 7 µm (14 nA) would cut the start-up slew estimate to 190 µs,
+but it leaves 167 mV of tail headroom. The first candidate, with a 27 µm MIM,
+missed the step-overshoot or static conditions in the predictions and was
+rejected. The conditions that are missed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - tt
+     - ss_cold
+     - ff_hot
+   * - start-up, limit 100 µs
+     - 358 µs
+     - 378 µs
+     - 346 µs
+   * - tie error (stretch), limit 10 mV
+     - 17.7 mV
+     - 16.2 mV
+     - 18.8 mV
+
+Start-up will not be met without the start-up boost, which is not built. The
+sized design was netlisted, laid out and run through
+``signoff run signoff/prefilter.toml --only drc,lvs,spec``. DRC and LVS of
+median_cell passed. The static bench on the schematic gave the figures below,
+and the rows stay open because median3 has no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - sized design
+     - hand point
+     - limit
+   * - static error, worst of five corners
+     - 3.38 mV
+     - 3.47 mV
+     - 10 mV
+   * - static error, mean + 3σ, tt, 40 samples
+     - 19.3 mV
+     - 19.9 mV
+     - 25 mV
+   * - static offset, mean ± 3σ bound, tt, 40 samples
+     - 17.7 mV
+     - 18.2 mV
+     - 25 mV
+   * - tie error, worst corner (fs)
+     - 20.2 mV
+     - 21.1 mV
+     - 10 mV (stretch)
+
+
+----------------------------------------------------------------------------
+4  Predictions
+----------------------------------------------------------------------------
+
+``nevsize predict`` gives the figures of a sized median3 at one corner, from
+the same tables and fits as the sizer. It is run by
+
+.. code-block:: sh
+
+   .venv/bin/nevsize predict [--corner C] [--params FILE] [--spec FILE]
+
+and nevsize.predict.predict(values, spec, corner) returns the same figures
+as a dictionary for the prediction check of section 3.6 of the nevsize
+architecture.
+
+4.1  Operating point
+--------------------
+
+The bias chain is solved from the tables: the VGS of the 10 µm reference at
+IBIAS, every tail as its width share of IBIAS corrected for its own VDS, the
+preamplifier common source at an input of 1.65 V, the bleed and load split,
+the two-diode clamp gate, the steering source and the self-cascoded mirror
+diodes at 1.5Is. Every transconductance is gm = I/(n·UT) in one function.
+n-type devices inside the weak-inversion window of the fit take the fitted n,
+interpolated in L and VSB. p-type devices and devices above the window take n
+from the table gm/ID at their bias, because the p-type fit misses the table by
+8 % to 15 % (section 2.1).
+
+The kit bins its models by width and the tables hold W = 10 µm only, so two
+width corrections were fitted to ngspice operating points of the hand point at
+tt, ss_cold and ff_hot. An n-type tail of width W carries
+1 − k(1/W − 1/10 µm) of its width share, with k of 0.35 µm, 0.15 µm and 0 at
+−40 °C, 27 °C and 85 °C. The 0.42 µm clamp conducts 31, 16.5 and 15 times what
+the table scaled by width gives, and that conductance at zero VDS lowers A
+from about 3.3 to 2.9 at tt and to 2.5 at ss_cold.
+
+4.2  Figures
+------------
+
+The figures and their models are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - model
+   * - gm_in, gm_steer
+     - one side of the preamplifier pair (both halves, Ipre/2) and one
+       steering device (Is/2) at balance, in S
+   * - gain, a_mv
+     - A = gm,in/(gm,load + 2gclamp) and a = 2nUT of the steering pair
+   * - cl_ff
+     - load + MIM (2 fF/µm² on sides grown by 0.15 µm) + the gates of the
+       three preamplifier pairs + the output drains
+   * - static_error_mv
+     - DC solution of the loop model over the static triples; the outer
+       cells give tanh of their clamped preamplifier output
+   * - tie_error_mv, tie_ideal_mv
+     - the same over the four tie triples, and a/A·artanh(1/2)
+   * - slew_v_ms
+     - Is/CL, and 3Is/CL beyond all inputs
+   * - settle_us
+     - 1 % settling after a 50 mV step of the median input of
+       (0.8, 1.65, 2.5), from the loop model
+   * - overshoot_pct
+     - worst of 20 mV steps at separated inputs and at a triple tie
+   * - startup_us
+     - OUT from 0.9 V into 10 mV of 2.4 V with (0.8, 2.4, 2.5) after 100 µs
+       of power-down, with the bias lines of section 4.3
+   * - tracking_error_mv
+     - peak error of the loop model on the stimulus of the track bench
+   * - sigma_mv
+     - σ of OUT − median at (0.8, 1.65, 2.5), root sum of squares of the
+       input pair, loads, bleeds, steering pair, steering tails and the
+       mirror gain error 1.5·ε·a/A
+
+The loop model holds, for each cell, the preamplifier output with its pole
+gm,in/(A·Cpre), a slew limit of Ipre and the clamp as a tanh limit at the
+clamp swing, and the steering pair as Is·tanh(x/a). The summing currents pass
+one p-type mirror pole to OUT and two poles (p-type, then n-type) on the
+returned path, and OUT integrates their difference on CL. It is integrated
+with scipy (LSODA).
+
+4.3  Bias lines
+---------------
+
+NBIAS is held on its capacitance in power-down, so its wake-up is taken as
+zero; the time to charge it from 0 V by IBIAS is reported as
+nbias_line_cold_us. The bleed line PB and the clamp gate line VCL drift
+towards VDD while their sinks are off, by n·UT·ln(1 + I·t/(C·n·UT)) per diode
+over the 100 µs of power-down, and recover at C·ΔV/I. Both recover in a few
+microseconds to about 11 µs at the default point, well inside the slew, so
+start-up is the slew and settling of the loop model.
+
+4.4  Calibration
+----------------
+
+The models were compared with ngspice runs of the median3 schematic made for
+this purpose (numeric netlist from build/xschem/median3.spice, one thread per
+run, a 50 mV step bench and the start-up sequence of section 4.2). The results
+below are for the default design. The Monte Carlo σ is from 40 samples of the
+tt_mm library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - case
+     - figure
+     - prediction
+     - ngspice
+   * - tt, 20 nA, 200 fF
+     - gm_in, gm_steer
+     - 122 nS, 91.7 nS
+     - 123 nS, 87.9 nS
+   * - tt, 20 nA, 200 fF
+     - settle_us, startup_us
+     - 32.1 µs, 359 µs
+     - 32.2 µs, 381 µs
+   * - ss_cold, 20 nA, 200 fF
+     - gm_in, gm_steer
+     - 151 nS, 110 nS
+     - 156 nS, 98.6 nS
+   * - ss_cold, 20 nA, 200 fF
+     - settle_us, startup_us
+     - 32.8 µs, 379 µs
+     - 35.7 µs, 419 µs
+   * - ff_hot, 40 nA, 500 fF
+     - settle_us, startup_us
+     - 16.4 µs, 198 µs
+     - 14.9 µs, 208 µs
+   * - ss_cold, 10 nA, 100 fF
+     - settle_us
+     - 63.1 µs
+     - 71.1 µs
+   * - tt, 20 nA, 200 fF
+     - sigma_mv
+     - 5.97 mV
+     - 7.31 mV
+
+The settling and start-up models were not compared at other cases, and the
+tracking, tie and overshoot figures were not compared with a simulation.
+
+4.5  Checks
+-----------
+
+tests/test_median.py, tests/test_sizer.py and tests/test_predict.py run with
+the other tests. Each kind of figure is compared at one point with a hand
+calculation (gm = I/(n·UT), slew = Is/CL, tie error = a/A·artanh(1/2),
+settling against the single-pole 4.6/ωu within a factor of 2, start-up against
+1.5 V of slew, and the σ terms). test_gm_matches_table compares the predicted
+gm of the input pair with the table gm at the same bias within 3 %. The
+sympy balance is checked against a scipy root finder for separated inputs,
+crossings and ties in both orders. Limits are covered by a device just past
+the kit range, a bias outside the tables, a bleed past the half tail, an
+unknown corner, a missing table, a missing fit file and a garbled or
+incomplete specification, which writes nothing.
+
+
+----------------------------------------------------------------------------
+5  Prediction check
+----------------------------------------------------------------------------
+
+The predictions of section 4 are held against ngspice on the schematic of
+median3 over a set of sized cases. For every case ``nevsize check`` runs the
+sizer of section 3, builds the numeric netlist from the raw xschem netlist
+(build/xschem/median3.spice) with the sizes found, simulates it at the case's
+corner and compares five quantities with nevsize.predict.predict. From the
+repository root, after ``make netlists``, it is run by
+
+.. code-block:: sh
+
+   .venv/bin/nevsize check [case.toml ...] [--workers N]
+
+which takes every file under tests/cases when no case is named. Cases that
+share a specification (the same bias and load at another corner) are sized
+once. The sizing is spread over worker processes, and every ngspice run has
+its own folder under the system temporary folder and one thread.
+
+
+5.1  Cases
+----------
+
+A case is a specification file of section 3.1 with an added [case] table,
+which names the corner and the Monte Carlo seed. Every case keeps the
+nominal supply (vdd_v = 3.3) and the limits of the specification, and moves
+only the bias current and the load. The twelve cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 15 10
+
+   * - case
+     - corner
+     - bias
+     - load
+     - seed
+   * - ff_hot_10na_300ff
+     - ff_hot
+     - 10 nA
+     - 300 fF
+     - 6
+   * - ff_hot_15na_500ff
+     - ff_hot
+     - 15 nA
+     - 500 fF
+     - 12
+   * - ff_hot_20na_200ff
+     - ff_hot
+     - 20 nA
+     - 200 fF
+     - 3
+   * - ff_hot_40na_200ff
+     - ff_hot
+     - 40 nA
+     - 200 fF
+     - 9
+   * - ss_cold_10na_500ff
+     - ss_cold
+     - 10 nA
+     - 500 fF
+     - 5
+   * - ss_cold_20na_200ff
+     - ss_cold
+     - 20 nA
+     - 200 fF
+     - 2
+   * - ss_cold_30na_300ff
+     - ss_cold
+     - 30 nA
+     - 300 fF
+     - 11
+   * - ss_cold_40na_100ff
+     - ss_cold
+     - 40 nA
+     - 100 fF
+     - 8
+   * - tt_10na_100ff
+     - tt
+     - 10 nA
+     - 100 fF
+     - 4
+   * - tt_20na_200ff
+     - tt
+     - 20 nA
+     - 200 fF
+     - 1
+   * - tt_30na_300ff
+     - tt
+     - 30 nA
+     - 300 fF
+     - 10
+   * - tt_40na_500ff
+     - tt
+     - 40 nA
+     - 500 fF
+     - 7
+
+The corners are those of the specification, as listed below. A case with a
+vdd_v other than 3.3 V scales the corner supply by vdd_v/3.3, as the
+predictor does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 °C
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - −40 °C
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 85 °C
+
+
+5.2  Measurements
+-----------------
+
+Every run uses the combined model library of the kit at the case's process
+and temperature, drives IBIAS with the case's bias current from VDD and loads
+OUT with the case's capacitance. The three runs of a case and their
+quantities are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - quantity
+     - measurement
+   * - gm_in
+     - Operating point with IN1, IN2 and IN3 at 0.8 V, 1.65 V and 2.5 V. Cell
+       XC2 holds the median and is balanced, and gm_in is the sum of the gm of
+       its two VK-side input halves (XP1A and XP1B).
+   * - gm_steer
+     - Same operating point, gm of the steering device XS1 of cell XC2.
+   * - settle_us
+     - In the same run, IN2 steps from 1.65 V to 1.70 V at 10 µs with a 10 ns
+       edge. The time from the step until OUT stays within 0.5 mV (1 % of the
+       step) of the operating point at (0.8, 1.70, 2.5).
+   * - startup_us
+     - Inputs (0.8, 0.9, 2.5) from an enabled operating point. EN and the
+       bias source fall at 10 µs and rise again at 110 µs, and IN2 ramps to
+       2.4 V in 1 µs at 20 µs. The time from EN rising until OUT stays within
+       10 mV of 2.4 V.
+   * - sigma_mv
+     - 40 copies of median3 in one circuit, each with its own bias source and
+       load, in the tt_mm library at the case's temperature and supply, with
+       the inputs at (0.8, 1.65, 2.5). The σ (n − 1 weighting) of
+       OUT − 1.65 V over the copies.
+
+The mismatch circuit is read with ``source`` after ``setseed`` with the
+case's seed, because the kit draws its mismatch while the circuit is parsed.
+Both transients run for 400 µs (settling) or 3 ms (start-up) after the
+stimulus, or five times the prediction where that is longer, with a largest
+time step of 1/4000 of the run. The time at which OUT enters its band for the
+last time is interpolated between samples.
+
+
+5.3  Agreement
+--------------
+
+The ratio of a quantity is the predicted over the simulated value, and the
+prediction agrees when the ratio lies between 0.75 and 1.25. The check passes
+when at least 80 % of all case quantities agree and nothing failed. A missing
+or garbled case file, a case the sizer or predictor cannot handle, a missing
+netlist, an ngspice error, a measure missing from the log or the wrdata file
+and a waveform that has not settled by the end of its run are failures. They
+are printed as FAILED rows and make the command exit with 1. A quantity
+outside 25 % is a miss. Misses are listed at the end of the output as
+miss:cases:CASE:QUANTITY, and they fail the check only through the share.
+
+
+5.4  Result
+-----------
+
+The last run was made with the committed tables and fits and the netlist of
+``make netlists`` by the CI command below, on two workers, in 315 s (111 s of
+sizing and 204 s of simulation). The run before it gave the same rows in
+384 s.
+
+.. code-block:: sh
+
+   .venv/bin/nevsize check --workers 2
+
+Its rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 15 15 10 10
+
+   * - case
+     - quantity
+     - predicted
+     - simulated
+     - ratio
+     - within 25 %
+   * - ff_hot_10na_300ff
+     - gm_in
+     - 52.8 nS
+     - 53.23 nS
+     - 0.992
+     - yes
+   * - ff_hot_10na_300ff
+     - gm_steer
+     - 40.31 nS
+     - 39.34 nS
+     - 1.025
+     - yes
+   * - ff_hot_10na_300ff
+     - settle_us
+     - 53.57 µs
+     - 49.45 µs
+     - 1.083
+     - yes
+   * - ff_hot_10na_300ff
+     - startup_us
+     - 709.3 µs
+     - 745.4 µs
+     - 0.952
+     - yes
+   * - ff_hot_10na_300ff
+     - sigma_mv
+     - 5.48 mV
+     - 4.118 mV
+     - 1.331
+     - no
+   * - ff_hot_15na_500ff
+     - gm_in
+     - 87.5 nS
+     - 89.79 nS
+     - 0.975
+     - yes
+   * - ff_hot_15na_500ff
+     - gm_steer
+     - 67.01 nS
+     - 65.15 nS
+     - 1.029
+     - yes
+   * - ff_hot_15na_500ff
+     - settle_us
+     - 42.62 µs
+     - 39.97 µs
+     - 1.066
+     - yes
+   * - ff_hot_15na_500ff
+     - startup_us
+     - 472.7 µs
+     - 490.9 µs
+     - 0.963
+     - yes
+   * - ff_hot_15na_500ff
+     - sigma_mv
+     - 5.527 mV
+     - 7.368 mV
+     - 0.750
+     - yes
+   * - ff_hot_20na_200ff
+     - gm_in
+     - 105.1 nS
+     - 107.1 nS
+     - 0.981
+     - yes
+   * - ff_hot_20na_200ff
+     - gm_steer
+     - 80.39 nS
+     - 78.03 nS
+     - 1.030
+     - yes
+   * - ff_hot_20na_200ff
+     - settle_us
+     - 29.02 µs
+     - 24.89 µs
+     - 1.166
+     - yes
+   * - ff_hot_20na_200ff
+     - startup_us
+     - 345.7 µs
+     - 364.7 µs
+     - 0.948
+     - yes
+   * - ff_hot_20na_200ff
+     - sigma_mv
+     - 5.458 mV
+     - 5.56 mV
+     - 0.982
+     - yes
+   * - ff_hot_40na_200ff
+     - gm_in
+     - 185.4 nS
+     - 186.8 nS
+     - 0.993
+     - yes
+   * - ff_hot_40na_200ff
+     - gm_steer
+     - 142.7 nS
+     - 137.6 nS
+     - 1.036
+     - yes
+   * - ff_hot_40na_200ff
+     - settle_us
+     - 19.91 µs
+     - 16.35 µs
+     - 1.218
+     - yes
+   * - ff_hot_40na_200ff
+     - startup_us
+     - 203.2 µs
+     - 218.1 µs
+     - 0.932
+     - yes
+   * - ff_hot_40na_200ff
+     - sigma_mv
+     - 5.807 mV
+     - 4.788 mV
+     - 1.213
+     - yes
+   * - ss_cold_10na_500ff
+     - gm_in
+     - 75.66 nS
+     - 77.33 nS
+     - 0.978
+     - yes
+   * - ss_cold_10na_500ff
+     - gm_steer
+     - 55.24 nS
+     - 49.62 nS
+     - 1.113
+     - yes
+   * - ss_cold_10na_500ff
+     - settle_us
+     - 69.83 µs
+     - 82.81 µs
+     - 0.843
+     - yes
+   * - ss_cold_10na_500ff
+     - startup_us
+     - 845.6 µs
+     - 954.9 µs
+     - 0.886
+     - yes
+   * - ss_cold_10na_500ff
+     - sigma_mv
+     - 6.396 mV
+     - 8.223 mV
+     - 0.778
+     - yes
+   * - ss_cold_20na_200ff
+     - gm_in
+     - 151.1 nS
+     - 155.5 nS
+     - 0.972
+     - yes
+   * - ss_cold_20na_200ff
+     - gm_steer
+     - 110.4 nS
+     - 98.58 nS
+     - 1.120
+     - yes
+   * - ss_cold_20na_200ff
+     - settle_us
+     - 31.57 µs
+     - 34.56 µs
+     - 0.914
+     - yes
+   * - ss_cold_20na_200ff
+     - startup_us
+     - 378 µs
+     - 420.1 µs
+     - 0.900
+     - yes
+   * - ss_cold_20na_200ff
+     - sigma_mv
+     - 6.212 mV
+     - 5.937 mV
+     - 1.046
+     - yes
+   * - ss_cold_30na_300ff
+     - gm_in
+     - 226.6 nS
+     - 232.9 nS
+     - 0.973
+     - yes
+   * - ss_cold_30na_300ff
+     - gm_steer
+     - 165.6 nS
+     - 147.4 nS
+     - 1.123
+     - yes
+   * - ss_cold_30na_300ff
+     - settle_us
+     - 22.14 µs
+     - 23.33 µs
+     - 0.949
+     - yes
+   * - ss_cold_30na_300ff
+     - startup_us
+     - 270.5 µs
+     - 299.9 µs
+     - 0.902
+     - yes
+   * - ss_cold_30na_300ff
+     - sigma_mv
+     - 5.901 mV
+     - 5.228 mV
+     - 1.129
+     - yes
+   * - ss_cold_40na_100ff
+     - gm_in
+     - 264.7 nS
+     - 266.9 nS
+     - 0.992
+     - yes
+   * - ss_cold_40na_100ff
+     - gm_steer
+     - 194.1 nS
+     - 172.8 nS
+     - 1.123
+     - yes
+   * - ss_cold_40na_100ff
+     - settle_us
+     - 19.93 µs
+     - 19.93 µs
+     - 1.000
+     - yes
+   * - ss_cold_40na_100ff
+     - startup_us
+     - 217.6 µs
+     - 240.7 µs
+     - 0.904
+     - yes
+   * - ss_cold_40na_100ff
+     - sigma_mv
+     - 6.557 mV
+     - 5.666 mV
+     - 1.157
+     - yes
+   * - tt_10na_100ff
+     - gm_in
+     - 67.84 nS
+     - 68.76 nS
+     - 0.987
+     - yes
+   * - tt_10na_100ff
+     - gm_steer
+     - 51.19 nS
+     - 49.23 nS
+     - 1.040
+     - yes
+   * - tt_10na_100ff
+     - settle_us
+     - 49.08 µs
+     - 48.44 µs
+     - 1.013
+     - yes
+   * - tt_10na_100ff
+     - startup_us
+     - 599.7 µs
+     - 636.1 µs
+     - 0.943
+     - yes
+   * - tt_10na_100ff
+     - sigma_mv
+     - 5.954 mV
+     - 5.449 mV
+     - 1.093
+     - yes
+   * - tt_20na_200ff
+     - gm_in
+     - 122 nS
+     - 123.4 nS
+     - 0.988
+     - yes
+   * - tt_20na_200ff
+     - gm_steer
+     - 91.69 nS
+     - 87.89 nS
+     - 1.043
+     - yes
+   * - tt_20na_200ff
+     - settle_us
+     - 30.3 µs
+     - 30.27 µs
+     - 1.001
+     - yes
+   * - tt_20na_200ff
+     - startup_us
+     - 357.5 µs
+     - 382 µs
+     - 0.936
+     - yes
+   * - tt_20na_200ff
+     - sigma_mv
+     - 5.771 mV
+     - 5.512 mV
+     - 1.047
+     - yes
+   * - tt_30na_300ff
+     - gm_in
+     - 182.8 nS
+     - 185 nS
+     - 0.988
+     - yes
+   * - tt_30na_300ff
+     - gm_steer
+     - 137.4 nS
+     - 131.2 nS
+     - 1.047
+     - yes
+   * - tt_30na_300ff
+     - settle_us
+     - 21.46 µs
+     - 20.43 µs
+     - 1.051
+     - yes
+   * - tt_30na_300ff
+     - startup_us
+     - 254.9 µs
+     - 274 µs
+     - 0.930
+     - yes
+   * - tt_30na_300ff
+     - sigma_mv
+     - 5.547 mV
+     - 6.659 mV
+     - 0.833
+     - yes
+   * - tt_40na_500ff
+     - gm_in
+     - 214.6 nS
+     - 213.9 nS
+     - 1.003
+     - yes
+   * - tt_40na_500ff
+     - gm_steer
+     - 162.1 nS
+     - 154.4 nS
+     - 1.050
+     - yes
+   * - tt_40na_500ff
+     - settle_us
+     - 23.36 µs
+     - 22.08 µs
+     - 1.058
+     - yes
+   * - tt_40na_500ff
+     - startup_us
+     - 241.6 µs
+     - 258.9 µs
+     - 0.933
+     - yes
+   * - tt_40na_500ff
+     - sigma_mv
+     - 5.939 mV
+     - 6.383 mV
+     - 0.930
+     - yes
+
+59 of the 60 quantities (98.3 %) agree, so the check passes. The one miss is
+the σ of ff_hot_10na_300ff, where 5.48 mV is predicted and 4.12 mV simulated
+(ratio 1.33). Note that the Monte Carlo of every case runs in the tt_mm
+library at the case's temperature and supply, while the other runs of an
+ff_hot case use the ff models, and that a σ read from 40 samples carries a
+sampling error of about 11 %. The cause of this miss was not investigated
+further. The predicted gm_steer lies 11 % to 12 % above the simulation in
+all four ss_cold cases, inside the tolerance. The check was not run on
+extracted netlists.
+
+
+5.5  Checks
+-----------
+
+tests/test_check.py runs with the other tests and covers the check's own
+logic as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - check
+     - method
+   * - 25 % rule
+     - ratios of 1.24, 1.26, 0.76 and 0.74 against 1, with the prediction
+       above and below the simulation, and a simulated value of zero, below
+       zero or not finite, which fails
+   * - share
+     - 40 of 50 agreeing quantities pass, 39 of 49 fail, and one failed row
+       fails a share above 80 %
+   * - measurements
+     - settling of an exponential in both senses against τ·ln(100), the last
+       exit taken after a late excursion, a band just inside and just past,
+       start-up of a ramp, and σ of known samples
+   * - broken inputs
+     - a log without the measure, a measure printed twice or as nan, an
+       empty, missing or garbled wrdata file, runs that leave no result, a
+       missing or garbled case file (including the corner name nokit) and a
+       missing netlist, each of which fails
+   * - decks
+     - the mismatch deck sets the seed before it reads the circuit, holds 40
+       copies and no m= on median3, and the bias source switches with EN
+   * - hand calculation
+     - on the committed parameters at tt, 20 nA and 200 fF, the simulated
+       gm_in within 10 % and gm_steer within 15 % of the half tail current
+       over n·UT with the fitted n, and the slew of the start-up run within
+       15 % of Is/CL (MIM at 2 fF/µm², the load and 45 fF of input gate per
+       cell)
+
+The fault gm_drops_n (tests/faults/gm_drops_n.patch) removes the slope
+factor from the predictor's transconductance. The sign-off runs
+test_gm_matches_table of tests/test_predict.py on a copy of the project with
+the patch applied and expects it to fail. The command imports nevsize from
+the copy's src, because the editable install in .venv points at the main
+tree.

@@ -1,33 +1,32 @@
 * -----------------------------------------------------------------------------
 * median3.spice  device sizes of median3 and its median cells
 * -----------------------------------------------------------------------------
-* Hand-sized until the nevsize sizer writes this file. The derivation is in
-* the hand-sizing note of the documentation (doc/hand_sizing.rst).
-* Widths and lengths in um. Every input half and every mirror leg is a
-* separate instance in the schematic, never a multiplier.
+* Written by 'nevsize size' from spec/default.toml; edit the specification
+* and size again instead of editing this file. Widths and lengths in um.
+* Every input half and every mirror leg is a separate instance in the
+* schematic, never a multiplier.
 
 * ---- preamplifier -----------------------------------------------------------
-.param w_in      = 25      l_in      = 0.5
-.param w_load    = 2       l_load    = 2
-.param w_bleed   = 2       l_bleed   = 16
-.param w_clamp   = 0.42    l_clamp   = 4
+.param w_in      = 25        l_in      = 0.5
+.param w_load    = 2         l_load    = 2
+.param w_bleed   = 2         l_bleed   = 16
+.param w_clamp   = 0.42      l_clamp   = 4
 
 * ---- current-steering pair --------------------------------------------------
-.param w_steer   = 4       l_steer   = 1
+.param w_steer   = 4         l_steer   = 1
 
 * ---- tails and bias ---------------------------------------------------------
-.param w_ptail   = 6       w_stail   = 4.5     l_tail    = 4
-.param w_nbias   = 10
-.param w_pbleed  = 2.2
-.param w_cstack  = 6       l_cstack  = 1
-.param w_csink   = 1
+.param w_ptail   = 6         w_stail   = 4.5
+.param l_tail    = 4         w_nbias   = 10
+.param w_pbleed  = 2.25      w_cstack  = 6
+.param l_cstack  = 1         w_csink   = 1
 
 * ---- enable switches --------------------------------------------------------
-.param w_switch  = 1       l_switch  = 0.5
+.param w_switch  = 1         l_switch  = 0.5
 
 * ---- summing mirrors, self-cascoded -----------------------------------------
-.param w_mirror  = 2       l_mirror  = 20
-.param w_mcas    = 4       l_mcas    = 2
+.param w_mirror  = 2         l_mirror  = 20
+.param w_mcas    = 4         l_mcas    = 2
 
 * ---- output compensation (MIM) ----------------------------------------------
-.param w_comp    = 30      l_comp    = 30
+.param w_comp    = 30        l_comp    = 30

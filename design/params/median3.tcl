@@ -17,7 +17,7 @@ set w_ptail   6
 set w_stail   4.5
 set l_tail    4
 set w_nbias   10
-set w_pbleed  2.2
+set w_pbleed  2.25
 set w_cstack  6
 set l_cstack  1
 set w_csink   1

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import fit, kit, netlist, params, spice, tables
+from . import check, fit, kit, netlist, params, predict, sizer, spice, tables
 
 
 def command_netlist(arguments) -> None:
@@ -54,6 +54,33 @@ def command_fit(arguments) -> None:
 def command_plot(arguments) -> None:
     for path in fit.plot(arguments.tables, arguments.fit, arguments.output):
         print(f"nevsize: wrote {path}")
+
+
+def command_check(arguments) -> int:
+    passed = check.run_check(arguments.cases, workers=arguments.workers, raw=arguments.raw, work=arguments.work)
+    return 0 if passed else 1
+
+
+def command_size(arguments) -> None:
+    spec = sizer.read_spec(arguments.spec)
+    result = sizer.size(spec, arguments.tables, log=lambda line: print(f"nevsize: {line}"))
+    command = "nevsize size" + (f" {arguments.spec}" if arguments.spec != sizer.DEFAULT_SPEC else "")
+    for path in sizer.write(result, arguments.output, arguments.report, command):
+        print(f"nevsize: wrote {path}")
+    for condition in result.conditions:
+        if not condition.met:
+            print(f"nevsize: not met: {condition.name}: {condition.value:.4g} {condition.unit} "
+                  f"against {condition.limit:.4g} {condition.unit}")
+
+
+def command_predict(arguments) -> None:
+    spec = sizer.read_spec(arguments.spec)
+    values = params.read(arguments.params)
+    figures = predict.predict(values, spec, arguments.corner, predict.data(arguments.tables))
+    print(f"nevsize: predictions for {arguments.params} at {arguments.corner}")
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name:22s} {value:.4g}")
 
 
 def main(argv=None) -> int:
@@ -107,14 +134,37 @@ def main(argv=None) -> int:
     plots.add_argument("-o", "--output", default="build/plots", help="output folder (default build/plots)")
     plots.set_defaults(run=command_plot)
 
+    compared = commands.add_parser("check", help="predictions of the sized cases against ngspice")
+    compared.add_argument("cases", nargs="*", help=f"case files (default: every *.toml under {check.CASES})")
+    compared.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
+    compared.add_argument("--raw", default=check.RAW, help=f"raw median3 netlist from xschem (default {check.RAW})")
+    compared.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
+    compared.set_defaults(run=command_check)
+
+    sizing = commands.add_parser("size", help="size median3 from a specification")
+    sizing.add_argument("spec", nargs="?", default=sizer.DEFAULT_SPEC,
+                        help=f"specification file (default {sizer.DEFAULT_SPEC})")
+    sizing.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
+    sizing.add_argument("-o", "--output", default="design/params/median3.spice", help="parameter file to write")
+    sizing.add_argument("--report", default="build/size/report.md", help="report to write")
+    sizing.set_defaults(run=command_size)
+
+    predicting = commands.add_parser("predict", help="predicted figures of a sized median3")
+    predicting.add_argument("--corner", default="tt", choices=tuple(predict.CORNERS), help="corner (default tt)")
+    predicting.add_argument("--params", default="design/params/median3.spice", help="parameter file")
+    predicting.add_argument("--spec", default=sizer.DEFAULT_SPEC, help=f"specification (default {sizer.DEFAULT_SPEC})")
+    predicting.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
+    predicting.set_defaults(run=command_predict)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (kit.KitError, params.ParamError, netlist.NetlistError,
-            spice.SpiceError, tables.TableError, fit.FitError) as error:
+        status = arguments.run(arguments)
+    except (kit.KitError, params.ParamError, netlist.NetlistError, spice.SpiceError,
+            tables.TableError, fit.FitError, check.CheckError, sizer.SizeError,
+            predict.PredictError) as error:
         print(f"nevsize: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -84,3 +84,24 @@ def tcl(values: dict[str, float], source: str) -> str:
     ]
     lines += [f"set {name:<{width}}  {format_number(value)}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
+
+
+def spice(values: dict[str, float], name: str, description: str, notes=(), groups=()) -> str:
+    """A parameter file that ngspice and params.read both accept, grouped under ruled titles."""
+    rule = "* " + "-" * 77
+    lines = [rule, f"* {name}  {description}", rule]
+    lines += [f"* {note}" for note in notes]
+    groups = list(groups) or [("sizes", tuple(values))]
+    listed = [key for _, keys in groups for key in keys]
+    missing = [key for key in values if key not in listed]
+    if missing:
+        groups.append(("other", tuple(missing)))
+    for title, keys in groups:
+        keys = [key for key in keys if key in values]
+        if not keys:
+            continue
+        lines += ["", f"* ---- {title} " + "-" * max(3, 71 - len(title))]
+        for start in range(0, len(keys), 2):
+            pair = keys[start:start + 2]
+            lines.append(".param " + "  ".join(f"{key:<9} = {format_number(values[key]):<8}" for key in pair).rstrip())
+    return "\n".join(lines) + "\n"

@@ -287,6 +287,7 @@ class Table:
         self.curves = RegularGridInterpolator(
             [axis if axis.size > 1 else np.array([axis[0], axis[0] + 1.0]) for axis in points],
             self.pad(stacked), method="linear", bounds_error=False, fill_value=None)
+        self.cache: dict[tuple, Curve] = {}
 
     @property
     def device(self) -> str:
@@ -319,14 +320,23 @@ class Table:
 
     # curves and points
     def curve(self, length: float, vds: float, vsb: float = 0.0, temp: float = 27.0) -> Curve:
-        point = [self.check("temp", temp), np.log(self.check("length", length, "L")),
-                 self.check("vsb", vsb, "VSB"), self.check("vds", vds, "VDS")]
+        point = (self.check("temp", temp), float(np.log(self.check("length", length, "L"))),
+                 self.check("vsb", vsb, "VSB"), self.check("vds", vds, "VDS"))
+
+        # The sizer asks for the same few curves many thousand times, so each is
+        # interpolated once and kept read-only.
+        if point in self.cache:
+            return self.cache[point]
         stacked = self.curves(np.array(point))[0]
         values = {}
         for position, quantity in enumerate(QUANTITIES):
             column = stacked[:, position]
             values[quantity] = np.exp(column) if quantity in LOGARITHMIC else column
-        return Curve(self.axes["vgs"].copy(), values)
+            values[quantity].flags.writeable = False
+        vgs = self.axes["vgs"].copy()
+        vgs.flags.writeable = False
+        self.cache[point] = Curve(vgs, values)
+        return self.cache[point]
 
     def point(self, vgs: float, length: float, vds: float, vsb: float = 0.0,
               temp: float = 27.0) -> dict[str, float]:
@@ -394,13 +404,13 @@ class Table:
         if np.any(np.diff(logarithm) <= 0):
             raise TableError(f"{self.path.name}: ID does not rise with VGS at L = {length:g} um, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} degC")
-        return float(interp1d(logarithm, curve.vgs[covered])(np.log(current / scale)))
+        return float(np.interp(np.log(current / scale), logarithm, curve.vgs[covered]))
 
 
 def along(vgs: np.ndarray, values: np.ndarray, target: float) -> float:
     if vgs.size == 1:
         return float(values[0])
-    return float(interp1d(vgs, values)(target))
+    return float(np.interp(target, vgs, values))
 
 
 # ---- files ------------------------------------------------------------------

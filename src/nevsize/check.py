@@ -1,0 +1,619 @@
+# -----------------------------------------------------------------------------
+# check.py  predictions of sized cases against ngspice
+# -----------------------------------------------------------------------------
+import math
+import re
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import tomli_w
+
+from . import kit, netlist, predict, sizer, spice
+
+
+class CheckError(Exception):
+    pass
+
+
+# ---- settings ---------------------------------------------------------------
+
+QUANTITIES = ("gm_in", "gm_steer", "settle_us", "startup_us", "sigma_mv")
+UNITS      = {"gm_in": "nS", "gm_steer": "nS", "settle_us": "us", "startup_us": "us", "sigma_mv": "mV"}
+SCALES     = {"gm_in": 1e9, "gm_steer": 1e9, "settle_us": 1.0, "startup_us": 1.0, "sigma_mv": 1.0}
+
+TOLERANCE = 0.25
+SHARE     = 0.80
+
+RAW       = "build/xschem/median3.spice"
+CASES     = "tests/cases"
+
+# static triple on IN1, IN2 and IN3; cell 2 carries the median
+TRIPLE        = (0.8, 1.65, 2.5)
+BALANCED_CELL = "xc2"
+INPUT_SIDE    = ("xp1a", "xp1b")
+STEER_DEVICE  = "xs1"
+NFET_MODEL    = "msky130_fd_pr__nfet_g5v0d10v5"
+
+# step on the median input
+STEP_V      = 0.05
+STEP_AT     = 10e-6
+SETTLE_BAND = 0.01
+STEP_WINDOW = 400e-6
+
+# start-up from median 0.9 V to 2.4 V
+START_FROM    = (0.8, 0.9, 2.5)
+START_TO      = (0.8, 2.4, 2.5)
+DISABLE_AT    = 10e-6
+MOVE_AT       = 20e-6
+MOVE_TIME     = 1e-6
+DISABLED_FOR  = 100e-6
+START_BAND    = 0.010
+START_WINDOW  = 3e-3
+
+EDGE         = 10e-9
+POINTS       = 4000
+WINDOW_RATIO = 5.0
+
+# mismatch
+MC_LIBRARY = "tt_mm"
+MC_SAMPLES = 40
+MC_SEED    = 1
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+
+
+# The corner supply is scaled by vdd_v/3.3 of the case, as the predictor does.
+NOMINAL_VDD = 3.3
+CORNERS = {
+    "tt":      Corner("tt", "tt", 3.3, 27.0),
+    "ss_cold": Corner("ss_cold", "ss", 3.0, -40.0),
+    "ff_hot":  Corner("ff_hot", "ff", 3.6, 85.0),
+}
+
+
+# ---- cases ------------------------------------------------------------------
+
+@dataclass
+class Case:
+    name: str
+    path: Path
+    corner: Corner
+    seed: int
+    bias: float
+    load: float
+    vdd: float
+    spec: object = None
+    values: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
+
+
+def read_case(path) -> Case:
+    """Corner, seed, bias and load of one case file; the sizer reads the rest."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"case file not found: {path}")
+    try:
+        content = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: garbled case file ({error})") from None
+
+    table = content.get("case")
+    if not isinstance(table, dict):
+        raise CheckError(f"{path}: no [case] table")
+    unknown = set(table) - {"corner", "seed"}
+    if unknown:
+        raise CheckError(f"{path}: unknown key {sorted(unknown)[0]} in [case]")
+    corner = table.get("corner")
+    if corner not in CORNERS:
+        raise CheckError(f"{path}: corner {corner!r} is not one of {', '.join(CORNERS)}")
+    seed = table.get("seed", MC_SEED)
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+        raise CheckError(f"{path}: seed must be a positive integer")
+
+    spec = content.get("spec")
+    if not isinstance(spec, dict):
+        raise CheckError(f"{path}: no [spec] table")
+    try:
+        bias = float(spec["ibias_na"]) * 1e-9
+        load = float(spec["load_ff"]) * 1e-15
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"{path}: [spec] needs numeric ibias_na and load_ff") from None
+    if bias <= 0 or load <= 0:
+        raise CheckError(f"{path}: ibias_na and load_ff must be positive")
+    try:
+        vdd = CORNERS[corner].vdd * float(spec.get("vdd_v", NOMINAL_VDD)) / NOMINAL_VDD
+    except (TypeError, ValueError):
+        raise CheckError(f"{path}: vdd_v must be a number") from None
+    return Case(path.stem, path, CORNERS[corner], seed, bias, load, vdd)
+
+
+def case_files(arguments) -> list[Path]:
+    """Case files named on the command line, or every one under tests/cases."""
+    if arguments:
+        return [Path(argument) for argument in arguments]
+    found = sorted(Path(CASES).glob("*.toml"))
+    if not found:
+        raise CheckError(f"no case files (*.toml) under {CASES}")
+    return found
+
+
+# ---- sizer and predictions --------------------------------------------------
+
+def spec_text(case: Case) -> str:
+    """The case file without its [case] table, as the sizer reads it."""
+    content = tomllib.loads(case.path.read_text())
+    return tomli_w.dumps({name: table for name, table in content.items() if name != "case"})
+
+
+def size_spec(text: str, source: str) -> tuple:
+    """Device parameters for one specification, or the reason there are none."""
+    try:
+        spec = sizer.parse_spec(text, source)
+        result = sizer.size(spec)
+        return spec, {name.lower(): float(value) for name, value in result.values.items()}, ""
+    except Exception as error:
+        return None, None, f"{type(error).__name__}: {error}"
+
+
+def predict_case(case: Case) -> tuple:
+    """Predicted quantities of a sized case in display units, or the reason there are none."""
+    try:
+        figures = predict.predict(case.values, case.spec, case.corner.name, tracking=False)
+        missing = [quantity for quantity in QUANTITIES if quantity not in figures]
+        if missing:
+            return None, f"the predictor gives no {missing[0]}"
+        return {quantity: float(figures[quantity]) * SCALES[quantity] for quantity in QUANTITIES}, ""
+    except Exception as error:
+        return None, f"{type(error).__name__}: {error}"
+
+
+def size_cases(paths: list[Path], workers: int) -> tuple[list[Case], list]:
+    """Read, size and predict every case; cases that share a specification are sized once.
+
+    The sizer is pure Python, so the work is spread over processes, not threads.
+    """
+    cases, rows = [], []
+    for path in paths:
+        try:
+            case = read_case(path)
+            cases.append((case, spec_text(case)))
+        except CheckError as error:
+            rows += [Row(Path(path).stem, quantity, failure=str(error)) for quantity in QUANTITIES]
+
+    texts = list(dict.fromkeys(text for _, text in cases))
+    sources = [next(str(case.path) for case, text in cases if text == key) for key in texts]
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(texts) or 1))) as pool:
+        designs = dict(zip(texts, pool.map(size_spec, texts, sources)))
+        sized = []
+        for case, text in cases:
+            spec, values, failure = designs[text]
+            if failure:
+                rows += [Row(case.name, quantity, failure=failure) for quantity in QUANTITIES]
+            else:
+                case.spec, case.values = spec, values
+                sized.append(case)
+        predictions = list(pool.map(predict_case, sized))
+
+    ready = []
+    for case, (predicted, failure) in zip(sized, predictions):
+        if failure:
+            rows += [Row(case.name, quantity, failure=failure) for quantity in QUANTITIES]
+        else:
+            case.predicted = predicted
+            ready.append(case)
+    return ready, rows
+
+
+# ---- decks ------------------------------------------------------------------
+
+def dut(out: str = "OUT", bias_node: str = "IBIAS", nbias: str = "NBIAS", instance: str = "XDUT") -> str:
+    return f"{instance} IN1 IN2 IN3 {out} EN {bias_node} {nbias} VDD 0 median3"
+
+
+def vector(device: str) -> str:
+    return f"@m.xdut.{BALANCED_CELL}.{device}.{NFET_MODEL}[gm]"
+
+
+def step_deck(case: Case, library: str, window: float) -> str:
+    corner = case.corner
+    final = TRIPLE[1] + STEP_V
+    stop = STEP_AT + window
+    tmax = stop / POINTS
+    gm_in = " + ".join(vector(device) for device in INPUT_SIDE)
+    return "\n".join([
+        f"* nevsize check {case.name}  operating point and {STEP_V * 1e3:g} mV step",
+        spice.header(corner.process, corner.temperature, library).rstrip(),
+        ".include median3.spice",
+        "",
+        dut(),
+        f"vsup  VDD  0 {case.vdd:g}",
+        f"ven   EN   0 {case.vdd:g}",
+        f"iref  VDD  IBIAS {case.bias:.6g}",
+        f"vin1  IN1  0 {TRIPLE[0]:g}",
+        f"vin2  IN2  STEP {TRIPLE[1]:g}",
+        f"vstep STEP 0 PWL(0 0 {STEP_AT:.6g} 0 {STEP_AT + EDGE:.6g} {STEP_V:g})",
+        f"vin3  IN3  0 {TRIPLE[2]:g}",
+        f"cload OUT  0 {case.load:.6g}",
+        "",
+        ".control",
+        "op",
+        f"let gm_in = {gm_in}",
+        f"let gm_steer = {vector(STEER_DEVICE)}",
+        "print gm_in gm_steer",
+        f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}",
+        "wrdata step.txt v(out)",
+        f"alter vin2 dc = {final:g}",
+        "op",
+        "let final_v = v(out)",
+        "print final_v",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pulse(high: float, low: float) -> str:
+    """EN and the bias source: high, low for DISABLED_FOR, high again."""
+    rise = DISABLE_AT + DISABLED_FOR
+    return (f"PWL(0 {high:.6g} {DISABLE_AT:.6g} {high:.6g} {DISABLE_AT + EDGE:.6g} {low:.6g} "
+            f"{rise:.6g} {low:.6g} {rise + EDGE:.6g} {high:.6g})")
+
+
+def startup_deck(case: Case, library: str, window: float) -> str:
+    corner = case.corner
+    stop = DISABLE_AT + DISABLED_FOR + window
+    tmax = stop / POINTS
+    sources = []
+    for k, (before, after) in enumerate(zip(START_FROM, START_TO), start=1):
+        if before == after:
+            sources.append(f"vin{k}  IN{k} 0 {before:g}")
+        else:
+            sources.append(f"vin{k}  IN{k} 0 PWL(0 {before:g} {MOVE_AT:.6g} {before:g} "
+                           f"{MOVE_AT + MOVE_TIME:.6g} {after:g})")
+    return "\n".join([
+        f"* nevsize check {case.name}  start-up from {START_FROM[1]:g} V to {START_TO[1]:g} V",
+        spice.header(corner.process, corner.temperature, library).rstrip(),
+        ".include median3.spice",
+        "",
+        dut(),
+        f"vsup  VDD  0 {case.vdd:g}",
+        f"ven   EN   0 {pulse(case.vdd, 0.0)}",
+        f"iref  VDD  IBIAS {pulse(case.bias, 0.0)}",
+        *sources,
+        f"cload OUT  0 {case.load:.6g}",
+        "",
+        ".control",
+        f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}",
+        "wrdata startup.txt v(out)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def mismatch_circuit(case: Case, library: str, samples: int) -> str:
+    """One copy of median3 per sample, each with its own bias source and load."""
+    corner = case.corner
+    lines = [f"* nevsize check {case.name}  {samples} mismatch samples",
+             spice.header(MC_LIBRARY, corner.temperature, library).rstrip(),
+             ".include median3.spice",
+             f"vsup VDD 0 {case.vdd:g}",
+             f"ven  EN  0 {case.vdd:g}"]
+    lines += [f"vin{k} IN{k} 0 {value:g}" for k, value in enumerate(TRIPLE, start=1)]
+    for k in range(samples):
+        lines.append(dut(f"OUT{k}", f"IBIAS{k}", f"NBIAS{k}", f"XDUT{k}"))
+        lines.append(f"iref{k} VDD IBIAS{k} {case.bias:.6g}")
+        lines.append(f"cload{k} OUT{k} 0 {case.load:.6g}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_deck(case: Case, samples: int) -> str:
+    """Seed first, then read the circuit, because the kit draws its mismatch while parsing."""
+    outputs = " ".join(f"v(out{k})" for k in range(samples))
+    return (f"* nevsize check {case.name}  mismatch, seed {case.seed}\n"
+            ".control\n"
+            f"setseed {case.seed}\n"
+            "source circuit.cir\n"
+            "op\n"
+            f"wrdata mismatch.txt {outputs}\n"
+            ".endc\n"
+            ".end\n")
+
+
+# ---- measurements -----------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(log: str, name: str) -> float:
+    """Value of one 'print' line of an ngspice log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.M)
+    if not found:
+        raise CheckError(f"the log holds no {name}")
+    if len(found) > 1:
+        raise CheckError(f"the log holds {name} {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise CheckError(f"{name} is not a finite number")
+    return value
+
+
+def waveform(path, columns: int = 1) -> np.ndarray:
+    try:
+        data = spice.read_wrdata(path, columns)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
+    if data.shape[0] < 2:
+        raise CheckError(f"{path}: {data.shape[0]} rows in the wrdata file")
+    if not np.all(np.isfinite(data)):
+        raise CheckError(f"{path}: values that are not finite")
+    return data
+
+
+def last_exit(time, value, target: float, band: float, start: float, what: str) -> float:
+    """Time after start at which value enters target +- band for the last time.
+
+    The crossing is interpolated between the last sample outside the band and
+    the one after it. Ending outside the band is a failure.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(value, dtype=float) - target)
+    if error[-1] > band:
+        raise CheckError(f"{what}: OUT ends {error[-1] * 1e3:.3g} mV from {target:.4g} V, "
+                         f"outside the {band * 1e3:.3g} mV band")
+    outside = np.flatnonzero(error > band)
+    if not outside.size:
+        raise CheckError(f"{what}: OUT never leaves the {band * 1e3:.3g} mV band")
+    k = int(outside[-1])
+    fraction = (error[k] - band) / (error[k] - error[k + 1])
+    crossing = time[k] + fraction * (time[k + 1] - time[k])
+    if crossing <= start:
+        raise CheckError(f"{what}: OUT is inside the band before the stimulus at {start * 1e6:.4g} us")
+    return crossing - start
+
+
+def settling(data: np.ndarray, final: float) -> float:
+    return last_exit(data[:, 0], data[:, 1], final, SETTLE_BAND * STEP_V, STEP_AT, "settling")
+
+
+def startup(data: np.ndarray) -> float:
+    return last_exit(data[:, 0], data[:, 1], START_TO[1], START_BAND, DISABLE_AT + DISABLED_FOR, "start-up")
+
+
+def sigma(values, median: float) -> float:
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < 2:
+        raise CheckError(f"{values.size} mismatch samples; at least 2 are needed")
+    return float(np.std((values - median) * 1e3, ddof=1))
+
+
+# ---- runs -------------------------------------------------------------------
+
+def window(minimum: float, predicted: float | None) -> float:
+    if predicted is None or not math.isfinite(predicted) or predicted <= 0:
+        return minimum
+    return max(minimum, WINDOW_RATIO * predicted)
+
+
+def run_step(case: Case, folder: Path, library: str) -> dict:
+    deck = step_deck(case, library, window(STEP_WINDOW, case.predicted.get("settle_us", 0) * 1e-6))
+    log = run(deck, folder, "step")
+    gm_in, gm_steer, final = (printed(log, name) for name in ("gm_in", "gm_steer", "final_v"))
+    return {"gm_in": gm_in, "gm_steer": gm_steer,
+            "settle_us": 1e6 * settling(waveform(folder / "step.txt"), final)}
+
+
+def run_startup(case: Case, folder: Path, library: str) -> dict:
+    deck = startup_deck(case, library, window(START_WINDOW, case.predicted.get("startup_us", 0) * 1e-6))
+    run(deck, folder, "startup")
+    return {"startup_us": 1e6 * startup(waveform(folder / "startup.txt"))}
+
+
+def run_mismatch(case: Case, folder: Path, library: str, samples: int = MC_SAMPLES) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "circuit.cir").write_text(mismatch_circuit(case, library, samples))
+    run(mismatch_deck(case, samples), folder, "mismatch")
+    data = operating_values(folder / "mismatch.txt", samples)
+    return {"sigma_mv": sigma(data, TRIPLE[1])}
+
+
+def operating_values(path, samples: int) -> np.ndarray:
+    """The outputs of one operating point written by wrdata."""
+    try:
+        data = spice.read_wrdata(path, samples)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
+    if data.shape[0] != 1 or not np.all(np.isfinite(data)):
+        raise CheckError(f"{path}: expected one row of {samples} finite values")
+    return data[0, 1:]
+
+
+def run(deck: str, folder: Path, name: str) -> str:
+    try:
+        return spice.run(deck, folder, name=name)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
+
+
+RUNS = (("mismatch", run_mismatch, ("sigma_mv",)),
+        ("step", run_step, ("gm_in", "gm_steer", "settle_us")),
+        ("startup", run_startup, ("startup_us",)))
+
+
+# ---- comparison -------------------------------------------------------------
+
+@dataclass
+class Row:
+    case: str
+    quantity: str
+    predicted: float | None = None
+    simulated: float | None = None
+    failure: str = ""
+
+    @property
+    def ratio(self) -> float | None:
+        if self.failure:
+            return None
+        return ratio(self.predicted, self.simulated)
+
+    @property
+    def within(self) -> bool:
+        return not self.failure and within(self.predicted, self.simulated)
+
+
+def ratio(predicted: float, simulated: float) -> float:
+    if not (math.isfinite(predicted) and math.isfinite(simulated)):
+        raise CheckError("a value that is not finite has no ratio")
+    if simulated <= 0 or predicted <= 0:
+        raise CheckError(f"predicted {predicted:.4g} and simulated {simulated:.4g} must both be positive")
+    return predicted / simulated
+
+
+def within(predicted: float, simulated: float, tolerance: float = TOLERANCE) -> bool:
+    """The prediction agrees when it lies within the tolerance of the simulated value."""
+    return abs(ratio(predicted, simulated) - 1.0) <= tolerance
+
+
+def share(rows: list[Row]) -> float:
+    if not rows:
+        raise CheckError("no quantity was compared")
+    return sum(row.within for row in rows) / len(rows)
+
+
+def passes(rows: list[Row], limit: float = SHARE) -> bool:
+    return not any(row.failure for row in rows) and share(rows) >= limit
+
+
+def compare(case: Case, simulated: dict, failures: dict) -> list[Row]:
+    rows = []
+    for quantity in QUANTITIES:
+        row = Row(case.name, quantity, case.predicted.get(quantity))
+        if quantity in failures:
+            row.failure = failures[quantity]
+        elif quantity not in simulated:
+            row.failure = "no simulated value"
+        else:
+            row.simulated = simulated[quantity] * SCALES[quantity]
+            try:
+                row.ratio
+            except CheckError as error:
+                row.failure = str(error)
+        rows.append(row)
+    return rows
+
+
+# ---- report -----------------------------------------------------------------
+
+def table(rows: list[Row]) -> str:
+    width = max([len("case")] + [len(row.case) for row in rows])
+    lines = [f"{'case':<{width}}  {'quantity':<10}  {'predicted':>12}  {'simulated':>12}  {'ratio':>6}  within 25 %"]
+    for row in rows:
+        unit = UNITS[row.quantity]
+        predicted = f"{row.predicted:.4g} {unit}" if row.predicted is not None else "-"
+        simulated = f"{row.simulated:.4g} {unit}" if row.simulated is not None else "-"
+        if row.failure:
+            lines.append(f"{row.case:<{width}}  {row.quantity:<10}  {predicted:>12}  {simulated:>12}  "
+                         f"{'-':>6}  FAILED: {row.failure}")
+        else:
+            lines.append(f"{row.case:<{width}}  {row.quantity:<10}  {predicted:>12}  {simulated:>12}  "
+                         f"{row.ratio:6.3f}  {'yes' if row.within else 'no'}")
+    return "\n".join(lines)
+
+
+def summary(rows: list[Row], limit: float = SHARE) -> str:
+    inside = sum(row.within for row in rows)
+    lines = [f"nevsize check: {inside} of {len(rows)} quantities within {TOLERANCE:.0%} "
+             f"({share(rows):.1%}), at least {limit:.0%} required"]
+    misses = [row for row in rows if not row.within and not row.failure]
+    failed = [row for row in rows if row.failure]
+    lines.append(f"nevsize check: {len(misses)} misses" + (":" if misses else ""))
+    lines += [f"  miss:cases:{row.case}:{row.quantity}  predicted {row.predicted:.4g} {UNITS[row.quantity]}, "
+              f"simulated {row.simulated:.4g} {UNITS[row.quantity]}, ratio {row.ratio:.3f}" for row in misses]
+    if failed:
+        lines.append(f"nevsize check: {len(failed)} quantities could not be checked:")
+        lines += [f"  failed:cases:{row.case}:{row.quantity}  {row.failure}" for row in failed]
+    lines.append("nevsize check: " + ("PASS" if passes(rows, limit) else "FAIL"))
+    return "\n".join(lines)
+
+
+# ---- nevsize check ----------------------------------------------------------
+
+def simulate(cases: list[Case], raw, work, workers: int, library: str) -> list[Row]:
+    """Every run of every case, longest first, one ngspice thread per run."""
+    raw = Path(raw)
+    if not raw.is_file():
+        raise CheckError(f"netlist not found: {raw} (written by 'make netlists')")
+    text = raw.read_text()
+
+    simulated = {case.name: {} for case in cases}
+    failures = {case.name: {} for case in cases}
+    jobs = []
+    for case in cases:
+        folder = Path(work) / case.name
+        try:
+            netlist_text = netlist.numeric(text, case.values, str(raw))
+        except netlist.NetlistError as error:
+            for quantity in QUANTITIES:
+                failures[case.name][quantity] = str(error)
+            continue
+        for name, function, quantities in RUNS:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / "median3.spice").write_text(netlist_text)
+            jobs.append((case, name, function, quantities, folder / name))
+    jobs.sort(key=lambda job: [run[0] for run in RUNS].index(job[1]))
+
+    def one(job):
+        case, name, function, quantities, folder = job
+        try:
+            return job, function(case, folder, library), None
+        except CheckError as error:
+            return job, None, f"{name} run: {error}"
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for job, measured, failure in pool.map(one, jobs):
+            case, _, _, quantities, _ = job
+            if failure:
+                for quantity in quantities:
+                    failures[case.name][quantity] = failure
+            else:
+                simulated[case.name].update(measured)
+
+    rows = []
+    for case in cases:
+        rows += compare(case, simulated[case.name], failures[case.name])
+    return rows
+
+
+def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None) -> bool:
+    out = out or sys.stdout
+    if workers < 1:
+        raise CheckError("at least one worker is needed")
+    paths = case_files(list(arguments))
+    names = [Path(path).stem for path in paths]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CheckError(f"case {repeated[0]} is named twice")
+    if not Path(raw).is_file():
+        raise CheckError(f"netlist not found: {raw} (written by 'make netlists')")
+    library = str(kit.kit().model_library)
+    work = Path(work) if work else Path(tempfile.mkdtemp(prefix="nevsize-check-"))
+    print(f"nevsize check: {len(paths)} cases, {workers} workers, runs in {work}", file=out, flush=True)
+
+    cases, rows = size_cases(paths, workers)
+    rows += simulate(cases, raw, work, workers, library) if cases else []
+
+    order = {Path(path).stem: k for k, path in enumerate(paths)}
+    rows.sort(key=lambda row: (order.get(row.case, len(order)), QUANTITIES.index(row.quantity)))
+    print(table(rows), file=out)
+    print(summary(rows), file=out, flush=True)
+    return passes(rows)

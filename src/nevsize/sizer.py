@@ -1,0 +1,418 @@
+# -----------------------------------------------------------------------------
+# sizer.py  equation sizer of median3
+# -----------------------------------------------------------------------------
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from itertools import product
+from pathlib import Path
+
+from . import fit, kit, params, predict, tables
+
+
+class SizeError(Exception):
+    pass
+
+
+# ---- specification ----------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spec:
+    vdd_v: float
+    ibias_na: float
+    load_ff: float
+    input_low_v: float
+    input_high_v: float
+    supply_na: float
+    comparator_na: float
+    static_error_mv: float
+    static_sigma_mv: float
+    tracking_error_mv: float
+    startup_us: float = 100.0
+    overshoot_pct: float = 20.0
+    tie_error_mv: float = 10.0
+    source: str = "<spec>"
+
+
+SPEC_KEYS   = ("vdd_v", "ibias_na", "load_ff", "input_low_v", "input_high_v")
+LIMIT_KEYS  = ("supply_na", "comparator_na", "static_error_mv", "static_sigma_mv", "tracking_error_mv")
+OPTIONAL    = ("startup_us", "overshoot_pct", "tie_error_mv")
+DEFAULT_SPEC = "spec/default.toml"
+
+
+def parse_spec(text: str, source: str = "<spec>") -> Spec:
+    try:
+        content = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{source}: garbled specification ({error})") from None
+
+    for section in content:
+        if section not in ("spec", "limits"):
+            raise SizeError(f"{source}: unknown section [{section}]")
+    values = {}
+    for section, required, optional in (("spec", SPEC_KEYS, ()), ("limits", LIMIT_KEYS, OPTIONAL)):
+        table = content.get(section)
+        if not isinstance(table, dict):
+            raise SizeError(f"{source}: section [{section}] missing")
+        for key in table:
+            if key not in required and key not in optional:
+                raise SizeError(f"{source}: unknown key {section}.{key}")
+        for key in required:
+            if key not in table:
+                raise SizeError(f"{source}: key {section}.{key} missing")
+        for key, value in table.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizeError(f"{source}: key {section}.{key} is not a number ({value!r})")
+            if value <= 0 and key != "comparator_na":
+                raise SizeError(f"{source}: key {section}.{key} must be positive ({value!r})")
+            values[key] = float(value)
+
+    spec = Spec(**values, source=source)
+    if not spec.input_low_v < spec.input_high_v < spec.vdd_v:
+        raise SizeError(f"{source}: key spec.input_high_v must lie between input_low_v and vdd_v")
+    if spec.comparator_na < 0 or spec.comparator_na >= spec.supply_na:
+        raise SizeError(f"{source}: key limits.comparator_na must be below limits.supply_na")
+    return spec
+
+
+def read_spec(path: str | Path) -> Spec:
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"specification not found: {path}")
+    return parse_spec(path.read_text(), str(path))
+
+
+# ---- fixed sizes ------------------------------------------------------------
+
+# Devices the search does not move. They keep the hand sizes, so that the
+# median cell layout is drawn as before.
+FIXED = {
+    "l_in": 0.5,
+    "w_load": 2.0, "l_load": 2.0,
+    "w_bleed": 2.0, "l_bleed": 16.0,
+    "w_clamp": 0.42, "l_clamp": 4.0,
+    "w_steer": 4.0, "l_steer": 1.0,
+    "l_tail": 4.0, "w_nbias": 10.0,
+    "w_cstack": 6.0, "l_cstack": 1.0, "w_csink": 1.0,
+    "w_switch": 1.0, "l_switch": 0.5,
+    "l_mirror": 20.0, "w_mcas": 4.0, "l_mcas": 2.0,
+}
+ORDER = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp", "w_steer", "l_steer",
+         "w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack", "w_csink",
+         "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp")
+GROUPS = (("preamplifier", ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp")),
+          ("current-steering pair", ("w_steer", "l_steer")),
+          ("tails and bias", ("w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack",
+                              "w_csink")),
+          ("enable switches", ("w_switch", "l_switch")),
+          ("summing mirrors, self-cascoded", ("w_mirror", "l_mirror", "w_mcas", "l_mcas")),
+          ("output compensation (MIM)", ("w_comp", "l_comp")))
+
+# ---- search -----------------------------------------------------------------
+
+INPUT_WIDTHS  = (5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0)
+STEER_NA      = (6.0, 8.0, 9.0, 10.0, 12.0, 14.0, 16.0, 18.0)
+GAINS         = (2.5, 3.0, 3.5)
+MIM_SIDES     = (20.0, 24.0, 27.0, 30.0)
+MIRROR_WIDTHS = (2.0, 3.0)
+PRE_RATIO     = 4.0 / 3.0
+DYNAMIC_CHECKS = 8
+POLE_MARGIN   = 1.2
+WIDTH_STEP    = 0.05
+
+# Design margins: 3 sigma at 70 % of the Monte Carlo limit covers the mean and
+# the spread of a 40-sample estimate, and the tail keeps 4 UT plus 100 mV at
+# the low input at ss_cold.
+SIGMA_SHARE    = 0.7
+HEADROOM_EXTRA = 0.1
+# Rows of the median cell column must fit beside the input quad (layout/median_cell.tcl).
+COLUMN_SPACE   = 21.5
+CHECK_CORNERS  = ("tt", "ss_cold", "ff_hot")
+SEARCH_CORNERS = CHECK_CORNERS
+
+
+@dataclass
+class Condition:
+    name: str
+    value: float
+    limit: float
+    unit: str
+    kind: str = "max"
+
+    @property
+    def margin(self) -> float:
+        """Positive when met: how far the value is inside its limit, as a fraction of the limit."""
+        if self.kind == "max":
+            return (self.limit - self.value) / abs(self.limit)
+        return (self.value - self.limit) / abs(self.limit)
+
+    @property
+    def met(self) -> bool:
+        return self.margin >= -1e-9
+
+
+def rounded_width(value: float) -> float:
+    return round(max(value, 0.42) / WIDTH_STEP) * WIDTH_STEP
+
+
+def check_kit(values: dict) -> None:
+    """Every width and length inside the kit's model range."""
+    for name, value in values.items():
+        if name in ("w_comp", "l_comp"):
+            device = kit.device("sky130_fd_pr__cap_mim_m3_1")
+        else:
+            device = kit.device("sky130_fd_pr__nfet_g5v0d10v5")
+        low, high = (device.w_min, device.w_max) if name.startswith("w") else (device.l_min, device.l_max)
+        if not low <= value <= high:
+            raise SizeError(f"{name} = {value:g} um is outside {low:g} to {high:g} um for {device.name}")
+
+
+def headroom(values: dict, spec: Spec, source: predict.Data) -> float:
+    """Tail VDS left at the low input at ss_cold."""
+    where = predict.corner("ss_cold")
+    table = source.table(predict.NFET, where.process)
+    op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, "ss_cold",
+                                 where.vdd * spec.vdd_v / predict.NOMINAL_VDD, source)
+    common = spec.input_low_v - 0.6
+    for _ in range(4):
+        vgs = predict.gate_voltage(table, op.currents["pre"] / 2, 2 * values["w_in"], values["l_in"], 1.0,
+                                   max(common, 0.0), where.temp)
+        common = spec.input_low_v - vgs
+    return common
+
+
+def output_swing(op: predict.Point, values: dict) -> tuple[float, float]:
+    """Lowest and highest OUT at which both self-cascoded output legs keep 4 UT across the upper device.
+
+    The lower device of a self-cascode in weak inversion takes n UT ln(1 + S2/S1)
+    of the swing, with S the W/L of each device.
+    """
+    ratio = (values["w_mcas"] / values["l_mcas"]) / (values["w_mirror"] / values["l_mirror"])
+    lower_p = op.slopes["mirror_p"] * op.thermal * math.log(1 + ratio)
+    lower_n = op.slopes["mirror_n"] * op.thermal * math.log(1 + ratio)
+    return lower_n + 4 * op.thermal, op.vdd - lower_p - 4 * op.thermal
+
+
+def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side: float, mirror: float,
+              input_width: float) -> dict | None:
+    """Sizes for one point of the search, from the currents and the gain asked for."""
+    ibias = spec.ibias_na * 1e-9
+    values = dict(FIXED, w_in=input_width, w_mirror=mirror, w_comp=side, l_comp=side)
+    values["w_stail"] = rounded_width(values["w_nbias"] * steer / ibias)
+    values["w_ptail"] = rounded_width(values["w_stail"] * PRE_RATIO)
+    values["w_pbleed"] = rounded_width(values["w_nbias"] * 0.2)
+
+    # The bleed is set for the gain at tt, then the pole condition of the
+    # preamplifier is checked with that Cpre and raised if needed.
+    for _ in range(3):
+        try:
+            op = predict.operating_point(values, ibias, spec.load_ff * 1e-15, "tt",
+                                         spec.vdd_v, source)
+        except (predict.PredictError, tables.TableError):
+            return None
+        needed = 6 * gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"] * POLE_MARGIN
+        pre = max(PRE_RATIO, needed) * op.currents["steer"]
+        values["w_ptail"] = rounded_width(values["w_ptail"] * pre / op.currents["pre"])
+        load_gm = op.gm["in"] * pre / op.currents["pre"] / gain - 2 * op.gm["clamp"]
+        load = load_gm * op.slopes["load"] * op.thermal
+        bleed = pre / 2 - load
+        if bleed <= 0.05 * pre:
+            return None
+        values["w_pbleed"] = rounded_width(values["w_pbleed"] * bleed / op.currents["bleed"])
+    return {name: values[name] for name in ORDER}
+
+
+def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = False) -> list[Condition]:
+    """Conditions of the design at its worst corner, in the order of the report."""
+    ibias, load = spec.ibias_na * 1e-9, spec.load_ff * 1e-15
+    points = {}
+    for name in (CHECK_CORNERS if dynamic else SEARCH_CORNERS):
+        vdd = predict.corner(name).vdd * spec.vdd_v / predict.NOMINAL_VDD
+        points[name] = predict.operating_point(values, ibias, load, name, vdd, source)
+    tt = points["tt"]
+
+    def worst(function):
+        return max(function(op) for op in points.values())
+
+    conditions = [
+        Condition("supply (median3 with IBIAS)", worst(lambda op: op.currents["supply"]) * 1e9,
+                  spec.supply_na - spec.comparator_na, "nA"),
+        Condition("preamplifier pole, Ipre/Is over 6A²Cpre/CL",
+                  min(op.currents["pre"] / op.currents["steer"]
+                      / (6 * op.gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"])
+                      for op in points.values()), 1.0, "", "min"),
+        Condition("mirror pole, Cm over CL/(3A)",
+                  worst(lambda op: op.capacitances["summing_p"] / (op.capacitances["output"] / (3 * op.gain))),
+                  1.0, ""),
+        Condition("mismatch, 3 sigma at tt", 3 * predict.sigma(tt) * 1e3,
+                  SIGMA_SHARE * spec.static_sigma_mv, "mV"),
+        Condition("mirror gain error share of sigma",
+                  tt.sigma_terms["summing mirrors"] / predict.sigma(tt), 0.75, ""),
+        Condition("tail headroom at the low input, ss_cold", headroom(values, spec, source) * 1e3,
+                  (4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA) * 1e3, "mV", "min"),
+        Condition("output swing to the high input, ss_cold", output_swing(points["ss_cold"], values)[1],
+                  spec.input_high_v, "V", "min"),
+        Condition("output swing to the low input, ss_cold", output_swing(points["ss_cold"], values)[0],
+                  spec.input_low_v, "V"),
+        Condition("tail and steering column beside the input quad",
+                  values["w_switch"] + max(values["w_ptail"], values["w_stail"]) + values["w_steer"],
+                  min(COLUMN_SPACE, values["w_in"] - 3.5), "um"),
+    ]
+    slew = min(op.currents["steer"] / op.capacitances["output"] for op in points.values())
+    estimate = (spec.input_high_v - spec.input_low_v) * 0.88 / slew
+    conditions.append(Condition("start-up slew estimate (no boost)", estimate * 1e6, spec.startup_us, "us"))
+    if dynamic:
+        for name in CHECK_CORNERS:
+            figures = predict.predict(values, spec, name, source, tracking=(name != "ff_hot"))
+            conditions += [
+                Condition(f"static error, {name}", figures["static_error_mv"], spec.static_error_mv, "mV"),
+                Condition(f"step overshoot, {name}", figures["overshoot_pct"], spec.overshoot_pct, "%"),
+                Condition(f"start-up, {name}", figures["startup_us"], spec.startup_us, "us"),
+                Condition(f"tie error (stretch), {name}", figures["tie_error_mv"], spec.tie_error_mv, "mV"),
+            ]
+            if "tracking_error_mv" in figures:
+                conditions.append(Condition(f"tracking error, {name}", figures["tracking_error_mv"],
+                                            spec.tracking_error_mv, "mV"))
+    return conditions
+
+
+HARD = ("supply", "preamplifier pole", "mirror pole", "mismatch", "tail headroom", "output swing", "tail and")
+
+
+def hard(conditions) -> list[Condition]:
+    return [condition for condition in conditions if condition.name.startswith(HARD)]
+
+
+def score(conditions) -> tuple:
+    missed = sum(-condition.margin for condition in hard(conditions) if not condition.met)
+    startup = next(condition for condition in conditions if condition.name.startswith("start-up slew"))
+    supply = conditions[0].value
+    return (round(missed, 6), startup.value, supply)
+
+
+@dataclass
+class Result:
+    values: dict
+    conditions: list
+    figures: dict
+    spec: Spec
+    candidates: int
+
+
+def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Result:
+    try:
+        source = predict.data(folder, fit_file)
+    except (fit.FitError, tables.TableError) as error:
+        raise SizeError(str(error)) from None
+
+    # input pair from headroom
+    input_width = None
+    for width in INPUT_WIDTHS:
+        trial = dict(FIXED, w_in=width, w_mirror=2.0, w_comp=30.0, l_comp=30.0,
+                     w_ptail=6.0, w_stail=4.5, w_pbleed=2.2)
+        try:
+            room = headroom(trial, spec, source)
+        except (predict.PredictError, tables.TableError):
+            continue
+        if room >= 4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA:
+            input_width = width
+            break
+    if input_width is None:
+        input_width = INPUT_WIDTHS[-1]
+
+    # closed-form search
+    ranked = []
+    for steer, gain, side, mirror in product(STEER_NA, GAINS, MIM_SIDES, MIRROR_WIDTHS):
+        values = candidate(spec, source, steer * 1e-9 * spec.ibias_na / 20.0, gain, side, mirror, input_width)
+        if values is None:
+            continue
+        try:
+            check_kit(values)
+            conditions = evaluate(values, spec, source)
+        except (SizeError, predict.PredictError, tables.TableError):
+            continue
+        ranked.append((score(conditions), values))
+    if not ranked:
+        raise SizeError("no candidate design could be evaluated; the tables do not cover the specification")
+    ranked.sort(key=lambda item: item[0])
+
+    # dynamic check of the best few: the first without overshoot or static
+    # misses wins, otherwise the one that misses least
+    chosen = None
+    for _, values in ranked[:DYNAMIC_CHECKS]:
+        conditions = evaluate(values, spec, source, dynamic=True)
+        missed = sum(-condition.margin for condition in conditions
+                     if condition.name.startswith(("step overshoot", "static error")) and not condition.met)
+        if log:
+            log(f"checked steering tail {values['w_stail']:g} um, MIM {values['w_comp']:g} um, "
+                f"mirror {values['w_mirror']:g} um: overshoot and static misses {missed:.3g}")
+        if chosen is None or missed < chosen[2]:
+            chosen = (values, conditions, missed)
+        if missed == 0:
+            break
+    values, conditions, _ = chosen
+    figures = {name: predict.predict(values, spec, name, source) for name in ("tt", "ss_cold")}
+    return Result(values, conditions, figures, spec, len(ranked))
+
+
+# ---- outputs ----------------------------------------------------------------
+
+def binding(conditions, count: int = 4) -> list[Condition]:
+    """Missed conditions first, then the tightest of the rest."""
+    return sorted(conditions, key=lambda condition: condition.margin)[:count]
+
+
+def report(result: Result, command: str) -> str:
+    spec = result.spec
+    lines = [f"# median3 sizing report", "",
+             f"Written by `{command}` from {spec.source}.", ""]
+    missed = [condition for condition in result.conditions if not condition.met]
+    lines.append("## Binding conditions")
+    lines.append("")
+    if missed:
+        lines.append("These conditions are not met by the best design:")
+        lines.append("")
+        for condition in missed:
+            lines.append(f"- {condition.name}: {condition.value:.4g} {condition.unit} against "
+                         f"{condition.limit:.4g} {condition.unit} ({-100 * condition.margin:.0f} % over)")
+        if any(condition.name.startswith("start-up") for condition in missed):
+            lines += ["", "Start-up will not be met without the start-up boost, which is not built; "
+                      "the slew of Is/CL over the 1.5 V frame change sets it."]
+        lines.append("")
+    lines.append("The tightest conditions that are met:")
+    lines.append("")
+    for condition in binding([condition for condition in result.conditions if condition.met]):
+        lines.append(f"- {condition.name}: {condition.value:.4g} {condition.unit} against "
+                     f"{condition.limit:.4g} {condition.unit} ({100 * condition.margin:.0f} % margin)")
+    lines += ["", "## Conditions", "", "| condition | value | limit | unit | margin |", "|---|---|---|---|---|"]
+    for condition in result.conditions:
+        lines.append(f"| {condition.name} | {condition.value:.4g} | {condition.limit:.4g} | {condition.unit} | "
+                     f"{100 * condition.margin:+.0f} % |")
+    lines += ["", "## Sizes", "", "| parameter | value (um) |", "|---|---|"]
+    lines += [f"| {name} | {params.format_number(value)} |" for name, value in result.values.items()]
+    lines += ["", "## Predictions", "", "| figure | " + " | ".join(result.figures) + " |",
+              "|---|" + "---|" * len(result.figures)]
+    names = [name for name, value in next(iter(result.figures.values())).items() if isinstance(value, float)]
+    for name in names:
+        lines.append(f"| {name} | " + " | ".join(f"{figures[name]:.4g}" for figures in result.figures.values())
+                     + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def write(result: Result, params_file: str | Path, report_file: str | Path, command: str) -> list[Path]:
+    params_file, report_file = Path(params_file), Path(report_file)
+    header = [f"Written by 'nevsize size' from {result.spec.source}; edit the specification",
+              "and size again instead of editing this file. Widths and lengths in um.",
+              "Every input half and every mirror leg is a separate instance in the",
+              "schematic, never a multiplier."]
+    text = params.spice(result.values, params_file.name, "device sizes of median3 and its median cells",
+                        header, GROUPS)
+    params.parse(text, str(params_file))
+    tcl_file = params_file.with_suffix(".tcl")
+    params_file.parent.mkdir(parents=True, exist_ok=True)
+    report_file.parent.mkdir(parents=True, exist_ok=True)
+    params_file.write_text(text)
+    tcl_file.write_text(params.tcl(result.values, str(params_file)))
+    report_file.write_text(report(result, command))
+    return [params_file, tcl_file, report_file]

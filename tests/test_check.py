@@ -1,0 +1,399 @@
+# -----------------------------------------------------------------------------
+# test_check.py  prediction check over the sized cases
+# -----------------------------------------------------------------------------
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from nevsize import check, cli, fit, kit, netlist, params
+
+ROOT     = Path(__file__).parents[1]
+CASES    = ROOT / "tests" / "cases"
+RAW      = ROOT / "build" / "xschem" / "median3.spice"
+HAND     = ROOT / "design" / "params" / "median3.spice"
+FIT_FILE = ROOT / "tables" / "fit.toml"
+
+CASE_TEXT = """\
+[case]
+corner = "tt"
+seed   = 3
+
+[spec]
+vdd_v        = 3.3
+ibias_na     = 20
+load_ff      = 200
+input_low_v  = 0.8
+input_high_v = 2.5
+"""
+
+LIMITS_TEXT = """
+[limits]
+supply_na         = 250
+comparator_na     = 40
+static_error_mv   = 10
+static_sigma_mv   = 25
+tracking_error_mv = 50
+"""
+
+
+def make_case(corner: str = "tt", seed: int = 1, bias: float = 20e-9, load: float = 200e-15, **extra):
+    return check.Case("one", Path("one.toml"), check.CORNERS[corner], seed, bias, load,
+                      check.CORNERS[corner].vdd, **extra)
+
+
+def rows(inside: int, total: int) -> list[check.Row]:
+    return [check.Row(f"case{k}", "gm_in", 1.0 if k < inside else 2.0, 1.0) for k in range(total)]
+
+
+# ---- 25 % rule --------------------------------------------------------------
+
+@pytest.mark.parametrize("predicted, simulated, agrees", [
+    (1.24, 1.0, True),
+    (1.26, 1.0, False),
+    (0.76, 1.0, True),
+    (0.74, 1.0, False),
+    (1.0, 1.0 / 1.24, True),
+    (1.0, 1.0 / 1.26, False),
+])
+def test_within_25_percent(predicted, simulated, agrees):
+    assert check.within(predicted, simulated) is agrees
+
+
+@pytest.mark.parametrize("predicted, simulated, expected", [(3.0, 2.0, 1.5), (2.0, 3.0, 2.0 / 3.0)])
+def test_ratio_is_prediction_over_simulation(predicted, simulated, expected):
+    assert check.ratio(predicted, simulated) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(1.0, 0.0), (1.0, -1.0), (0.0, 1.0), (math.nan, 1.0)])
+def test_ratio_of_bad_values_fails(predicted, simulated):
+    with pytest.raises(check.CheckError):
+        check.ratio(predicted, simulated)
+
+
+# ---- share ------------------------------------------------------------------
+
+def test_share_counts_rows_within():
+    assert check.share(rows(3, 4)) == pytest.approx(0.75)
+
+
+def test_share_of_80_percent_passes():
+    assert check.passes(rows(40, 50))
+
+
+def test_share_just_below_80_percent_fails():
+    assert not check.passes(rows(39, 49))
+
+
+def test_failed_row_fails_a_good_share():
+    compared = rows(10, 10)
+    compared.append(check.Row("broken", "sigma_mv", 6.0, failure="no simulated value"))
+    assert check.share(compared) > 0.8
+    assert not check.passes(compared)
+
+
+def test_no_rows_fails():
+    with pytest.raises(check.CheckError):
+        check.share([])
+
+
+def test_summary_lists_misses_and_failures():
+    compared = rows(4, 5) + [check.Row("broken", "startup_us", 300.0, failure="start-up run: no data")]
+    text = check.summary(compared)
+    assert "miss:cases:case4:gm_in" in text
+    assert "failed:cases:broken:startup_us" in text
+    assert text.splitlines()[-1].endswith("FAIL")
+
+
+def test_missing_simulated_quantity_is_a_failure():
+    case = make_case(predicted={quantity: 1.0 for quantity in check.QUANTITIES})
+    simulated = {"gm_in": 1e-9, "gm_steer": 1e-9, "settle_us": 1.0, "startup_us": 1.0}
+    compared = {row.quantity: row for row in check.compare(case, simulated, {})}
+    assert compared["sigma_mv"].failure
+    assert compared["gm_in"].within
+
+
+# ---- measurements -----------------------------------------------------------
+
+def exponential(tau: float, start: float, before: float, after: float, stop: float, points: int = 20001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
+    return np.column_stack([time, value])
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_settling_of_an_exponential(sense):
+    tau = 5e-6
+    final = 1.65 + sense * check.STEP_V
+    data = exponential(tau, check.STEP_AT, 1.65, final, 200e-6)
+    assert check.settling(data, final) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settling_takes_the_last_exit():
+    data = exponential(5e-6, check.STEP_AT, 1.65, 1.70, 200e-6)
+    spike = (data[:, 0] > 100e-6) & (data[:, 0] < 101e-6)
+    data[spike, 1] += 1e-3
+    assert check.settling(data, 1.70) == pytest.approx(101e-6 - check.STEP_AT, abs=0.05e-6)
+
+
+def test_settling_band_edges():
+    band = check.SETTLE_BAND * check.STEP_V
+    time = np.array([0, 10e-6, 20e-6, 30e-6, 40e-6])
+    inside = np.column_stack([time, 1.70 + np.array([-0.05, -0.05, 2 * band, 0.99 * band, 0])])
+    assert check.settling(inside, 1.70) == pytest.approx(20e-6 + 10e-6 / 1.01 - check.STEP_AT, rel=1e-6)
+    past = inside.copy()
+    past[-1, 1] = 1.70 + 1.01 * band
+    with pytest.raises(check.CheckError, match="outside"):
+        check.settling(past, 1.70)
+
+
+def test_settling_without_an_exit_fails():
+    data = np.column_stack([np.linspace(0, 1e-4, 11), np.full(11, 1.70)])
+    with pytest.raises(check.CheckError, match="never leaves"):
+        check.settling(data, 1.70)
+
+
+def test_startup_from_en_rising():
+    rise = check.DISABLE_AT + check.DISABLED_FOR
+    time = np.linspace(0, rise + 600e-6, 60001)
+    value = np.where(time < rise, 0.9, np.minimum(2.4 + 0.005, 0.9 + 5.0 * (time - rise) * 1e3))
+    # 5 V/ms to within 10 mV of 2.4 V
+    expected = (2.4 - 0.010 - 0.9) / 5.0 * 1e-3
+    assert check.startup(np.column_stack([time, value])) == pytest.approx(expected, rel=1e-3)
+
+
+def test_startup_that_never_arrives_fails():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(check.CheckError, match="outside"):
+        check.startup(np.column_stack([time, np.full(101, 2.0)]))
+
+
+def test_sigma_of_known_samples():
+    values = 1.65 + 1e-3 * np.array([-2.0, 0.0, 2.0, 4.0])
+    assert check.sigma(values, 1.65) == pytest.approx(np.std([-2, 0, 2, 4], ddof=1))
+
+
+def test_sigma_of_one_sample_fails():
+    with pytest.raises(check.CheckError):
+        check.sigma([1.65], 1.65)
+
+
+# ---- garbled or missing results ---------------------------------------------
+
+def test_log_without_the_measure_fails():
+    log = "gm_steer = 8.8e-08\nfinal_v = 1.69979\n"
+    assert check.printed(log, "gm_steer") == pytest.approx(8.8e-8)
+    with pytest.raises(check.CheckError, match="no gm_in"):
+        check.printed(log, "gm_in")
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(check.CheckError):
+        check.printed("gm_in = nan\n", "gm_in")
+    with pytest.raises(check.CheckError):
+        check.printed("gm_in = 1e-7\ngm_in = 2e-7\n", "gm_in")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_empty_wrdata_file_fails(tmp_path):
+    (tmp_path / "step.txt").write_text("")
+    with pytest.raises(check.CheckError):
+        check.waveform(tmp_path / "step.txt")
+
+
+def test_missing_and_garbled_wrdata_files_fail(tmp_path):
+    with pytest.raises(check.CheckError, match="missing"):
+        check.waveform(tmp_path / "step.txt")
+    (tmp_path / "step.txt").write_text("0 1.65\n1e-6 garbled\n")
+    with pytest.raises(check.CheckError):
+        check.waveform(tmp_path / "step.txt")
+
+
+def test_run_without_measures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "run", lambda deck, folder, name: "No. of Data Rows : 1\n")
+    case = make_case()
+    for function in (check.run_step, check.run_startup, check.run_mismatch):
+        with pytest.raises(check.CheckError):
+            function(case, tmp_path / function.__name__, "models.lib")
+
+
+# ---- case files -------------------------------------------------------------
+
+def test_case_file_is_read(tmp_path):
+    path = tmp_path / "nominal.toml"
+    path.write_text(CASE_TEXT)
+    case = check.read_case(path)
+    assert (case.name, case.corner.name, case.seed) == ("nominal", "tt", 3)
+    assert case.bias == pytest.approx(20e-9) and case.load == pytest.approx(200e-15)
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="not found"):
+        check.read_case(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("text", [
+    "[case\ncorner = 'tt'\n",
+    CASE_TEXT.replace('corner = "tt"', 'corner = "nokit"'),
+    CASE_TEXT.replace("[case]", "[other]"),
+    CASE_TEXT.replace("ibias_na     = 20", "ibias_na     = 'twenty'"),
+    CASE_TEXT.replace("load_ff      = 200", "load_ff      = -200"),
+    CASE_TEXT.replace("seed   = 3", "seed   = 0"),
+])
+def test_garbled_case_file_fails(tmp_path, text):
+    path = tmp_path / "garbled.toml"
+    path.write_text(text)
+    with pytest.raises(check.CheckError):
+        check.read_case(path)
+
+
+def test_command_fails_on_missing_and_garbled_cases(tmp_path, capsys):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[case\n")
+    assert cli.main(["check", str(tmp_path / "absent.toml"), str(garbled), "--raw", str(RAW),
+                     "--work", str(tmp_path / "runs")]) == 1
+    out = capsys.readouterr().out
+    assert "FAILED" in out and "absent" in out and "garbled" in out
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    case = make_case()
+    with pytest.raises(check.CheckError, match="netlist not found"):
+        check.simulate([case], tmp_path / "median3.spice", tmp_path, 1, "models.lib")
+    assert cli.main(["check", str(CASES / "tt_20na_200ff.toml"), "--raw", str(tmp_path / "median3.spice")]) == 1
+    assert "netlist not found" in capsys.readouterr().err
+
+
+def test_cases_cover_the_ranges():
+    cases = [check.read_case(path) for path in sorted(CASES.glob("*.toml"))]
+    assert len(cases) >= 10
+    assert {case.corner.name for case in cases} == {"tt", "ss_cold", "ff_hot"}
+    assert min(case.bias for case in cases) == pytest.approx(10e-9)
+    assert max(case.bias for case in cases) == pytest.approx(40e-9)
+    assert min(case.load for case in cases) == pytest.approx(100e-15)
+    assert max(case.load for case in cases) == pytest.approx(500e-15)
+    assert len({case.seed for case in cases}) == len(cases)
+
+
+# ---- decks ------------------------------------------------------------------
+
+def test_mismatch_deck_seeds_before_reading():
+    case = make_case("ss_cold", seed=7)
+    lines = check.mismatch_deck(case, 40).splitlines()
+    assert lines.index("setseed 7") < lines.index("source circuit.cir")
+    circuit = check.mismatch_circuit(case, "models.lib", 40)
+    assert ".lib models.lib tt_mm" in circuit and ".temp -40" in circuit
+    assert circuit.count("VDD 0 median3") == 40 and " m=" not in circuit
+
+
+def test_startup_deck_switches_bias_with_en():
+    case = make_case("ff_hot", bias=40e-9, load=500e-15)
+    deck = check.startup_deck(case, "models.lib", 1e-3)
+    en = next(line for line in deck.splitlines() if line.startswith("ven"))
+    bias = next(line for line in deck.splitlines() if line.startswith("iref"))
+    times = lambda line: line.split("PWL(")[1].split()[0::2]
+    assert times(en) == times(bias)
+    assert "4e-08" in bias and "3.6" in en and "cload OUT  0 5e-13" in deck
+
+
+# ---- against a hand calculation ---------------------------------------------
+
+@pytest.fixture(scope="module")
+def hand_point(tmp_path_factory):
+    if not RAW.is_file():
+        pytest.fail(f"{RAW} is missing; run 'make netlists' first")
+    case = check.read_case(CASES / "tt_20na_200ff.toml")
+    case.values = params.read(HAND)
+    folder = tmp_path_factory.mktemp("hand")
+    (folder / "median3.spice").write_text(netlist.numeric(RAW.read_text(), case.values, str(RAW)))
+    return case, check.run_step(case, folder, str(kit.kit().model_library))
+
+
+def test_gm_in_matches_weak_inversion_law(hand_point):
+    # The tail mirrors IBIAS by w_ptail/w_nbias and both sides share it at
+    # balance. The input sources sit near 1.1 V, so n is taken at VSB = 1 V.
+    case, measured = hand_point
+    values = case.values
+    half_tail = 0.5 * case.bias * values["w_ptail"] / values["w_nbias"]
+    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_in"], 1.0)
+    hand = half_tail / (n * fit.thermal_voltage(27.0))
+    assert measured["gm_in"] == pytest.approx(hand, rel=0.10)
+
+
+def test_steering_gm_matches_weak_inversion_law(hand_point):
+    # One steering device carries half of its tail at balance, with its
+    # source near 1.9 V.
+    case, measured = hand_point
+    values = case.values
+    half_tail = 0.5 * case.bias * values["w_stail"] / values["w_nbias"]
+    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_steer"], 2.0)
+    hand = half_tail / (n * fit.thermal_voltage(27.0))
+    assert measured["gm_steer"] == pytest.approx(hand, rel=0.15)
+
+
+def rising(time, value, level):
+    k = int(np.argmax(value >= level))
+    assert k > 0, f"OUT never rises through {level} V"
+    return np.interp(level, value[k - 1:k + 1], time[k - 1:k + 1])
+
+
+@pytest.fixture(scope="module")
+def hand_startup(tmp_path_factory):
+    case = check.read_case(CASES / "tt_20na_200ff.toml")
+    case.values = params.read(HAND)
+    folder = tmp_path_factory.mktemp("hand_startup")
+    (folder / "median3.spice").write_text(netlist.numeric(RAW.read_text(), case.values, str(RAW)))
+    measured = check.run_startup(case, folder, str(kit.kit().model_library))
+    return case, measured, check.waveform(folder / "startup.txt")
+
+
+def test_startup_slew_matches_steering_current_over_load(hand_startup):
+    # One cell pulls against two on the way up, so OUT slews at Is/CL. CL is
+    # the 2 fF/um2 MIM, the load and about 45 fF of input gate per cell.
+    case, measured, data = hand_startup
+    values = case.values
+    steering = case.bias * values["w_stail"] / values["w_nbias"]
+    load = 2e-15 * values["w_comp"] * values["l_comp"] + case.load + 3 * 45e-15
+    after = data[:, 0] > check.DISABLE_AT + check.DISABLED_FOR
+    time, out = data[after, 0], data[after, 1]
+    low, high = 1.3, 2.0
+    slew = (high - low) / (rising(time, out, high) - rising(time, out, low))
+    assert slew == pytest.approx(steering / load, rel=0.15)
+    assert measured["startup_us"] > 1e6 * (check.START_TO[1] - check.START_FROM[1]) / slew
+
+
+# ---- sizing -----------------------------------------------------------------
+
+def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    calls.mkdir()
+
+    def size(spec):
+        (calls / f"{len(list(calls.iterdir()))}").write_text(spec.source)
+        return SimpleNamespace(values=params.read(HAND))
+
+    monkeypatch.setattr(check.sizer, "size", size)
+    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking: {
+        "gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 300.0, "sigma_mv": 6.0})
+    paths = []
+    for corner in ("tt", "ss_cold"):
+        paths.append(tmp_path / f"{corner}.toml")
+        paths[-1].write_text(CASE_TEXT.replace('corner = "tt"', f'corner = "{corner}"') + LIMITS_TEXT)
+    cases, failed = check.size_cases(paths, 2)
+    assert not failed and len(cases) == 2
+    assert len(list(calls.iterdir())) == 1
+    assert cases[1].predicted["gm_in"] == pytest.approx(100.0)
+
+
+def test_sizer_failure_is_a_failed_row(tmp_path, monkeypatch):
+    def size(spec):
+        raise check.sizer.SizeError("no candidate design could be evaluated")
+
+    monkeypatch.setattr(check.sizer, "size", size)
+    path = tmp_path / "nominal.toml"
+    path.write_text(CASE_TEXT + LIMITS_TEXT)
+    cases, failed = check.size_cases([path], 1)
+    assert not cases and len(failed) == len(check.QUANTITIES)
+    assert all("no candidate" in row.failure for row in failed)

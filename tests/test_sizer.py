@@ -1,0 +1,133 @@
+# -----------------------------------------------------------------------------
+# test_sizer.py  specification reader and sizer of median3
+# -----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from nevsize import cli, params, predict, sizer
+
+ROOT = Path(__file__).parents[1]
+DEFAULT = (ROOT / "spec" / "default.toml").read_text()
+
+
+@pytest.fixture(scope="module")
+def source():
+    return predict.data(str(ROOT / "tables"))
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sizer.read_spec(ROOT / "spec" / "default.toml")
+
+
+# ---- specification ----------------------------------------------------------
+
+def test_default_spec_reads(spec):
+    assert spec.ibias_na == 20 and spec.load_ff == 200 and spec.supply_na == 250
+    assert spec.startup_us == 100
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("ibias_na     = 20\n", ""), "key spec.ibias_na missing"),
+    (lambda text: text.replace("static_sigma_mv   = 25", "static_sigma_mv   = \"25\""),
+     "key limits.static_sigma_mv is not a number"),
+    (lambda text: text.replace("load_ff      = 200", "load_ff      = -200"), "key spec.load_ff must be positive"),
+    (lambda text: text.replace("[limits]", "[limit]"), "unknown section"),
+    (lambda text: text + "speed = 3\n", "unknown key limits.speed"),
+    (lambda text: text.replace("vdd_v        = 3.3", "vdd_v        = 3.3 3"), "garbled"),
+    (lambda text: text.replace("input_high_v = 2.5", "input_high_v = 3.5"), "key spec.input_high_v"),
+])
+def test_bad_spec_fails_naming_the_key(change, message):
+    with pytest.raises(sizer.SizeError, match=message):
+        sizer.parse_spec(change(DEFAULT), "bad.toml")
+
+
+def test_refused_spec_writes_nothing(tmp_path, capsys):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(DEFAULT.replace("comparator_na     = 40\n", ""))
+    output, report = tmp_path / "median3.spice", tmp_path / "report.md"
+    status = cli.main(["size", str(bad), "-o", str(output), "--report", str(report)])
+    assert status == 1
+    assert "limits.comparator_na missing" in capsys.readouterr().err
+    assert not output.exists() and not report.exists() and not output.with_suffix(".tcl").exists()
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(sizer.SizeError, match="not found"):
+        sizer.read_spec(tmp_path / "absent.toml")
+
+
+# ---- kit limits and conditions ----------------------------------------------
+
+def test_device_just_past_kit_range():
+    values = dict(sizer.FIXED, l_mirror=20.2)
+    sizer.check_kit(values)
+    with pytest.raises(sizer.SizeError, match="l_mirror = 20.25"):
+        sizer.check_kit(dict(values, l_mirror=20.25))
+    with pytest.raises(sizer.SizeError, match="w_comp = 30.5"):
+        sizer.check_kit(dict(values, w_comp=30.5))
+
+
+def test_condition_margins():
+    assert sizer.Condition("a", 9.0, 10.0, "mV").met
+    assert not sizer.Condition("a", 10.5, 10.0, "mV").met
+    assert sizer.Condition("b", 1.1, 1.0, "", "min").margin == pytest.approx(0.1)
+    assert not sizer.Condition("b", 0.9, 1.0, "", "min").met
+
+
+@pytest.mark.parametrize("currents", [(100e-9, 150e-9, 120e-9), (150e-9, 100e-9, 120e-9)])
+def test_worst_corner_taken_in_both_orders(monkeypatch, spec, source, currents):
+    real = predict.operating_point
+    supply = dict(zip(sizer.CHECK_CORNERS, currents))
+
+    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65):
+        op = real(values, ibias, load, corner_name, vdd, source, level)
+        op.currents["supply"] = supply[corner_name]
+        return op
+
+    monkeypatch.setattr(predict, "operating_point", faked)
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
+    conditions = sizer.evaluate(values, spec, source)
+    assert conditions[0].value == pytest.approx(150.0)
+
+
+def test_candidate_near_hand_point(spec, source):
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
+    assert values["w_stail"] == pytest.approx(4.5, abs=0.1)
+    assert 5.0 <= values["w_ptail"] <= 7.0
+    assert 1.8 <= values["w_pbleed"] <= 2.6
+    assert list(values) == list(sizer.ORDER)
+
+
+def test_headroom_shrinks_with_tail_current(spec, source):
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
+    more = dict(values, w_ptail=2 * values["w_ptail"], w_pbleed=2 * values["w_pbleed"])
+    assert sizer.headroom(more, spec, source) < sizer.headroom(values, spec, source)
+
+
+# ---- a reduced sizing run ---------------------------------------------------
+
+def test_size_writes_parameters_tcl_and_report(monkeypatch, tmp_path, spec):
+    monkeypatch.setattr(sizer, "STEER_NA", (9.0,))
+    monkeypatch.setattr(sizer, "GAINS", (3.0,))
+    monkeypatch.setattr(sizer, "MIM_SIDES", (30.0,))
+    monkeypatch.setattr(sizer, "MIRROR_WIDTHS", (2.0,))
+    result = sizer.size(spec, str(ROOT / "tables"))
+    written = sizer.write(result, tmp_path / "median3.spice", tmp_path / "report.md", "nevsize size")
+
+    text = written[0].read_text()
+    assert "Written by 'nevsize size' from" in text.splitlines()[3]
+    assert params.read(written[0]) == pytest.approx(result.values)
+    assert "set w_in" in written[1].read_text()
+    report = written[2].read_text()
+    assert "## Binding conditions" in report
+    assert "start-up boost, which is not built" in report
+    assert any(not condition.met and condition.name.startswith("start-up") for condition in result.conditions)
+
+
+def test_spice_writer_round_trips():
+    values = {"w_in": 25.0, "l_in": 0.5, "w_comp": 30.0}
+    text = params.spice(values, "x.spice", "sizes", ["a note"], (("pair", ("w_in", "l_in")),))
+    assert params.parse(text) == values
+    assert text.splitlines()[1] == "* x.spice  sizes"

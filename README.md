@@ -16,6 +16,22 @@ On a fresh machine, from the repository root:
 
 CI runs `.ci/run`, which installs the system packages and calls `make check`.
 
+## nevsize
+
+The sizing tool is the `nevsize` command in `.venv/bin`. Its subcommands are
+listed below, in the order of the flow.
+
+| command            | what it does |
+|--------------------|--------------|
+| `nevsize tables`   | ngspice sweeps of both g5v0d10v5 devices into `tables/*.npz` (committed) |
+| `nevsize fit`      | slope factor, I0 and Pelgrom coefficients into `tables/fit.toml` (committed) |
+| `nevsize plot`     | gm/ID and slope-factor plots in `build/plots` |
+| `nevsize size`     | sizes median3 from `spec/default.toml` or a given specification, writes `design/params/median3.spice`, `design/params/median3.tcl` and `build/size/report.md` |
+| `nevsize predict`  | predicted gm, static, tie and tracking error, slew, settling, start-up, mismatch and overshoot |
+| `nevsize check`    | sizes every case of `tests/cases`, simulates it in ngspice and compares the predictions |
+| `nevsize netlist`  | numeric netlists from the xschem output, for LVS and simulation |
+| `nevsize params`   | the Tcl copy of a parameter file for the layout scripts |
+
 ## Tools
 
 The flow needs the tools below on PATH and `PDK_ROOT` naming the folder that
