@@ -1045,7 +1045,8 @@ quantities are listed below.
        10 mV of 2.4 V.
    * - sigma_mv
      - 40 copies of median3 in one circuit, each with its own bias source and
-       load, in the tt_mm library at the case's temperature and supply, with
+       load, in the mismatch section of the case's process (tt_mm, ss_mm or
+       ff_mm) at the case's temperature and supply, with
        the inputs at (0.8, 1.65, 2.5). The σ (n − 1 weighting) of
        OUT − 1.65 V over the copies.
 
@@ -1075,9 +1076,8 @@ miss:cases:CASE:QUANTITY, and they fail the check only through the share.
 -----------
 
 The last run was made with the committed tables and fits and the netlist of
-``make netlists`` by the CI command below, on two workers, in 315 s (111 s of
-sizing and 204 s of simulation). The run before it gave the same rows in
-384 s.
+``make netlists`` by ``nevsize check --workers 5`` on this machine. CI runs the
+same check on two workers with the command below.
 
 .. code-block:: sh
 
@@ -1122,8 +1122,8 @@ Its rows are listed below.
    * - ff_hot_10na_300ff
      - sigma_mv
      - 5.48 mV
-     - 4.118 mV
-     - 1.331
+     - 3.968 mV
+     - 1.381
      - no
    * - ff_hot_15na_500ff
      - gm_in
@@ -1152,8 +1152,8 @@ Its rows are listed below.
    * - ff_hot_15na_500ff
      - sigma_mv
      - 5.527 mV
-     - 7.368 mV
-     - 0.750
+     - 7.052 mV
+     - 0.784
      - yes
    * - ff_hot_20na_200ff
      - gm_in
@@ -1182,8 +1182,8 @@ Its rows are listed below.
    * - ff_hot_20na_200ff
      - sigma_mv
      - 5.458 mV
-     - 5.56 mV
-     - 0.982
+     - 5.273 mV
+     - 1.035
      - yes
    * - ff_hot_40na_200ff
      - gm_in
@@ -1212,9 +1212,9 @@ Its rows are listed below.
    * - ff_hot_40na_200ff
      - sigma_mv
      - 5.807 mV
-     - 4.788 mV
-     - 1.213
-     - yes
+     - 4.472 mV
+     - 1.298
+     - no
    * - ss_cold_10na_500ff
      - gm_in
      - 75.66 nS
@@ -1242,8 +1242,8 @@ Its rows are listed below.
    * - ss_cold_10na_500ff
      - sigma_mv
      - 6.396 mV
-     - 8.223 mV
-     - 0.778
+     - 8.412 mV
+     - 0.760
      - yes
    * - ss_cold_20na_200ff
      - gm_in
@@ -1272,8 +1272,8 @@ Its rows are listed below.
    * - ss_cold_20na_200ff
      - sigma_mv
      - 6.212 mV
-     - 5.937 mV
-     - 1.046
+     - 6.168 mV
+     - 1.007
      - yes
    * - ss_cold_30na_300ff
      - gm_in
@@ -1302,8 +1302,8 @@ Its rows are listed below.
    * - ss_cold_30na_300ff
      - sigma_mv
      - 5.901 mV
-     - 5.228 mV
-     - 1.129
+     - 5.541 mV
+     - 1.065
      - yes
    * - ss_cold_40na_100ff
      - gm_in
@@ -1332,8 +1332,8 @@ Its rows are listed below.
    * - ss_cold_40na_100ff
      - sigma_mv
      - 6.557 mV
-     - 5.666 mV
-     - 1.157
+     - 5.898 mV
+     - 1.112
      - yes
    * - tt_10na_100ff
      - gm_in
@@ -1456,14 +1456,15 @@ Its rows are listed below.
      - 0.930
      - yes
 
-59 of the 60 quantities (98.3 %) agree, so the check passes. The one miss is
-the σ of ff_hot_10na_300ff, where 5.48 mV is predicted and 4.12 mV simulated
-(ratio 1.33). Note that the Monte Carlo of every case runs in the tt_mm
-library at the case's temperature and supply, while the other runs of an
-ff_hot case use the ff models, and that a σ read from 40 samples carries a
-sampling error of about 11 %. The cause of this miss was not investigated
-further. The predicted gm_steer lies 11 % to 12 % above the simulation in
-all four ss_cold cases, inside the tolerance. The check was not run on
+58 of the 60 quantities (96.7 %) agree, so the check passes. The two misses
+are the σ of ff_hot_10na_300ff, where 5.48 mV is predicted and 3.97 mV
+simulated (ratio 1.38), and of ff_hot_40na_200ff, where 5.81 mV is predicted
+and 4.47 mV simulated (ratio 1.30). The Monte Carlo of a case runs in the
+mismatch section of its own process (tt_mm, ss_mm or ff_mm), and a σ read
+from 40 samples carries a sampling error of about 11 %. The prediction does
+not follow the lower σ of the ff_hot cases at 10 nA and 40 nA, and the cause
+was not found. The predicted gm_steer lies 11 % to 12 % above the simulation
+in all four ss_cold cases, inside the tolerance. The check was not run on
 extracted netlists.
 
 

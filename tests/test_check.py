@@ -284,7 +284,7 @@ def test_mismatch_deck_seeds_before_reading():
     lines = check.mismatch_deck(case, 40).splitlines()
     assert lines.index("setseed 7") < lines.index("source circuit.cir")
     circuit = check.mismatch_circuit(case, "models.lib", 40)
-    assert ".lib models.lib tt_mm" in circuit and ".temp -40" in circuit
+    assert ".lib models.lib ss_mm" in circuit and ".temp -40" in circuit
     assert circuit.count("VDD 0 median3") == 40 and " m=" not in circuit
 
 

@@ -59,8 +59,7 @@ EDGE         = 10e-9
 POINTS       = 4000
 WINDOW_RATIO = 5.0
 
-# mismatch
-MC_LIBRARY = "tt_mm"
+# mismatch, in the mismatch section of the case's own process (tt_mm, ss_mm, ff_mm)
 MC_SAMPLES = 40
 MC_SEED    = 1
 
@@ -304,7 +303,7 @@ def mismatch_circuit(case: Case, library: str, samples: int) -> str:
     """One copy of median3 per sample, each with its own bias source and load."""
     corner = case.corner
     lines = [f"* nevsize check {case.name}  {samples} mismatch samples",
-             spice.header(MC_LIBRARY, corner.temperature, library).rstrip(),
+             spice.header(f"{corner.process}_mm", corner.temperature, library).rstrip(),
              ".include median3.spice",
              f"vsup VDD 0 {case.vdd:g}",
              f"ven  EN  0 {case.vdd:g}"]
