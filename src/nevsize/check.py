@@ -224,21 +224,29 @@ def vector(device: str) -> str:
     return f"@m.xdut.{BALANCED_CELL}.{device}.{NFET_MODEL}[gm]"
 
 
-def step_deck(case: Case, library: str, window: float) -> str:
+def preamble(case: Case, library: str, title: str, enable: str, bias: str) -> list[str]:
+    """Title, models, median3, supply, EN and the bias source of a transient deck."""
     corner = case.corner
-    final = TRIPLE[1] + STEP_V
-    stop = STEP_AT + window
-    tmax = stop / POINTS
-    gm_in = " + ".join(vector(device) for device in INPUT_SIDE)
-    return "\n".join([
-        f"* nevsize check {case.name}  operating point and {STEP_V * 1e3:g} mV step",
+    return [
+        f"* nevsize check {case.name}  {title}",
         spice.header(corner.process, corner.temperature, library).rstrip(),
         ".include median3.spice",
         "",
         dut(),
         f"vsup  VDD  0 {case.vdd:g}",
-        f"ven   EN   0 {case.vdd:g}",
-        f"iref  VDD  IBIAS {case.bias:.6g}",
+        f"ven   EN   0 {enable}",
+        f"iref  VDD  IBIAS {bias}",
+    ]
+
+
+def step_deck(case: Case, library: str, window: float) -> str:
+    final = TRIPLE[1] + STEP_V
+    stop = STEP_AT + window
+    tmax = stop / POINTS
+    gm_in = " + ".join(vector(device) for device in INPUT_SIDE)
+    return "\n".join([
+        *preamble(case, library, f"operating point and {STEP_V * 1e3:g} mV step",
+                  f"{case.vdd:g}", f"{case.bias:.6g}"),
         f"vin1  IN1  0 {TRIPLE[0]:g}",
         f"vin2  IN2  STEP {TRIPLE[1]:g}",
         f"vstep STEP 0 PWL(0 0 {STEP_AT:.6g} 0 {STEP_AT + EDGE:.6g} {STEP_V:g})",
@@ -269,7 +277,6 @@ def pulse(high: float, low: float) -> str:
 
 
 def startup_deck(case: Case, library: str, window: float) -> str:
-    corner = case.corner
     stop = DISABLE_AT + DISABLED_FOR + window
     tmax = stop / POINTS
     sources = []
@@ -280,14 +287,8 @@ def startup_deck(case: Case, library: str, window: float) -> str:
             sources.append(f"vin{k}  IN{k} 0 PWL(0 {before:g} {MOVE_AT:.6g} {before:g} "
                            f"{MOVE_AT + MOVE_TIME:.6g} {after:g})")
     return "\n".join([
-        f"* nevsize check {case.name}  start-up from {START_FROM[1]:g} V to {START_TO[1]:g} V",
-        spice.header(corner.process, corner.temperature, library).rstrip(),
-        ".include median3.spice",
-        "",
-        dut(),
-        f"vsup  VDD  0 {case.vdd:g}",
-        f"ven   EN   0 {pulse(case.vdd, 0.0)}",
-        f"iref  VDD  IBIAS {pulse(case.bias, 0.0)}",
+        *preamble(case, library, f"start-up from {START_FROM[1]:g} V to {START_TO[1]:g} V",
+                  pulse(case.vdd, 0.0), pulse(case.bias, 0.0)),
         *sources,
         f"cload OUT  0 {case.load:.6g}",
         "",
