@@ -18,12 +18,12 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools tables fit netlists params benches views layout test cases signoff check pending lock clean
+.PHONY: all setup tools tables fit size netlists params benches views layout test cases signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
 
-all: setup netlists layout
+all: setup size netlists layout
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -51,6 +51,12 @@ tables: $(VENV)/.installed | tools
 fit: $(VENV)/.installed | tools
 	$(NEVSIZE) fit
 	$(NEVSIZE) plot
+
+# ---- sizing -------------------------------------------------------------------
+# Sizes median3 for spec/default.toml and rewrites design/params/median3.spice.
+
+size: $(VENV)/.installed
+	$(NEVSIZE) size
 
 # ---- schematics -------------------------------------------------------------
 

@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 
 | command      | what it does |
 |--------------|--------------|
-| `make all`   | creates the Python environment in `.venv`, installs nevsize, and builds the views of median3 (numeric netlists in `build/netlist`, layout in `build/gds`) |
+| `make all`   | creates the Python environment in `.venv`, installs nevsize, sizes median3 for `spec/default.toml` (report in `build/size/report.md`) and builds its views (numeric netlists in `build/netlist`, layout in `build/gds`) |
 | `make check` | builds every netlist, bench deck and layout from source, runs the tests and the sign-off, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the system packages and calls `make check`.
