@@ -222,9 +222,9 @@ median3 has no layout yet.
      - bears on
    * - static bench (benches/static.spice)
      - error_mv, offset_mv and tie_error_mv of median3 at the five corners of
-       the limits file. The worst static error is 3.47 mV (ss_cold), mean + 3σ
-       over 40 samples at tt is 19.9 mV, and the signed offset spans −18.1 mV
-       to 18.2 mV. These hold only on the schematic until the layout and its
+       the limits file. With the sized default design the worst static error
+       is 3.38 mV (ss_cold), mean + 3σ over 40 samples at tt is 19.3 mV, and
+       the signed offset spans −17.5 mV to 17.7 mV. These hold only on the schematic until the layout and its
        extraction exist (step 6).
      - R6, R7
    * - preamplifier clamp (design/median_cell.sch)

@@ -141,10 +141,11 @@ Monte Carlo rows, which are not run yet.
 6  Static results on the schematic
 ----------------------------------------------------------------------------
 
-The static testbench was run on the median3 schematic with these sizes by
-``signoff sim signoff/prefilter.toml static --schematic``, at the five corners
-of the limits file and over 40 mismatch samples at tt. Its figures are listed
-below.
+The static testbench was run on the median3 schematic with the hand sizes
+(bleed reference 2.2 µm) by ``signoff sim signoff/prefilter.toml static
+--schematic``, at the five corners of the limits file and over 40 mismatch
+samples at tt. Its figures are listed below. The sized design of the sign-off
+run in CI gives 3.38 mV, 19.3 mV, −17.5 mV to 17.7 mV and 20.2 mV.
 
 .. list-table::
    :header-rows: 1
