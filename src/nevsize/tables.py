@@ -8,6 +8,7 @@ import tempfile
 import threading
 import zipfile
 import zlib
+from collections import OrderedDict
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -262,6 +263,9 @@ TINY = 1e-30
 # model's gm/ID there climbs past 1/UT.
 DENSITY_FLOOR = 1e-12
 
+# curves kept per table
+CURVE_CACHE = 512
+
 
 @dataclass
 class Curve:
@@ -287,7 +291,9 @@ class Table:
         self.curves = RegularGridInterpolator(
             [axis if axis.size > 1 else np.array([axis[0], axis[0] + 1.0]) for axis in points],
             self.pad(stacked), method="linear", bounds_error=False, fill_value=None)
-        self.cache: dict[tuple, Curve] = {}
+        self.cache: OrderedDict[tuple, Curve] = OrderedDict()
+        self.vgs = self.axes["vgs"].copy()
+        self.vgs.flags.writeable = False
 
     @property
     def device(self) -> str:
@@ -323,9 +329,11 @@ class Table:
         point = (self.check("temp", temp), float(np.log(self.check("length", length, "L"))),
                  self.check("vsb", vsb, "VSB"), self.check("vds", vds, "VDS"))
 
-        # The sizer asks for the same few curves many thousand times, so each is
-        # interpolated once and kept read-only.
+        # The sizer asks for the same curves many times in a row, so the most
+        # recent ones are kept read-only. The cache is bounded because a sizing
+        # run visits thousands of distinct bias points.
         if point in self.cache:
+            self.cache.move_to_end(point)
             return self.cache[point]
         stacked = self.curves(np.array(point))[0]
         values = {}
@@ -333,9 +341,9 @@ class Table:
             column = stacked[:, position]
             values[quantity] = np.exp(column) if quantity in LOGARITHMIC else column
             values[quantity].flags.writeable = False
-        vgs = self.axes["vgs"].copy()
-        vgs.flags.writeable = False
-        self.cache[point] = Curve(vgs, values)
+        self.cache[point] = Curve(self.vgs, values)
+        if len(self.cache) > CURVE_CACHE:
+            self.cache.popitem(last=False)
         return self.cache[point]
 
     def point(self, vgs: float, length: float, vds: float, vsb: float = 0.0,
