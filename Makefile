@@ -18,7 +18,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools tables fit size netlists params benches views layout test cases signoff check pending lock clean
+.PHONY: all setup tools tables fit size resize netlists params benches views layout test cases signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
@@ -53,10 +53,22 @@ fit: $(VENV)/.installed | tools
 	$(NEVSIZE) plot
 
 # ---- sizing -------------------------------------------------------------------
-# Sizes median3 for spec/default.toml and rewrites design/params/median3.spice.
+# Sizes median3 for spec/default.toml and rewrites design/params/median3.spice
+# and its Tcl copy. Status 3 of 'nevsize size' (a binding limit missed) does not
+# stop make, because the default design misses start-up until the start-up boost
+# is built. The files are written and the misses printed all the same, and an
+# error (status 1 or 2) still stops make.
 
 size: $(VENV)/.installed
-	$(NEVSIZE) size
+	$(NEVSIZE) size || test $$? -eq 3
+	$(NEVSIZE) params $(PARAMS) -o $(PARAMS:.spice=.tcl)
+
+# fresh sizing for the sign-off's comparison with the committed parameter file
+resize: build/params/median3.spice
+
+build/params/median3.spice: spec/default.toml signoff/prefilter.limits.toml tables/fit.toml $(wildcard tables/*.npz) \
+                            $(wildcard src/nevsize/*.py) $(VENV)/.installed
+	$(NEVSIZE) size -o $@ --report build/size/report.md || test $$? -eq 3
 
 # ---- schematics -------------------------------------------------------------
 
@@ -108,14 +120,14 @@ test: $(VENV)/.installed
 cases: build/xschem/median3.spice $(VENV)/.installed | tools
 	$(NEVSIZE) check --workers 2
 
-signoff: netlists params layout benches | tools
+signoff: netlists params resize layout benches | tools
 	signoff run signoff/prefilter.toml
 
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: netlists params layout benches test cases
+check: netlists params resize layout benches test cases
 	@status=0; signoff run signoff/prefilter.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

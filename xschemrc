@@ -2,7 +2,10 @@
 # xschemrc  xschem setup for the nevsize schematics
 # -----------------------------------------------------------------------------
 
-if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "xschemrc: PDK_ROOT is not set, so the sky130A symbols cannot be found"
+    exit 1
+}
 if {![info exists env(PDK)]} {set env(PDK) sky130A}
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 

@@ -43,7 +43,6 @@ C {devices/capa.sym} 600 -80 0 0 {name=CL value="200f"}
 N 600 -110 600 -130 {lab=OUT}
 C {devices/lab_pin.sym} 600 -130 1 0 {name=l20 lab=OUT}
 C {devices/gnd.sym} 600 -50 0 0 {name=l21 lab=0}
-C {sky130_fd_pr/corner.sym} -500 80 0 0 {name=CORNER only_toplevel=true corner=tt}
 C {devices/code_shown.sym} -300 60 0 0 {name=SUPPLY only_toplevel=true place=header
 value=".param vdd=3.3"}
 C {devices/code_shown.sym} -300 140 0 0 {name=SIZES only_toplevel=true place=header

@@ -5,19 +5,13 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/median_cell.tcl
 
 # ---- device sizes (um) ------------------------------------------------------
-set w_in      25      ; set l_in      0.5
-set w_load    2       ; set l_load    2
-set w_bleed   2       ; set l_bleed   16
-set w_clamp   0.42    ; set l_clamp   4
-set w_steer   4       ; set l_steer   1
-set w_ptail   6       ; set w_stail   4.5     ; set l_tail    4
-set w_switch  1       ; set l_switch  0.5
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set sizes [file join $root design params median3.tcl]
-if {[file exists $sizes]} {
-    source $sizes
+if {![file exists $sizes]} {
+    puts stderr "median_cell.tcl: design/params/median3.tcl not found"
+    exit 1
 }
+source $sizes
 
 # ---- layout constants (um) --------------------------------------------------
 set cell        median_cell

@@ -2,19 +2,21 @@
 # test_check.py  prediction check over the sized cases
 # -----------------------------------------------------------------------------
 import math
+import tempfile
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from nevsize import check, cli, fit, kit, netlist, params
+from nevsize import check, cli, corners, fit, kit, netlist, params
 
 ROOT     = Path(__file__).parents[1]
 CASES    = ROOT / "tests" / "cases"
 RAW      = ROOT / "build" / "xschem" / "median3.spice"
 HAND     = ROOT / "design" / "params" / "median3.spice"
 FIT_FILE = ROOT / "tables" / "fit.toml"
+LIMITS   = ROOT / "signoff" / "prefilter.limits.toml"
 
 CASE_TEXT = """\
 [case]
@@ -40,12 +42,19 @@ tracking_error_mv = 50
 
 
 def make_case(corner: str = "tt", seed: int = 1, bias: float = 20e-9, load: float = 200e-15, **extra):
-    return check.Case("one", Path("one.toml"), check.CORNERS[corner], seed, bias, load,
-                      check.CORNERS[corner].vdd, **extra)
+    where = corners.read(LIMITS)[corner]
+    return check.Case("one", Path("one.toml"), where, seed, bias, load, where.vdd, **extra)
 
 
 def rows(inside: int, total: int) -> list[check.Row]:
     return [check.Row(f"case{k}", "gm_in", 1.0 if k < inside else 2.0, 1.0) for k in range(total)]
+
+
+def every_quantity(cases: int, inside: dict | None = None) -> list[check.Row]:
+    """Rows of every quantity over the cases; inside gives how many agree, all by default."""
+    inside = inside or {}
+    return [check.Row(f"case{k}", quantity, 1.0 if k < inside.get(quantity, cases) else 2.0, 1.0)
+            for k in range(cases) for quantity in check.QUANTITIES]
 
 
 # ---- 25 % rule --------------------------------------------------------------
@@ -79,32 +88,85 @@ def test_share_counts_rows_within():
     assert check.share(rows(3, 4)) == pytest.approx(0.75)
 
 
-def test_share_of_80_percent_passes():
-    assert check.passes(rows(40, 50))
+@pytest.mark.parametrize("quantity", check.QUANTITIES)
+def test_quantity_at_80_percent_passes(quantity):
+    compared = every_quantity(5, {quantity: 4})
+    assert check.shares(compared)[quantity] == (4, 5)
+    assert check.passes(compared)
 
 
-def test_share_just_below_80_percent_fails():
-    assert not check.passes(rows(39, 49))
+@pytest.mark.parametrize("inside, total", [(3, 4), (7, 9), (39, 49)])
+@pytest.mark.parametrize("quantity", check.QUANTITIES)
+def test_quantity_just_below_80_percent_fails(quantity, inside, total):
+    compared = every_quantity(total, {quantity: inside})
+    assert check.share(compared) > check.SHARE
+    assert not check.passes(compared)
+
+
+@pytest.mark.parametrize("quantity", check.QUANTITIES)
+def test_one_quantity_wrong_in_every_case_fails(quantity):
+    # The pooled share of the other four quantities still reaches 80 %.
+    compared = every_quantity(12, {quantity: 0})
+    assert check.share(compared) >= check.SHARE
+    assert not check.passes(compared)
+    text = check.summary(compared)
+    assert sum(line.startswith("  miss:cases:") and line.split()[0].endswith(f":{quantity}")
+               for line in text.splitlines()) == 12
+    line = next(line for line in text.splitlines() if f"share:{quantity} " in line)
+    assert "0 of 12" in line and line.endswith("FAIL")
+    assert text.splitlines()[-1] == "nevsize check: FAIL"
+
+
+@pytest.mark.parametrize("quantity", check.QUANTITIES)
+def test_missing_quantity_rows_fail(quantity):
+    compared = [row for row in every_quantity(10) if row.quantity != quantity]
+    assert check.share(compared) == 1.0
+    assert not check.passes(compared)
+    line = next(line for line in check.summary(compared).splitlines() if f"share:{quantity} " in line)
+    assert "no cases" in line and line.endswith("FAIL")
 
 
 def test_failed_row_fails_a_good_share():
-    compared = rows(10, 10)
+    compared = every_quantity(10)
     compared.append(check.Row("broken", "sigma_mv", 6.0, failure="no simulated value"))
-    assert check.share(compared) > 0.8
+    assert all(inside / total > 0.8 for inside, total in check.shares(compared).values())
     assert not check.passes(compared)
 
 
 def test_no_rows_fails():
     with pytest.raises(check.CheckError):
         check.share([])
+    assert not check.passes([])
+
+
+def test_summary_prints_each_share_and_the_verdict():
+    text = check.summary(every_quantity(5, {"settle_us": 4}))
+    shares = [line for line in text.splitlines() if line.startswith("nevsize check: share:")]
+    assert [line.split()[2].removeprefix("share:") for line in shares] == list(check.QUANTITIES)
+    assert all(line.endswith("pass") for line in shares)
+    assert "4 of 5" in next(line for line in shares if "share:settle_us" in line)
+    assert "miss:cases:case4:settle_us" in text
+    assert text.splitlines()[-1] == "nevsize check: PASS"
 
 
 def test_summary_lists_misses_and_failures():
-    compared = rows(4, 5) + [check.Row("broken", "startup_us", 300.0, failure="start-up run: no data")]
+    compared = every_quantity(5, {"gm_in": 4})
+    compared.append(check.Row("broken", "startup_us", 300.0, failure="start-up run: no data"))
     text = check.summary(compared)
     assert "miss:cases:case4:gm_in" in text
     assert "failed:cases:broken:startup_us" in text
     assert text.splitlines()[-1].endswith("FAIL")
+
+
+def test_markdown_report_holds_shares_table_and_misses():
+    compared = every_quantity(5, {"sigma_mv": 3})
+    text = check.markdown(compared, 5)
+    assert text.startswith("# Prediction check of median3")
+    assert "| sigma_mv | 3 | 5 | 60.0 % | FAIL |" in text
+    assert "| gm_in | 5 | 5 | 100.0 % | pass |" in text
+    assert "| case4 | sigma_mv | 2 | 1 | mV | 2.000 | no |" in text
+    assert "- `miss:cases:case3:sigma_mv" in text
+    assert text.rstrip().endswith("FAIL")
 
 
 def test_missing_simulated_quantity_is_a_failure():
@@ -224,9 +286,53 @@ def test_run_without_measures_fails(tmp_path, monkeypatch):
 def test_case_file_is_read(tmp_path):
     path = tmp_path / "nominal.toml"
     path.write_text(CASE_TEXT)
-    case = check.read_case(path)
+    case = check.read_case(path, LIMITS)
     assert (case.name, case.corner.name, case.seed) == ("nominal", "tt", 3)
     assert case.bias == pytest.approx(20e-9) and case.load == pytest.approx(200e-15)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "sf", "fs"])
+def test_case_takes_every_corner_of_the_limits_file(tmp_path, corner):
+    path = tmp_path / "nominal.toml"
+    path.write_text(CASE_TEXT.replace('corner = "tt"', f'corner = "{corner}"'))
+    case = check.read_case(path, LIMITS)
+    assert case.corner == corners.read(LIMITS)[corner]
+    assert case.vdd == pytest.approx(case.corner.vdd)
+
+
+def test_case_corner_comes_from_the_given_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.1\ntemp = 27\n')
+    path = tmp_path / "nominal.toml"
+    path.write_text(CASE_TEXT)
+    assert check.read_case(path, limits).vdd == pytest.approx(3.1)
+    path.write_text(CASE_TEXT.replace('corner = "tt"', 'corner = "fs"'))
+    with pytest.raises(check.CheckError, match="'fs' is not one of tt"):
+        check.read_case(path, limits)
+
+
+def test_case_with_its_own_corner(tmp_path):
+    path = tmp_path / "cold_low.toml"
+    path.write_text(CASE_TEXT.replace('corner = "tt"', 'process = "ss"\nvdd = 3.0\ntemp = -40\nres = "high"')
+                    .replace("vdd_v        = 3.3", "vdd_v        = 3.0"))
+    case = check.read_case(path, LIMITS)
+    assert case.corner == corners.Corner("cold_low", "ss", 3.0, -40.0, "high", None)
+    assert case.vdd == pytest.approx(3.0 * 3.0 / 3.3)
+    assert ".lib models.lib ss_mm" in check.mismatch_circuit(case, "models.lib", 2)
+
+
+@pytest.mark.parametrize("change, message", [
+    ('corner = "tt"\nprocess = "ss"', "gives a corner and process"),
+    ('process = "ss"\nvdd = 3.0', "no temp"),
+    ('process = "nokit"\nvdd = 3.0\ntemp = 27', "process 'nokit'"),
+    ('process = "ss"\nvdd = 3.0\ntemp = 100', "outside the tables"),
+    ('process = "ss"\nvdd = "high"\ntemp = 27', "vdd is not a number"),
+])
+def test_bad_own_corner_fails(tmp_path, change, message):
+    path = tmp_path / "own.toml"
+    path.write_text(CASE_TEXT.replace('corner = "tt"', change))
+    with pytest.raises(check.CheckError, match=message):
+        check.read_case(path, LIMITS)
 
 
 def test_missing_case_file_fails(tmp_path):
@@ -258,6 +364,42 @@ def test_command_fails_on_missing_and_garbled_cases(tmp_path, capsys):
     assert "FAILED" in out and "absent" in out and "garbled" in out
 
 
+def test_no_empty_run_folder_is_left(tmp_path, monkeypatch, capsys):
+    temporary = tmp_path / "temporary"
+    temporary.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(temporary))
+    raw = tmp_path / "median3.spice"
+    raw.write_text("* median3\n")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[case\n")
+    report = tmp_path / "report" / "check.md"
+    assert cli.main(["check", str(garbled), "--raw", str(raw), "--report", str(report)]) == 1
+    out = capsys.readouterr().out
+    assert f"runs in {temporary}" in out and "nothing was simulated" in out
+    assert not any(temporary.iterdir())
+    text = report.read_text()
+    assert "failed:cases:garbled:gm_in" in text and text.rstrip().endswith("FAIL")
+
+
+def test_given_run_folder_is_kept(tmp_path, capsys):
+    raw = tmp_path / "median3.spice"
+    raw.write_text("* median3\n")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[case\n")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    assert cli.main(["check", str(garbled), "--raw", str(raw), "--work", str(runs)]) == 1
+    assert runs.is_dir() and "nothing was simulated" not in capsys.readouterr().out
+
+
+def test_missing_limits_file_fails(tmp_path, capsys):
+    raw = tmp_path / "median3.spice"
+    raw.write_text("* median3\n")
+    assert cli.main(["check", str(CASES / "tt_20na_200ff.toml"), "--raw", str(raw),
+                     "--limits", str(tmp_path / "absent.toml")]) == 1
+    assert "limits file not found" in capsys.readouterr().err
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     case = make_case()
     with pytest.raises(check.CheckError, match="netlist not found"):
@@ -266,14 +408,17 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "netlist not found" in capsys.readouterr().err
 
 
-def test_cases_cover_the_ranges():
-    cases = [check.read_case(path) for path in sorted(CASES.glob("*.toml"))]
-    assert len(cases) >= 10
-    assert {case.corner.name for case in cases} == {"tt", "ss_cold", "ff_hot"}
+def test_cases_cover_the_corners_and_ranges():
+    cases = [check.read_case(path, LIMITS) for path in sorted(CASES.glob("*.toml"))]
+    assert len(cases) >= 17
+    assert set(corners.read(LIMITS)) <= {case.corner.name for case in cases}
+    assert any(case.corner.name == case.name for case in cases)
     assert min(case.bias for case in cases) == pytest.approx(10e-9)
     assert max(case.bias for case in cases) == pytest.approx(40e-9)
     assert min(case.load for case in cases) == pytest.approx(100e-15)
-    assert max(case.load for case in cases) == pytest.approx(500e-15)
+    assert max(case.load for case in cases) == pytest.approx(1000e-15)
+    points = {(round(case.bias * 1e9), round(case.load * 1e15)) for case in cases}
+    assert {(10, 1000), (40, 100)} <= points
     assert len({case.seed for case in cases}) == len(cases)
 
 
@@ -370,7 +515,7 @@ def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
     calls = tmp_path / "calls"
     calls.mkdir()
 
-    def size(spec):
+    def size(spec, **options):
         (calls / f"{len(list(calls.iterdir()))}").write_text(spec.source)
         return SimpleNamespace(values=params.read(HAND))
 
@@ -381,19 +526,19 @@ def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
     for corner in ("tt", "ss_cold"):
         paths.append(tmp_path / f"{corner}.toml")
         paths[-1].write_text(CASE_TEXT.replace('corner = "tt"', f'corner = "{corner}"') + LIMITS_TEXT)
-    cases, failed = check.size_cases(paths, 2)
+    cases, failed = check.size_cases(paths, 2, LIMITS)
     assert not failed and len(cases) == 2
     assert len(list(calls.iterdir())) == 1
     assert cases[1].predicted["gm_in"] == pytest.approx(100.0)
 
 
 def test_sizer_failure_is_a_failed_row(tmp_path, monkeypatch):
-    def size(spec):
+    def size(spec, **options):
         raise check.sizer.SizeError("no candidate design could be evaluated")
 
     monkeypatch.setattr(check.sizer, "size", size)
     path = tmp_path / "nominal.toml"
     path.write_text(CASE_TEXT + LIMITS_TEXT)
-    cases, failed = check.size_cases([path], 1)
+    cases, failed = check.size_cases([path], 1, LIMITS)
     assert not cases and len(failed) == len(check.QUANTITIES)
     assert all("no candidate" in row.failure for row in failed)

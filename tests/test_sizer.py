@@ -9,6 +9,7 @@ from nevsize import cli, params, predict, sizer
 
 ROOT = Path(__file__).parents[1]
 DEFAULT = (ROOT / "spec" / "default.toml").read_text()
+LIMITS = ROOT / "signoff" / "prefilter.limits.toml"
 
 
 @pytest.fixture(scope="module")
@@ -76,20 +77,40 @@ def test_condition_margins():
     assert not sizer.Condition("b", 0.9, 1.0, "", "min").met
 
 
-@pytest.mark.parametrize("currents", [(100e-9, 150e-9, 120e-9), (150e-9, 100e-9, 120e-9)])
+@pytest.mark.parametrize("currents", [(100e-9, 150e-9, 120e-9, 110e-9, 130e-9),
+                                      (150e-9, 100e-9, 120e-9, 110e-9, 130e-9),
+                                      (100e-9, 110e-9, 120e-9, 130e-9, 150e-9),
+                                      (100e-9, 110e-9, 120e-9, 150e-9, 130e-9)])
 def test_worst_corner_taken_in_both_orders(monkeypatch, spec, source, currents):
     real = predict.operating_point
-    supply = dict(zip(sizer.CHECK_CORNERS, currents))
+    where = sizer.corner_set(LIMITS)
+    supply = dict(zip(where, currents))
 
     def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65):
         op = real(values, ibias, load, corner_name, vdd, source, level)
-        op.currents["supply"] = supply[corner_name]
+        op.currents["supply"] = supply[op.corner.name]
         return op
 
     monkeypatch.setattr(predict, "operating_point", faked)
     values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
-    conditions = sizer.evaluate(values, spec, source)
+    conditions = sizer.evaluate(values, spec, source, where=where)
     assert conditions[0].value == pytest.approx(150.0)
+
+
+def test_every_corner_of_the_limits_file_is_evaluated(monkeypatch, spec, source):
+    real = predict.operating_point
+    seen = []
+
+    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65):
+        op = real(values, ibias, load, corner_name, vdd, source, level)
+        seen.append((op.corner.name, op.vdd))
+        return op
+
+    monkeypatch.setattr(predict, "operating_point", faked)
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
+    sizer.evaluate(values, spec, source, where=sizer.corner_set(LIMITS))
+    assert {name for name, _ in seen} == {"tt", "ss_cold", "ff_hot", "sf", "fs"}
+    assert ("ff_hot", pytest.approx(3.6)) in seen
 
 
 def test_candidate_near_hand_point(spec, source):
@@ -108,7 +129,7 @@ def test_headroom_shrinks_with_tail_current(spec, source):
 
 # ---- a reduced sizing run ---------------------------------------------------
 
-def test_size_writes_parameters_tcl_and_report(monkeypatch, tmp_path, spec):
+def test_size_writes_parameters_and_report(monkeypatch, tmp_path, spec):
     monkeypatch.setattr(sizer, "STEER_NA", (9.0,))
     monkeypatch.setattr(sizer, "GAINS", (3.0,))
     monkeypatch.setattr(sizer, "MIM_SIDES", (30.0,))
@@ -116,11 +137,13 @@ def test_size_writes_parameters_tcl_and_report(monkeypatch, tmp_path, spec):
     result = sizer.size(spec, str(ROOT / "tables"))
     written = sizer.write(result, tmp_path / "median3.spice", tmp_path / "report.md", "nevsize size")
 
+    # the Tcl copy is written by 'nevsize params' alone
+    assert written == [tmp_path / "median3.spice", tmp_path / "report.md"]
+    assert not (tmp_path / "median3.tcl").exists()
     text = written[0].read_text()
     assert "Written by 'nevsize size' from" in text.splitlines()[3]
     assert params.read(written[0]) == pytest.approx(result.values)
-    assert "set w_in" in written[1].read_text()
-    report = written[2].read_text()
+    report = written[1].read_text()
     assert "## Binding conditions" in report
     assert "start-up boost, which is not built" in report
     assert any(not condition.met and condition.name.startswith("start-up") for condition in result.conditions)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import tomli_w
 
-from . import kit, netlist, predict, sizer, spice
+from . import corners, kit, netlist, predict, sizer, spice
 
 
 class CheckError(Exception):
@@ -64,30 +64,16 @@ MC_SAMPLES = 40
 MC_SEED    = 1
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-
-
-# The corner supply is scaled by vdd_v/3.3 of the case, as the predictor does.
-NOMINAL_VDD = 3.3
-CORNERS = {
-    "tt":      Corner("tt", "tt", 3.3, 27.0),
-    "ss_cold": Corner("ss_cold", "ss", 3.0, -40.0),
-    "ff_hot":  Corner("ff_hot", "ff", 3.6, 85.0),
-}
-
-
 # ---- cases ------------------------------------------------------------------
+
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
+
 
 @dataclass
 class Case:
     name: str
     path: Path
-    corner: Corner
+    corner: corners.Corner
     seed: int
     bias: float
     load: float
@@ -97,8 +83,12 @@ class Case:
     predicted: dict = field(default_factory=dict)
 
 
-def read_case(path) -> Case:
-    """Corner, seed, bias and load of one case file; the sizer reads the rest."""
+def read_case(path, limits=corners.LIMITS) -> Case:
+    """Corner, seed, bias and load of one case file; the sizer reads the rest.
+
+    The corner is either named from the limits file or given whole by its
+    process, vdd and temp, and then carries the name of the case.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"case file not found: {path}")
@@ -110,12 +100,10 @@ def read_case(path) -> Case:
     table = content.get("case")
     if not isinstance(table, dict):
         raise CheckError(f"{path}: no [case] table")
-    unknown = set(table) - {"corner", "seed"}
+    unknown = set(table) - {"corner", "seed", *CORNER_KEYS}
     if unknown:
         raise CheckError(f"{path}: unknown key {sorted(unknown)[0]} in [case]")
-    corner = table.get("corner")
-    if corner not in CORNERS:
-        raise CheckError(f"{path}: corner {corner!r} is not one of {', '.join(CORNERS)}")
+    corner = case_corner(path, table, limits)
     seed = table.get("seed", MC_SEED)
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
         raise CheckError(f"{path}: seed must be a positive integer")
@@ -131,10 +119,29 @@ def read_case(path) -> Case:
     if bias <= 0 or load <= 0:
         raise CheckError(f"{path}: ibias_na and load_ff must be positive")
     try:
-        vdd = CORNERS[corner].vdd * float(spec.get("vdd_v", NOMINAL_VDD)) / NOMINAL_VDD
+        vdd = corners.supply(corner, float(spec.get("vdd_v", corners.NOMINAL_VDD)))
     except (TypeError, ValueError):
         raise CheckError(f"{path}: vdd_v must be a number") from None
-    return Case(path.stem, path, CORNERS[corner], seed, bias, load, vdd)
+    return Case(path.stem, path, corner, seed, bias, load, vdd)
+
+
+def case_corner(path: Path, table: dict, limits) -> corners.Corner:
+    own = {key: table[key] for key in CORNER_KEYS if key in table}
+    try:
+        if "corner" in table:
+            if own:
+                raise CheckError(f"{path}: [case] gives a corner and {sorted(own)[0]}; give one or the other")
+            found = corners.read(limits)
+            if table["corner"] not in found:
+                raise CheckError(f"{path}: corner {table['corner']!r} is not one of {', '.join(found)} "
+                                 f"in {limits}")
+            return found[table["corner"]]
+        missing = [key for key in ("process", "vdd", "temp") if key not in own]
+        if missing:
+            raise CheckError(f"{path}: [case] needs a corner, or process, vdd and temp (no {missing[0]})")
+        return corners.make(path.stem, **own, source=str(path))
+    except corners.CornerError as error:
+        raise CheckError(str(error)) from None
 
 
 def case_files(arguments) -> list[Path]:
@@ -155,11 +162,11 @@ def spec_text(case: Case) -> str:
     return tomli_w.dumps({name: table for name, table in content.items() if name != "case"})
 
 
-def size_spec(text: str, source: str) -> tuple:
+def size_spec(text: str, source: str, limits=corners.LIMITS) -> tuple:
     """Device parameters for one specification, or the reason there are none."""
     try:
         spec = sizer.parse_spec(text, source)
-        result = sizer.size(spec)
+        result = sizer.size(spec, limits=limits)
         return spec, {name.lower(): float(value) for name, value in result.values.items()}, ""
     except Exception as error:
         return None, None, f"{type(error).__name__}: {error}"
@@ -168,7 +175,7 @@ def size_spec(text: str, source: str) -> tuple:
 def predict_case(case: Case) -> tuple:
     """Predicted quantities of a sized case in display units, or the reason there are none."""
     try:
-        figures = predict.predict(case.values, case.spec, case.corner.name, tracking=False)
+        figures = predict.predict(case.values, case.spec, case.corner, tracking=False)
         missing = [quantity for quantity in QUANTITIES if quantity not in figures]
         if missing:
             return None, f"the predictor gives no {missing[0]}"
@@ -177,7 +184,7 @@ def predict_case(case: Case) -> tuple:
         return None, f"{type(error).__name__}: {error}"
 
 
-def size_cases(paths: list[Path], workers: int) -> tuple[list[Case], list]:
+def size_cases(paths: list[Path], workers: int, limits=corners.LIMITS) -> tuple[list[Case], list]:
     """Read, size and predict every case; cases that share a specification are sized once.
 
     The sizer is pure Python, so the work is spread over processes, not threads.
@@ -185,7 +192,7 @@ def size_cases(paths: list[Path], workers: int) -> tuple[list[Case], list]:
     cases, rows = [], []
     for path in paths:
         try:
-            case = read_case(path)
+            case = read_case(path, limits)
             cases.append((case, spec_text(case)))
         except CheckError as error:
             rows += [Row(Path(path).stem, quantity, failure=str(error)) for quantity in QUANTITIES]
@@ -193,7 +200,7 @@ def size_cases(paths: list[Path], workers: int) -> tuple[list[Case], list]:
     texts = list(dict.fromkeys(text for _, text in cases))
     sources = [next(str(case.path) for case, text in cases if text == key) for key in texts]
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(texts) or 1))) as pool:
-        designs = dict(zip(texts, pool.map(size_spec, texts, sources)))
+        designs = dict(zip(texts, pool.map(size_spec, texts, sources, [limits] * len(texts))))
         sized = []
         for case, text in cases:
             spec, values, failure = designs[text]
@@ -229,7 +236,7 @@ def preamble(case: Case, library: str, title: str, enable: str, bias: str) -> li
     corner = case.corner
     return [
         f"* nevsize check {case.name}  {title}",
-        spice.header(corner.process, corner.temperature, library).rstrip(),
+        spice.header(corner.process, corner.temp, library).rstrip(),
         ".include median3.spice",
         "",
         dut(),
@@ -304,7 +311,7 @@ def mismatch_circuit(case: Case, library: str, samples: int) -> str:
     """One copy of median3 per sample, each with its own bias source and load."""
     corner = case.corner
     lines = [f"* nevsize check {case.name}  {samples} mismatch samples",
-             spice.header(f"{corner.process}_mm", corner.temperature, library).rstrip(),
+             spice.header(f"{corner.process}_mm", corner.temp, library).rstrip(),
              ".include median3.spice",
              f"vsup VDD 0 {case.vdd:g}",
              f"ven  EN  0 {case.vdd:g}"]
@@ -490,8 +497,26 @@ def share(rows: list[Row]) -> float:
     return sum(row.within for row in rows) / len(rows)
 
 
+def shares(rows: list[Row]) -> dict[str, tuple[int, int]]:
+    """Rows within the tolerance and rows in all, for each quantity."""
+    return {quantity: (sum(row.within for row in rows if row.quantity == quantity),
+                       sum(row.quantity == quantity for row in rows))
+            for quantity in QUANTITIES}
+
+
+def quantity_passes(inside: int, total: int, limit: float = SHARE) -> bool:
+    return total > 0 and inside / total >= limit
+
+
 def passes(rows: list[Row], limit: float = SHARE) -> bool:
-    return not any(row.failure for row in rows) and share(rows) >= limit
+    """Every row was checked, and each quantity on its own reaches the share.
+
+    A pooled share would let one quantity be wrong in every case while the
+    others carry the total above the limit.
+    """
+    if any(row.failure for row in rows):
+        return False
+    return all(quantity_passes(inside, total, limit) for inside, total in shares(rows).values())
 
 
 def compare(case: Case, simulated: dict, failures: dict) -> list[Row]:
@@ -530,19 +555,78 @@ def table(rows: list[Row]) -> str:
     return "\n".join(lines)
 
 
+def share_lines(rows: list[Row], limit: float = SHARE) -> list[str]:
+    width = max(len(quantity) for quantity in QUANTITIES)
+    lines = []
+    for quantity, (inside, total) in shares(rows).items():
+        verdict = "pass" if quantity_passes(inside, total, limit) else "FAIL"
+        if total:
+            lines.append(f"share:{quantity:<{width}}  {inside:>3} of {total:<3} "
+                         f"({100 * inside / total:5.1f} %)  {verdict}")
+        else:
+            lines.append(f"share:{quantity:<{width}}  no cases            {verdict}")
+    return lines
+
+
+def miss_lines(rows: list[Row]) -> list[str]:
+    return [f"miss:cases:{row.case}:{row.quantity}  predicted {row.predicted:.4g} {UNITS[row.quantity]}, "
+            f"simulated {row.simulated:.4g} {UNITS[row.quantity]}, ratio {row.ratio:.3f}"
+            for row in rows if not row.within and not row.failure]
+
+
+def failure_lines(rows: list[Row]) -> list[str]:
+    return [f"failed:cases:{row.case}:{row.quantity}  {row.failure}" for row in rows if row.failure]
+
+
 def summary(rows: list[Row], limit: float = SHARE) -> str:
-    inside = sum(row.within for row in rows)
-    lines = [f"nevsize check: {inside} of {len(rows)} quantities within {TOLERANCE:.0%} "
-             f"({share(rows):.1%}), at least {limit:.0%} required"]
-    misses = [row for row in rows if not row.within and not row.failure]
-    failed = [row for row in rows if row.failure]
-    lines.append(f"nevsize check: {len(misses)} misses" + (":" if misses else ""))
-    lines += [f"  miss:cases:{row.case}:{row.quantity}  predicted {row.predicted:.4g} {UNITS[row.quantity]}, "
-              f"simulated {row.simulated:.4g} {UNITS[row.quantity]}, ratio {row.ratio:.3f}" for row in misses]
+    lines = [f"nevsize check: each quantity needs {100 * limit:.0f} % of its cases within {100 * TOLERANCE:.0f} %"]
+    lines += [f"nevsize check: {line}" for line in share_lines(rows, limit)]
+    missed, failed = miss_lines(rows), failure_lines(rows)
+    lines.append(f"nevsize check: {len(missed)} misses" + (":" if missed else ""))
+    lines += [f"  {line}" for line in missed]
     if failed:
         lines.append(f"nevsize check: {len(failed)} quantities could not be checked:")
-        lines += [f"  failed:cases:{row.case}:{row.quantity}  {row.failure}" for row in failed]
+        lines += [f"  {line}" for line in failed]
     lines.append("nevsize check: " + ("PASS" if passes(rows, limit) else "FAIL"))
+    return "\n".join(lines)
+
+
+def markdown(rows: list[Row], cases: int, limit: float = SHARE) -> str:
+    """Shares, comparison table, misses and verdict of one run as a short document."""
+    lines = ["# Prediction check of median3", "",
+             f"Written by `nevsize check` from {cases} case files. Each predicted quantity passes when at "
+             f"least {100 * limit:.0f} % of its cases agree with ngspice within {100 * TOLERANCE:.0f} %, and the check "
+             "passes when every quantity passes and every row could be checked.", "",
+             "## Shares", "",
+             "The share of each quantity is counted over its own cases.", "",
+             "| quantity | within | cases | share | result |", "|---|---|---|---|---|"]
+    for quantity, (inside, total) in shares(rows).items():
+        share_text = f"{100 * inside / total:.1f} %" if total else "-"
+        lines.append(f"| {quantity} | {inside} | {total} | {share_text} | "
+                     f"{'pass' if quantity_passes(inside, total, limit) else 'FAIL'} |")
+
+    lines += ["", "## Comparison", "",
+              "Predicted and simulated values are given in the unit of each quantity, and the ratio is "
+              "predicted over simulated.", "",
+              "| case | quantity | predicted | simulated | unit | ratio | within |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        predicted = f"{row.predicted:.4g}" if row.predicted is not None else "-"
+        simulated = f"{row.simulated:.4g}" if row.simulated is not None else "-"
+        if row.failure:
+            verdict = f"failed: {row.failure}".replace("|", "/")
+            lines.append(f"| {row.case} | {row.quantity} | {predicted} | {simulated} | {UNITS[row.quantity]} "
+                         f"| - | {verdict} |")
+        else:
+            lines.append(f"| {row.case} | {row.quantity} | {predicted} | {simulated} | {UNITS[row.quantity]} "
+                         f"| {row.ratio:.3f} | {'yes' if row.within else 'no'} |")
+
+    missed, failed = miss_lines(rows), failure_lines(rows)
+    lines += ["", "## Misses", ""]
+    lines += [f"- `{line}`" for line in missed] if missed else ["No case is outside the tolerance."]
+    if failed:
+        lines += ["", "## Rows not checked", ""]
+        lines += [f"- `{line}`" for line in failed]
+    lines += ["", "## Verdict", "", "PASS" if passes(rows, limit) else "FAIL", ""]
     return "\n".join(lines)
 
 
@@ -594,7 +678,8 @@ def simulate(cases: list[Case], raw, work, workers: int, library: str) -> list[R
     return rows
 
 
-def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None) -> bool:
+def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None, report=None,
+              limits=corners.LIMITS) -> bool:
     out = out or sys.stdout
     if workers < 1:
         raise CheckError("at least one worker is needed")
@@ -606,14 +691,27 @@ def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None) -> b
     if not Path(raw).is_file():
         raise CheckError(f"netlist not found: {raw} (written by 'make netlists')")
     library = str(kit.kit().model_library)
+    corners.read(limits)
+    created = work is None
     work = Path(work) if work else Path(tempfile.mkdtemp(prefix="nevsize-check-"))
     print(f"nevsize check: {len(paths)} cases, {workers} workers, runs in {work}", file=out, flush=True)
 
-    cases, rows = size_cases(paths, workers)
-    rows += simulate(cases, raw, work, workers, library) if cases else []
+    # A folder made here and left empty is removed, also when a run raises.
+    try:
+        cases, rows = size_cases(paths, workers, limits)
+        rows += simulate(cases, raw, work, workers, library) if cases else []
+    finally:
+        if created and work.is_dir() and not any(work.iterdir()):
+            work.rmdir()
+            print(f"nevsize check: nothing was simulated, {work} removed", file=out, flush=True)
 
     order = {Path(path).stem: k for k, path in enumerate(paths)}
     rows.sort(key=lambda row: (order.get(row.case, len(order)), QUANTITIES.index(row.quantity)))
     print(table(rows), file=out)
     print(summary(rows), file=out, flush=True)
+    if report:
+        report = Path(report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(markdown(rows, len(paths)))
+        print(f"nevsize check: wrote {report}", file=out, flush=True)
     return passes(rows)

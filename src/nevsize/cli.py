@@ -5,7 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, fit, kit, netlist, params, predict, sizer, spice, tables
+from . import check, corners, fit, kit, netlist, params, predict, sizer, spice, tables
+
+# exit status of 'nevsize size' when a binding limit is missed
+NOT_MET = 3
 
 
 def command_netlist(arguments) -> None:
@@ -57,13 +60,15 @@ def command_plot(arguments) -> None:
 
 
 def command_check(arguments) -> int:
-    passed = check.run_check(arguments.cases, workers=arguments.workers, raw=arguments.raw, work=arguments.work)
+    passed = check.run_check(arguments.cases, workers=arguments.workers, raw=arguments.raw, work=arguments.work,
+                             report=arguments.report, limits=arguments.limits)
     return 0 if passed else 1
 
 
-def command_size(arguments) -> None:
+def command_size(arguments) -> int:
     spec = sizer.read_spec(arguments.spec)
-    result = sizer.size(spec, arguments.tables, log=lambda line: print(f"nevsize: {line}"))
+    result = sizer.size(spec, arguments.tables, log=lambda line: print(f"nevsize: {line}"),
+                        limits=arguments.limits)
     command = "nevsize size" + (f" {arguments.spec}" if arguments.spec != sizer.DEFAULT_SPEC else "")
     for path in sizer.write(result, arguments.output, arguments.report, command):
         print(f"nevsize: wrote {path}")
@@ -71,12 +76,17 @@ def command_size(arguments) -> None:
         if not condition.met:
             print(f"nevsize: not met: {condition.name}: {condition.value:.4g} {condition.unit} "
                   f"against {condition.limit:.4g} {condition.unit}")
+    return NOT_MET if sizer.missed(result.conditions) else 0
 
 
 def command_predict(arguments) -> None:
     spec = sizer.read_spec(arguments.spec)
     values = params.read(arguments.params)
-    figures = predict.predict(values, spec, arguments.corner, predict.data(arguments.tables))
+    found = corners.read(arguments.limits)
+    if arguments.corner not in found:
+        raise corners.CornerError(f"unknown corner '{arguments.corner}': the corners of {arguments.limits} "
+                                  f"are {', '.join(found)}")
+    figures = predict.predict(values, spec, found[arguments.corner], predict.data(arguments.tables))
     print(f"nevsize: predictions for {arguments.params} at {arguments.corner}")
     for name, value in figures.items():
         if isinstance(value, float):
@@ -139,18 +149,29 @@ def main(argv=None) -> int:
     compared.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
     compared.add_argument("--raw", default=check.RAW, help=f"raw median3 netlist from xschem (default {check.RAW})")
     compared.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
+    compared.add_argument("--report", default=None, help="markdown file for the table, shares and misses")
+    compared.add_argument("--limits", default=corners.LIMITS,
+                          help=f"limits file with the corners (default {corners.LIMITS})")
     compared.set_defaults(run=command_check)
 
-    sizing = commands.add_parser("size", help="size median3 from a specification")
+    sizing = commands.add_parser(
+        "size", help="size median3 from a specification",
+        epilog=f"Exit status {NOT_MET} when the sized design misses a binding limit of the specification; "
+               "the parameter file and the report are written all the same. Stretch goals (tie error) "
+               "do not count. Exit status 0 when every binding limit is met, 1 on an error.")
     sizing.add_argument("spec", nargs="?", default=sizer.DEFAULT_SPEC,
                         help=f"specification file (default {sizer.DEFAULT_SPEC})")
     sizing.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
     sizing.add_argument("-o", "--output", default="design/params/median3.spice", help="parameter file to write")
     sizing.add_argument("--report", default="build/size/report.md", help="report to write")
+    sizing.add_argument("--limits", default=corners.LIMITS,
+                        help=f"limits file with the corners (default {corners.LIMITS})")
     sizing.set_defaults(run=command_size)
 
     predicting = commands.add_parser("predict", help="predicted figures of a sized median3")
-    predicting.add_argument("--corner", default="tt", choices=tuple(predict.CORNERS), help="corner (default tt)")
+    predicting.add_argument("--corner", default="tt", help="corner of the limits file (default tt)")
+    predicting.add_argument("--limits", default=corners.LIMITS,
+                            help=f"limits file with the corners (default {corners.LIMITS})")
     predicting.add_argument("--params", default="design/params/median3.spice", help="parameter file")
     predicting.add_argument("--spec", default=sizer.DEFAULT_SPEC, help=f"specification (default {sizer.DEFAULT_SPEC})")
     predicting.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
@@ -161,7 +182,7 @@ def main(argv=None) -> int:
         status = arguments.run(arguments)
     except (kit.KitError, params.ParamError, netlist.NetlistError, spice.SpiceError,
             tables.TableError, fit.FitError, check.CheckError, sizer.SizeError,
-            predict.PredictError) as error:
+            predict.PredictError, corners.CornerError) as error:
         print(f"nevsize: error: {error}", file=sys.stderr)
         return 1
     return status or 0

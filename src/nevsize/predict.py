@@ -10,7 +10,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from . import fit, median, tables
+from . import corners, fit, median, tables
 
 
 class PredictError(Exception):
@@ -23,28 +23,17 @@ PFET = "pfet_g5v0d10v5"
 
 # ---- corners ----------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+Corner = corners.Corner
 
 
-CORNERS = {
-    "tt":      Corner("tt",      "tt", 3.3,  27.0),
-    "ss_cold": Corner("ss_cold", "ss", 3.0, -40.0),
-    "ff_hot":  Corner("ff_hot",  "ff", 3.6,  85.0),
-    "sf":      Corner("sf",      "sf", 3.3,  27.0),
-    "fs":      Corner("fs",      "fs", 3.3,  27.0),
-}
-NOMINAL_VDD = 3.3
-
-
-def corner(name: str) -> Corner:
-    if name not in CORNERS:
-        raise PredictError(f"unknown corner '{name}': the specification's corners are {', '.join(CORNERS)}")
-    return CORNERS[name]
+def corner(which: str | Corner, limits=corners.LIMITS) -> Corner:
+    """A corner of the limits file by name, or a corner given whole."""
+    if isinstance(which, Corner):
+        return which
+    found = corners.read(limits)
+    if which not in found:
+        raise PredictError(f"unknown corner '{which}': the corners of {limits} are {', '.join(found)}")
+    return found[which]
 
 
 # ---- benches ----------------------------------------------------------------
@@ -537,10 +526,9 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     """Every predicted figure of median3 at one corner, as plain numbers."""
     ibias = spec.ibias_na * 1e-9 if spec is not None else 20e-9
     load = spec.load_ff * 1e-15 if spec is not None else 200e-15
-    vdd = None
-    if spec is not None:
-        vdd = corner(corner_name).vdd * spec.vdd_v / NOMINAL_VDD
-    op = operating_point(values, ibias, load, corner_name, vdd, source)
+    where = corner(corner_name)
+    vdd = corners.supply(where, spec.vdd_v) if spec is not None else None
+    op = operating_point(values, ibias, load, where, vdd, source)
     loop = Loop(op)
 
     # step response at separated inputs, and the overshoot there and at a triple tie
@@ -556,7 +544,7 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     pole = poles(op)
     slew = op.currents["steer"] / op.capacitances["output"]
     result = {
-        "corner": corner_name,
+        "corner": where.name,
         "gm_in": op.gm["in"],
         "gm_steer": op.gm["steer"],
         "gain": op.gain,

@@ -7,7 +7,7 @@ from dataclasses import dataclass, fields
 from itertools import product
 from pathlib import Path
 
-from . import fit, kit, params, predict, tables
+from . import corners, fit, kit, params, predict, tables
 
 
 class SizeError(Exception):
@@ -127,8 +127,9 @@ SIGMA_SHARE    = 0.7
 HEADROOM_EXTRA = 0.1
 # Rows of the median cell column must fit beside the input quad (layout/median_cell.tcl).
 COLUMN_SPACE   = 21.5
-CHECK_CORNERS  = ("tt", "ss_cold", "ff_hot")
-SEARCH_CORNERS = CHECK_CORNERS
+# Every corner of the limits file is searched and checked. The conditions
+# below name tt and ss_cold, so the file must hold both.
+NAMED_CORNERS  = ("tt", "ss_cold")
 
 
 @dataclass
@@ -167,12 +168,20 @@ def check_kit(values: dict) -> None:
             raise SizeError(f"{name} = {value:g} um is outside {low:g} to {high:g} um for {device.name}")
 
 
-def headroom(values: dict, spec: Spec, source: predict.Data) -> float:
+def corner_set(limits=corners.LIMITS) -> dict[str, corners.Corner]:
+    found = corners.read(limits)
+    missing = [name for name in NAMED_CORNERS if name not in found]
+    if missing:
+        raise SizeError(f"{limits}: no corner {missing[0]}, which the sizing conditions name")
+    return found
+
+
+def headroom(values: dict, spec: Spec, source: predict.Data, cold: corners.Corner | None = None) -> float:
     """Tail VDS left at the low input at ss_cold."""
-    where = predict.corner("ss_cold")
+    where = cold or corner_set()["ss_cold"]
     table = source.table(predict.NFET, where.process)
-    op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, "ss_cold",
-                                 where.vdd * spec.vdd_v / predict.NOMINAL_VDD, source)
+    op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, where,
+                                 corners.supply(where, spec.vdd_v), source)
     common = spec.input_low_v - 0.6
     for _ in range(4):
         vgs = predict.gate_voltage(table, op.currents["pre"] / 2, 2 * values["w_in"], values["l_in"], 1.0,
@@ -222,13 +231,15 @@ def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side:
     return {name: values[name] for name in ORDER}
 
 
-def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = False) -> list[Condition]:
+def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = False,
+             where: dict | None = None) -> list[Condition]:
     """Conditions of the design at its worst corner, in the order of the report."""
     ibias, load = spec.ibias_na * 1e-9, spec.load_ff * 1e-15
+    where = where or corner_set()
     points = {}
-    for name in (CHECK_CORNERS if dynamic else SEARCH_CORNERS):
-        vdd = predict.corner(name).vdd * spec.vdd_v / predict.NOMINAL_VDD
-        points[name] = predict.operating_point(values, ibias, load, name, vdd, source)
+    for name, corner in where.items():
+        points[name] = predict.operating_point(values, ibias, load, corner,
+                                               corners.supply(corner, spec.vdd_v), source)
     tt = points["tt"]
 
     def worst(function):
@@ -248,7 +259,8 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
                   SIGMA_SHARE * spec.static_sigma_mv, "mV"),
         Condition("mirror gain error share of sigma",
                   tt.sigma_terms["summing mirrors"] / predict.sigma(tt), 0.75, ""),
-        Condition("tail headroom at the low input, ss_cold", headroom(values, spec, source) * 1e3,
+        Condition("tail headroom at the low input, ss_cold",
+                  headroom(values, spec, source, where["ss_cold"]) * 1e3,
                   (4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA) * 1e3, "mV", "min"),
         Condition("output swing to the high input, ss_cold", output_swing(points["ss_cold"], values)[1],
                   spec.input_high_v, "V", "min"),
@@ -262,8 +274,8 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
     estimate = (spec.input_high_v - spec.input_low_v) * 0.88 / slew
     conditions.append(Condition("start-up slew estimate (no boost)", estimate * 1e6, spec.startup_us, "us"))
     if dynamic:
-        for name in CHECK_CORNERS:
-            figures = predict.predict(values, spec, name, source, tracking=(name != "ff_hot"))
+        for name, corner in where.items():
+            figures = predict.predict(values, spec, corner, source, tracking=(name != "ff_hot"))
             conditions += [
                 Condition(f"static error, {name}", figures["static_error_mv"], spec.static_error_mv, "mV"),
                 Condition(f"step overshoot, {name}", figures["overshoot_pct"], spec.overshoot_pct, "%"),
@@ -299,11 +311,12 @@ class Result:
     candidates: int
 
 
-def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Result:
+def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limits=corners.LIMITS) -> Result:
     try:
         source = predict.data(folder, fit_file)
     except (fit.FitError, tables.TableError) as error:
         raise SizeError(str(error)) from None
+    where = corner_set(limits)
 
     # input pair from headroom
     input_width = None
@@ -311,7 +324,7 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Re
         trial = dict(FIXED, w_in=width, w_mirror=2.0, w_comp=30.0, l_comp=30.0,
                      w_ptail=6.0, w_stail=4.5, w_pbleed=2.2)
         try:
-            room = headroom(trial, spec, source)
+            room = headroom(trial, spec, source, where["ss_cold"])
         except (predict.PredictError, tables.TableError):
             continue
         if room >= 4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA:
@@ -328,7 +341,7 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Re
             continue
         try:
             check_kit(values)
-            conditions = evaluate(values, spec, source)
+            conditions = evaluate(values, spec, source, where=where)
         except (SizeError, predict.PredictError, tables.TableError):
             continue
         ranked.append((score(conditions), values))
@@ -340,7 +353,7 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Re
     # misses wins, otherwise the one that misses least
     chosen = None
     for _, values in ranked[:DYNAMIC_CHECKS]:
-        conditions = evaluate(values, spec, source, dynamic=True)
+        conditions = evaluate(values, spec, source, dynamic=True, where=where)
         missed = sum(-condition.margin for condition in conditions
                      if condition.name.startswith(("step overshoot", "static error")) and not condition.met)
         if log:
@@ -351,11 +364,16 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None) -> Re
         if missed == 0:
             break
     values, conditions, _ = chosen
-    figures = {name: predict.predict(values, spec, name, source) for name in ("tt", "ss_cold")}
+    figures = {name: predict.predict(values, spec, where[name], source) for name in NAMED_CORNERS}
     return Result(values, conditions, figures, spec, len(ranked))
 
 
 # ---- outputs ----------------------------------------------------------------
+
+def missed(conditions) -> list[Condition]:
+    """Missed conditions of binding specification rows; stretch goals do not count."""
+    return [condition for condition in conditions if not condition.met and "(stretch)" not in condition.name]
+
 
 def binding(conditions, count: int = 4) -> list[Condition]:
     """Missed conditions first, then the tightest of the rest."""
@@ -409,10 +427,8 @@ def write(result: Result, params_file: str | Path, report_file: str | Path, comm
     text = params.spice(result.values, params_file.name, "device sizes of median3 and its median cells",
                         header, GROUPS)
     params.parse(text, str(params_file))
-    tcl_file = params_file.with_suffix(".tcl")
     params_file.parent.mkdir(parents=True, exist_ok=True)
     report_file.parent.mkdir(parents=True, exist_ok=True)
     params_file.write_text(text)
-    tcl_file.write_text(params.tcl(result.values, str(params_file)))
     report_file.write_text(report(result, command))
-    return [params_file, tcl_file, report_file]
+    return [params_file, report_file]

@@ -1,0 +1,22 @@
+# -----------------------------------------------------------------------------
+# ss_3v0_m40_15na_300ff.toml  prediction case, 15 nA bias, 300 fF load, own corner
+# -----------------------------------------------------------------------------
+[case]
+process = "ss"
+vdd     = 3.0
+temp    = -40
+seed    = 17
+
+[spec]
+vdd_v        = 3.3
+ibias_na     = 15
+load_ff      = 300
+input_low_v  = 0.8
+input_high_v = 2.5
+
+[limits]
+supply_na         = 250
+comparator_na     = 40
+static_error_mv   = 10
+static_sigma_mv   = 25
+tracking_error_mv = 50
