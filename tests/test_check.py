@@ -458,11 +458,12 @@ def hand_point(tmp_path_factory):
 
 def test_gm_in_matches_weak_inversion_law(hand_point):
     # The tail mirrors IBIAS by w_ptail/w_nbias and both sides share it at
-    # balance. The input sources sit near 1.1 V, so n is taken at VSB = 1 V.
+    # balance. The input sources sit near 1.1 V, so n is taken at VSB = 1 V,
+    # and at the 20 um grid width next to the 25 um to 30 um input devices.
     case, measured = hand_point
     values = case.values
     half_tail = 0.5 * case.bias * values["w_ptail"] / values["w_nbias"]
-    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_in"], 1.0)
+    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_in"], 1.0, 20.0)
     hand = half_tail / (n * fit.thermal_voltage(27.0))
     assert measured["gm_in"] == pytest.approx(hand, rel=0.10)
 
@@ -473,7 +474,8 @@ def test_steering_gm_matches_weak_inversion_law(hand_point):
     case, measured = hand_point
     values = case.values
     half_tail = 0.5 * case.bias * values["w_stail"] / values["w_nbias"]
-    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_steer"], 2.0)
+    n = fit.slope_factor(fit.read(FIT_FILE), "nfet_g5v0d10v5", "tt", 27.0, values["l_steer"], 2.0,
+                         values["w_steer"])
     hand = half_tail / (n * fit.thermal_voltage(27.0))
     assert measured["gm_steer"] == pytest.approx(hand, rel=0.15)
 

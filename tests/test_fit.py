@@ -37,8 +37,8 @@ PLAN = {
 # The plan's n column is 1/(UT gm/ID) at 10 nA (2 nA per W/L), above the fit
 # window. The pfet local n rises through the window, so its fit lands lower.
 KNOWN_MISSES = {
-    "pfet-tt-27C-vsb0":  "fitted n is 1.627 (-8.1 %), local n rises from 1.59 to 1.70 across the window",
-    "pfet-ss-m40C-vsb1": "fitted n is 1.499 (-15.3 %), local n rises from 1.42 to 1.64 across the window",
+    "pfet-tt-27C-vsb0":  "fitted n is 1.627 (-8.1 %), local n rises from 1.59 to 1.69 across the window",
+    "pfet-ss-m40C-vsb1": "fitted n is 1.491 (-15.8 %), local n rises from 1.43 to 1.59 across the window",
 }
 
 ROWS = [pytest.param(*values, id=name,
@@ -79,7 +79,7 @@ def content():
 def test_device_table_row(content, device, corner, temperature, vsb, vgs_plan, n_plan):
     table = tables.Table(TABLES / f"{device}_{corner}.npz")
     vgs = table.vgs_at_id(CURRENT, WIDTH, LENGTH, fit.VDS, vsb, temperature)
-    n = fit.slope_factor(content, device, corner, temperature, LENGTH, vsb)
+    n = fit.slope_factor(content, device, corner, temperature, LENGTH, vsb, WIDTH)
     assert not row_misses(vgs, vgs_plan, n, n_plan)
 
 
@@ -88,7 +88,7 @@ def test_local_slope_at_10na(device, corner, temperature, vsb, vgs_plan, n_plan)
     # the plan's n column as 1/(UT gm/ID) at 10 nA, which the table holds directly
     table = tables.Table(TABLES / f"{device}_{corner}.npz")
     vgs = table.vgs_at_id(CURRENT, WIDTH, LENGTH, fit.VDS, vsb, temperature)
-    point = table.point(vgs, LENGTH, fit.VDS, vsb, temperature)
+    point = table.point(vgs, LENGTH, fit.VDS, vsb, temperature, width=WIDTH)
     n = 1 / (point["gm_id"] * fit.thermal_voltage(temperature))
     assert abs(n / n_plan - 1) <= N_TOLERANCE
 
@@ -109,16 +109,14 @@ HAND_START = 30e-12
 
 
 def hand_slopes() -> list[float]:
-    """n from two grid points a decade of current apart, straight from the .npz files."""
+    """n from two grid points a decade of current apart, straight from the decoded .npz files."""
     slopes = []
     for device, corner, temperature, vsb in SLOPE_CASES:
-        with np.load(TABLES / f"{device}_{corner}.npz") as stored:
-            t = list(stored["temp"]).index(temperature)
-            l = list(stored["length"]).index(LENGTH)
-            b = list(stored["vsb"]).index(vsb)
-            d = list(stored["vds"]).index(fit.VDS)
-            current = stored["id"][t, l, b, d].astype(float)
-            vgs = stored["vgs"]
+        stored = tables.Table(TABLES / f"{device}_{corner}.npz")
+        position = [list(stored.axes[name]).index(value) for name, value in
+                    (("temp", temperature), ("length", LENGTH), ("width", WIDTH), ("vsb", vsb), ("vds", fit.VDS))]
+        current = stored.quantities["id"][tuple(position)].astype(float)
+        vgs = stored.axes["vgs"]
         low = int(np.argmin(np.abs(np.log(current / (HAND_START * WIDTH / LENGTH)))))
         high = int(np.argmin(np.abs(np.log(current / (10 * current[low])))))
         thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
@@ -137,10 +135,11 @@ for device, corner, temperature, vsb in cases:
     fitted = fit.fit_table(table)
     t = fitted["temp"].index(temperature)
     l = fitted["length"].index({length})
+    w = fitted["width"].index({width})
     b = fitted["vsb"].index(vsb)
-    result.append(float(fitted["n"][t, l, b]))
+    result.append(float(fitted["n"][t, l, w, b]))
 print(json.dumps(dict(file=fit.__file__, n=result)))
-""".format(length=LENGTH)
+""".format(length=LENGTH, width=WIDTH)
 
 
 def fitted_slopes(source: Path) -> tuple[str, list[float]]:
@@ -200,7 +199,7 @@ def test_fit_recovers_n_and_i0():
     vgs, current = exponential(n=1.8, ratio=5.0, i0=3e-15)
     line = fit.fit_curve(vgs, current, 5.0, 27.0)
     assert line.n == pytest.approx(1.8, rel=1e-9)
-    assert line.i0 == pytest.approx(3e-15, rel=1e-9)
+    assert line.i0 == pytest.approx(3e-15, rel=1e-9, abs=0)
     assert line.spread == pytest.approx(0, abs=1e-9)
 
 
@@ -362,8 +361,10 @@ def test_missing_fit_file_fails(tmp_path):
 
 
 def test_missing_grid_point_fails(content):
-    with pytest.raises(fit.FitError, match="no fitted n for nfet_g5v0d10v5 tt at 27 degC, L = 3 um"):
-        fit.slope_factor(content, "nfet_g5v0d10v5", "tt", 27.0, 3.0, 0.0)
+    with pytest.raises(fit.FitError, match="no fitted n for nfet_g5v0d10v5 tt at 27 degC, W/L = 10/3 um"):
+        fit.slope_factor(content, "nfet_g5v0d10v5", "tt", 27.0, 3.0, 0.0, 10.0)
+    with pytest.raises(fit.FitError, match="no fitted n for nfet_g5v0d10v5 tt at 27 degC, W/L = 4.5/2 um"):
+        fit.slope_factor(content, "nfet_g5v0d10v5", "tt", 27.0, 2.0, 0.0, 4.5)
 
 
 def test_missing_table_fails(tmp_path, capsys):

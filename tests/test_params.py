@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nevsize import params
+from nevsize import params, predict, sizer
 
 CASES = Path(__file__).parent / "cases" / "params"
 ROOT = Path(__file__).parents[1]
@@ -20,8 +20,10 @@ def test_reads_sizes_and_scale_suffixes():
 
 
 def test_project_parameter_file_reads():
+    # the sizer moves w_in over its input widths; l_in is fixed
     values = params.read(ROOT / "design" / "params" / "median3.spice")
-    assert values["l_in"] == 0.5 and values["w_in"] == 25.0
+    assert set(values) == set(predict.REQUIRED)
+    assert values["l_in"] == 0.5 and values["w_in"] in sizer.INPUT_WIDTHS
 
 
 @pytest.mark.parametrize("name, message", [

@@ -4,9 +4,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from nevsize import fit, predict, tables
+from nevsize import fit, predict, spice, tables
 
 ROOT = Path(__file__).parents[1]
 
@@ -39,11 +40,12 @@ def test_gm_is_current_over_n_ut():
 
 def test_gm_matches_table(point, source):
     table = source.table(predict.NFET, "tt")
-    current, width, length = point.currents["pre"] / 2, 2 * HAND["w_in"], HAND["l_in"]
+    # each half of the input pair is two devices of w_in
+    current, width, length = point.currents["pre"] / 2, HAND["w_in"], HAND["l_in"]
     vsb = point.voltages["pre_source"]
     vds = point.voltages["node"] - vsb
-    vgs = table.vgs_at_id(current, width, length, vds, vsb, 27.0)
-    expected = table.point(vgs, length, vds, vsb, 27.0)["gm"] * width / table.width
+    vgs = table.vgs_at_id(current / 2, width, length, vds, vsb, 27.0)
+    expected = 2 * table.point(vgs, length, vds, vsb, 27.0, width=width)["gm"]
     assert point.gm["in"] == pytest.approx(expected, rel=0.03)
 
 
@@ -56,6 +58,63 @@ def test_pair_gm_by_hand(point):
     assert point.gm["in"] == pytest.approx(122e-9, rel=0.1)
 
 
+# ---- a narrow device against a simulation of it alone ------------------------
+
+SWEEP = """* {model} W/L = {width:g}/{length:g} alone
+{header}
+vg g 0 0
+vd d 0 {vds:g}
+x1 d g 0 0 {model} w={width:g} l={length:g}
+.control
+save @m.x1.m{model}[id] @m.x1.m{model}[gm]
+dc vg 0 {stop:g} {step:g}
+wrdata sweep.dat @m.x1.m{model}[id] @m.x1.m{model}[gm]
+.endc
+.end
+"""
+
+
+def simulated_gm(device: str, width: float, length: float, current: float, folder) -> float:
+    """gm at a drain current, from a VGS sweep of the device at VDS = 1 V, tt, 27 degC."""
+    sign = 1 if device.startswith("nfet") else -1
+    model = f"sky130_fd_pr__{device}"
+    deck = SWEEP.format(model=model, width=width, length=length, vds=sign * 1.0, stop=sign * 1.5,
+                        step=sign * 0.002, header=spice.header("tt", 27.0).rstrip())
+    spice.run(deck, folder, name="sweep")
+    data = np.abs(spice.read_wrdata(Path(folder) / "sweep.dat", 2))
+    return float(np.interp(math.log(current), np.log(data[:, 1]), data[:, 2]))
+
+
+# 50 pA of the 0.42/1 n-type device lies in the fit window, where its fit is
+# straight, and takes the fitted n; the 0.42/4 one is not straight there, and
+# it and the others take n from the table gm/ID at their bias.
+@pytest.mark.parametrize("device, length, current", [(predict.NFET, 1.0, 50e-12), (predict.NFET, 4.0, 50e-12),
+                                                     (predict.NFET, 4.0, 2e-9), (predict.PFET, 4.0, 2e-9)])
+def test_narrow_gm_matches_a_simulation_of_the_device(source, device, length, current, tmp_path):
+    width = 0.42
+    table = source.table(device, "tt")
+    n = predict.slope_factor(source, table, current, width, length, 1.0, 0.0, 27.0)
+    predicted = predict.transconductance(current, n, 27.0)
+    assert predicted == pytest.approx(simulated_gm(device, width, length, current, tmp_path), rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("device, seed", [(predict.NFET, 201), (predict.PFET, 202)])
+def test_narrow_mismatch_matches_a_monte_carlo_of_the_device(source, device, seed, tmp_path):
+    # 40 pairs give sigma within about 11 % (one sigma), so 25 % still catches a factor of 2
+    width, length = 0.42, 4.0
+    sample = fit.pair_sample(device, width, length, 40, seed, tmp_path)
+    predicted = predict.pair_offset(source, device, width, length) * 1e3
+    assert predicted == pytest.approx(sample["sigma_vt"], rel=0.25)
+
+
+def test_fitted_n_between_table_temperatures(source):
+    table = source.table(predict.NFET, "tt")
+    values = [predict.fitted(source, table, "n", 4.0, 1.0, 0.5, temperature) for temperature in (27.0, 50.0, 85.0)]
+    assert min(values[0], values[2]) < values[1] < max(values[0], values[2])
+    with pytest.raises(predict.PredictError, match="no fitted n at 86 degC"):
+        predict.fitted(source, table, "n", 4.0, 1.0, 0.5, 86.0)
+
+
 # ---- figures against hand calculations --------------------------------------
 
 def test_slew_is_is_over_cl(figures):
@@ -66,15 +125,26 @@ def test_slew_is_is_over_cl(figures):
 
 
 def test_load_holds_mim_and_gates(point):
-    mim = 2e-15 * 30.15 ** 2
-    assert point.capacitances["compensation"] == pytest.approx(mim, rel=1e-9)
-    assert 200e-15 + mim < point.capacitances["output"] < 200e-15 + mim + 200e-15
+    # the MIM of the kit is about 2 fF/um2; the AC fit adds its edge
+    mim = 2e-15 * 30 * 30
+    assert point.capacitances["compensation"] == pytest.approx(mim, rel=0.02, abs=0)
+    assert mim < point.capacitances["compensation"]
+    assert 200e-15 + mim < point.capacitances["output"] < 200e-15 + mim + 300e-15
 
 
-def test_tie_error_is_a_over_a_artanh_half(figures):
+def test_tie_error_against_the_saturation_balance(figures, point):
+    # At a tie each tied steering pair returns half its tail, so its
+    # preamplifier holds x = a artanh(1/2). The diode loads give
+    # x = 2 n UT artanh(d/I0) for a current step d, and the clamp takes gc x
+    # more, so the input that holds x follows in closed form. The linear
+    # a/A artanh(1/2) reads high because the loads are expansive.
     tt = figures["tt"]
     assert tt["tie_ideal_mv"] == pytest.approx(tt["a_mv"] / tt["gain"] * math.atanh(0.5), rel=1e-6)
-    assert tt["tie_error_mv"] == pytest.approx(tt["tie_ideal_mv"], rel=0.1)
+    held = point.width_steer * math.atanh(0.5)
+    share = (2 * point.currents["load"] * math.tanh(held / (2 * point.slopes["load"] * point.thermal))
+             + 2 * point.gm["clamp"] * held) / point.currents["pre"]
+    hand = point.width_pre * math.atanh(share)
+    assert tt["tie_error_mv"] == pytest.approx(hand * 1e3, rel=0.1)
 
 
 def test_settling_against_single_pole(figures):

@@ -28,9 +28,9 @@ def index(table, name, value):
     return int(np.flatnonzero(np.isclose(table.axes[name], value))[0])
 
 
-def stored(table, quantity, temp, length, vsb, vds, vgs):
+def stored(table, quantity, temp, length, width, vsb, vds, vgs):
     where = tuple(index(table, name, value) for name, value in
-                  zip(tables.AXES, (temp, length, vsb, vds, vgs)))
+                  zip(tables.AXES, (temp, length, width, vsb, vds, vgs)))
     return float(table.quantities[quantity][where])
 
 
@@ -43,9 +43,10 @@ def test_committed_table_holds_the_full_grid(library, device, corner):
     grid = tables.Grid()
     for name in tables.AXES:
         assert np.allclose(table.axes[name], getattr(grid, name))
-    for quantity in tables.QUANTITIES:
-        assert table.quantities[quantity].dtype == np.float32
-        assert table.quantities[quantity].shape == (3, 6, 5, 5, 361)
+    with np.load(table.path) as raw:
+        for quantity in tables.QUANTITIES:
+            assert raw[quantity].dtype == np.int32
+            assert raw[quantity].shape == (3, 6, 17, 5, 5, 181)
     assert table.settings["model"] == f"sky130_fd_pr__{device}"
     assert table.settings["library"] == "libs.tech/combined/sky130.lib.spice"
     assert np.all(table.quantities["id"][..., -1] > table.quantities["id"][..., 0])
@@ -58,7 +59,7 @@ OPERATING_POINT = """* operating point of one {model}
 vg g 0 {vgs:g}
 vb b 0 {vbs:g}
 vd d 0 {vds:g}
-x1 d g 0 b {model} l=2 w=10
+x1 d g 0 b {model} l=2 w={width:g}
 
 .control
 op
@@ -68,38 +69,95 @@ wrdata op.dat {vectors}
 """
 
 
-@pytest.mark.parametrize("device", tables.DEVICES)
-def test_table_point_matches_operating_point(library, device, tmp_path):
+def operating_point(device, width, tmp_path):
     sign = 1 if device.startswith("nfet") else -1
     model = f"sky130_fd_pr__{device}"
-    quantities = {"id": "id", "gm": "gm", "gds": "gds", "cgg": "cgg"}
-    vectors = " ".join(f"@m.x1.m{model}[{parameter}]" for parameter in quantities.values())
-    deck = OPERATING_POINT.format(model=model, header=spice.header("tt", 27).rstrip(),
+    vectors = " ".join(f"@m.x1.m{model}[{quantity}]" for quantity in CHECKED)
+    deck = OPERATING_POINT.format(model=model, header=spice.header("tt", 27).rstrip(), width=width,
                                   vgs=sign * 0.6, vbs=-sign * 0.5, vds=sign * 1.0, vectors=vectors)
     spice.run(deck, tmp_path, name="op")
-    simulated = np.abs(spice.read_wrdata(tmp_path / "op.dat", len(quantities))[0, 1:])
+    return dict(zip(CHECKED, np.abs(spice.read_wrdata(tmp_path / "op.dat", len(CHECKED))[0, 1:])))
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("width", [0.42, 10])
+def test_table_point_matches_operating_point(library, device, width, tmp_path):
+    simulated = operating_point(device, width, tmp_path)
+    table = library.table(device, "tt")
+    for quantity, value in simulated.items():
+        assert stored(table, quantity, 27, 2, width, 0.5, 1.0, 0.6) == pytest.approx(value, rel=0.02, abs=0), quantity
+
+
+# gds bends more against 1/W inside a bin than the other quantities do
+BETWEEN_WIDTHS = {"id": 0.02, "gm": 0.02, "gds": 0.08, "cgg": 0.02}
+OFF_GRID = (0.46, 0.55, 0.68, 0.8, 0.92, 1.25, 1.75, 2.25, 2.5, 3.5, 4.5, 5.5, 6.5, 8.5, 12, 17, 30)
+
+WIDTH_SWEEP = """* {model} at widths between the grid widths
+{header}
+vg g 0 0
+vb b 0 {vbs:g}
+vd d 0 {vds:g}
+{devices}
+.control
+save {vectors}
+dc vg {start:g} {stop:g} {step:g}
+wrdata widths.dat {vectors}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("length", [0.5, 2, 20])
+@pytest.mark.parametrize("vsb", [0.0, 1.0])
+def test_widths_between_grid_values_match_ngspice(library, device, length, vsb, tmp_path):
+    sign = 1 if device.startswith("nfet") else -1
+    model = f"sky130_fd_pr__{device}"
+    devices = "\n".join(f"x{k} d g 0 b {model} l={length:g} w={width:g}" for k, width in enumerate(OFF_GRID))
+    vectors = " ".join(f"@m.x{k}.m{model}[{quantity}]" for k in range(len(OFF_GRID)) for quantity in CHECKED)
+    deck = WIDTH_SWEEP.format(model=model, header=spice.header("tt", 27).rstrip(), vbs=-sign * vsb,
+                              vds=sign * 1.0, devices=devices, vectors=vectors,
+                              start=sign * 0.3, stop=sign * 1.5, step=sign * 0.02)
+    spice.run(deck, tmp_path, name="widths")
+    data = spice.read_wrdata(tmp_path / "widths.dat", len(OFF_GRID) * len(CHECKED))
+    vgs = np.abs(data[:, 0])
+    simulated = np.abs(data[:, 1:]).reshape(vgs.size, len(OFF_GRID), len(CHECKED))
 
     table = library.table(device, "tt")
-    for quantity, value in zip(quantities, simulated):
-        assert stored(table, quantity, 27, 2, 0.5, 1.0, 0.6) == pytest.approx(value, rel=0.02), quantity
+    for k, width in enumerate(OFF_GRID):
+        curve = table.curve(length, 1.0, vsb, 27, width=width)
+        covered = simulated[:, k, 0] > tables.DENSITY_FLOOR * width / length
+        for q, quantity in enumerate(CHECKED):
+            looked_up = np.interp(vgs[covered], curve.vgs, curve[quantity])
+            error = np.max(np.abs(looked_up / simulated[covered, k, q] - 1))
+            assert error <= BETWEEN_WIDTHS[quantity], f"{quantity} at W = {width:g} um off by {error:.1%}"
 
 
 # ---- look-up ----------------------------------------------------------------
 
 def test_gm_id_at_grid_point_equals_arrays(library):
     table = library.table("nfet_g5v0d10v5", "tt")
-    point = table.point(vgs=0.45, length=4, vds=0.5, vsb=1.0, temp=-40)
-    gm = stored(table, "gm", -40, 4, 1.0, 0.5, 0.45)
-    drain = stored(table, "id", -40, 4, 1.0, 0.5, 0.45)
+    point = table.point(vgs=0.46, length=4, vds=0.5, vsb=1.0, temp=-40, width=3)
+    gm = stored(table, "gm", -40, 4, 3, 1.0, 0.5, 0.46)
+    drain = stored(table, "id", -40, 4, 3, 1.0, 0.5, 0.46)
     assert point["gm_id"] == pytest.approx(gm / drain, rel=1e-6)
-    assert point["gds"] == pytest.approx(stored(table, "gds", -40, 4, 1.0, 0.5, 0.45), rel=1e-6)
+    assert point["gds"] == pytest.approx(stored(table, "gds", -40, 4, 3, 1.0, 0.5, 0.46), rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("quantity", ["gm_id", "id", "gds", "cgg"])
 def test_length_between_grid_values_lies_between_neighbours(library, quantity):
     table = library.table("pfet_g5v0d10v5", "ss")
-    values = [table.point(vgs=0.7, length=length, vds=1.0, vsb=0.5, temp=85)[quantity]
+    values = [table.point(vgs=0.7, length=length, vds=1.0, vsb=0.5, temp=85, width=10)[quantity]
               for length in (2, 3, 4)]
+    assert min(values[0], values[2]) <= values[1] <= max(values[0], values[2])
+    assert values[1] not in (values[0], values[2])
+
+
+@pytest.mark.parametrize("quantity", ["gm_id", "id", "gds", "cgg"])
+def test_width_between_grid_values_lies_between_neighbours(library, quantity):
+    table = library.table("pfet_g5v0d10v5", "tt")
+    values = [table.point(vgs=0.7, length=2, vds=1.0, vsb=0.0, temp=27, width=width)[quantity] / width
+              for width in (3, 3.5, 4)]
     assert min(values[0], values[2]) <= values[1] <= max(values[0], values[2])
     assert values[1] not in (values[0], values[2])
 
@@ -109,17 +167,20 @@ def test_vgs_at_id_of_a_10_2_device(library):
     table = library.table("nfet_g5v0d10v5", "tt")
     vgs = table.vgs_at_id(10e-9, width=10, length=2, vds=1.0)
     assert 0.55 < vgs < 0.56
-    assert table.point(vgs, 2, 1.0)["id"] == pytest.approx(10e-9, rel=1e-6)
+    assert table.point(vgs, 2, 1.0, width=10)["id"] == pytest.approx(10e-9, rel=1e-6, abs=0)
 
 
-def test_vgs_at_id_scales_with_width(library):
-    table = library.table("nfet_g5v0d10v5", "tt")
-    assert table.vgs_at_id(20e-9, 20, 2, 1.0) == pytest.approx(table.vgs_at_id(10e-9, 10, 2, 1.0))
+def test_narrow_pfet_is_not_a_scaled_wide_one(library):
+    # the 0.42 um bin conducts several times its width share at the same VGS
+    table = library.table("pfet_g5v0d10v5", "tt")
+    narrow = table.point(0.7, 4, 1.0, width=0.42)["id"] / 0.42
+    wide = table.point(0.7, 4, 1.0, width=10)["id"] / 10
+    assert narrow > 3 * wide
 
 
 def test_at_gm_id_round_trip(library):
     table = library.table("pfet_g5v0d10v5", "tt")
-    result = table.at_gm_id(15.0, length=4, vds=0.5, vsb=0.0, temp=27)
+    result = table.at_gm_id(15.0, length=4, vds=0.5, vsb=0.0, temp=27, width=10)
     assert result["gm_id"] == pytest.approx(15.0, rel=1e-9)
     assert result["id_w"] == pytest.approx(result["id"] / 10)
     assert 0.0 < result["vgs"] < 3.3
@@ -133,10 +194,12 @@ def test_at_gm_id_round_trip(library):
     (dict(vsb=2.05), r"VSB = 2\.05 V is outside the vsb axis .*\(0 \.\. 2 V\)"),
     (dict(temp=86), r"temp = 86 degC is outside the temp axis .*\(-40 \.\. 85 degC\)"),
     (dict(vds=1.7), r"VDS = 1\.7 V is outside the vds axis .*\(0\.1 \.\. 1\.65 V\)"),
+    (dict(width=0.41), r"W = 0\.41 um is outside the width axis .*\(0\.42 \.\. 50 um\)"),
+    (dict(width=50.5), r"W = 50\.5 um is outside the width axis .*\(0\.42 \.\. 50 um\)"),
 ])
 def test_request_past_grid_names_axis_and_range(library, request_, message):
     table = library.table("nfet_g5v0d10v5", "tt")
-    bias = dict(length=2, vds=1.0, vsb=0.0, temp=27) | request_
+    bias = dict(length=2, vds=1.0, vsb=0.0, temp=27, width=10) | request_
     with pytest.raises(tables.TableError, match=message):
         table.at_gm_id(12.0, **bias)
     with pytest.raises(tables.TableError, match=message):
@@ -145,11 +208,11 @@ def test_request_past_grid_names_axis_and_range(library, request_, message):
 
 def test_gm_id_above_the_device_maximum(library):
     table = library.table("nfet_g5v0d10v5", "tt")
-    curve = table.curve(2, 1.0)
-    highest = curve.gm_id[curve["id"] >= table.floor(2)].max()
-    table.at_gm_id(highest * 0.999, 2, 1.0)
+    curve = table.curve(2, 1.0, width=10)
+    highest = curve.gm_id[curve["id"] >= table.floor(2, 10)].max()
+    table.at_gm_id(highest * 0.999, 2, 1.0, width=10)
     with pytest.raises(tables.TableError, match=r"gm/ID = .* is outside what .* reaches .*\(.* \.\. .* /V\)"):
-        table.at_gm_id(highest * 1.01, 2, 1.0)
+        table.at_gm_id(highest * 1.01, 2, 1.0, width=10)
 
 
 def test_current_past_the_table(library):
@@ -197,10 +260,46 @@ def test_table_with_a_missing_key(library, tmp_path):
 
 def test_table_with_a_wrong_shape(library, tmp_path):
     def truncate(contents):
-        contents["gm"] = contents["gm"][:, :, :, :, :300]
+        contents["gm"] = contents["gm"][..., :150]
     broken = copy_with(tmp_path, truncate)
-    with pytest.raises(tables.TableError, match=r"'gm' has shape \(3, 6, 5, 5, 300\) where \(3, 6, 5, 5, 361\)"):
+    with pytest.raises(tables.TableError,
+                       match=r"'gm' has shape \(3, 6, 17, 5, 5, 150\) where \(3, 6, 17, 5, 5, 181\)"):
         broken.table("nfet_g5v0d10v5", "tt")
+
+
+def test_table_in_float32_is_refused(library, tmp_path):
+    # a table written before the coding, or by hand, must not be read as coded integers
+    def plain(contents):
+        contents["id"] = contents["id"].astype(np.float32)
+    broken = copy_with(tmp_path, plain)
+    with pytest.raises(tables.TableError, match=r"'id' is float32, not int32"):
+        broken.table("nfet_g5v0d10v5", "tt")
+
+
+def test_table_with_another_coding_is_refused(library, tmp_path):
+    broken = copy_with(tmp_path, lambda contents: contents.update(coding=np.array("float32")))
+    with pytest.raises(tables.TableError, match=r"coded as 'float32'"):
+        broken.table("nfet_g5v0d10v5", "tt")
+
+
+# ---- coding -----------------------------------------------------------------
+
+@pytest.mark.parametrize("quantity, values, tolerance", [
+    ("id", np.array([[1e-15, 3.3e-12, 2e-9, 7.7e-6, 1e-4]]), 5.1e-4),
+    ("cgd", np.array([[2e-16, 1e-15, 4e-15, 4e-15, 3e-14]]), 5.1e-4),
+    ("vth", np.array([[0.9, 0.7, 0.62, 0.58, 0.55]]), 5.1e-6),
+])
+def test_coding_round_trip(quantity, values, tolerance):
+    decoded = tables.decode(quantity, tables.encode(quantity, values)).astype(float)
+    restored = np.exp(decoded) if quantity in tables.LOGARITHMIC else decoded
+    error = np.abs(restored / values - 1) if quantity in tables.LOGARITHMIC else np.abs(restored - values)
+    assert np.all(error <= tolerance)
+
+
+def test_coding_keeps_a_one_step_change():
+    values = np.array([[1e-9, 1e-9, 1e-9]])
+    shifted = values * np.array([[1.0, 1.002, 1.0]])
+    assert not np.array_equal(tables.encode("id", values), tables.encode("id", shifted))
 
 
 def test_unknown_kit_for_look_up():
@@ -222,7 +321,7 @@ def test_unknown_device():
 # ---- regeneration -----------------------------------------------------------
 
 REDUCED = ["tables", "--device", "nfet_g5v0d10v5", "--corner", "tt", "--temp", "27", "--length", "2", "8",
-           "--vds", "0.2", "1.0", "--vsb", "0.5", "--vgs", "0.3", "0.7", "0.1"]
+           "--width", "0.42", "10", "--vds", "0.2", "1.0", "--vsb", "0.5", "--vgs", "0.3", "0.7", "0.1"]
 
 
 def differences(fresh, committed_table):
@@ -237,8 +336,9 @@ def test_reduced_grid_regenerates_committed_table(library, tmp_path, capsys):
     assert cli.main(REDUCED + ["-o", str(output), "--work", str(tmp_path / "runs"), "--workers", "1"]) == 0
     assert "tables [" in capsys.readouterr().err
 
-    fresh = dict(np.load(output / "nfet_g5v0d10v5_tt.npz"))
-    assert fresh["id"].shape == (1, 2, 1, 2, 5)
+    table = tables.Table(output / "nfet_g5v0d10v5_tt.npz")
+    fresh = {**table.axes, **table.quantities}
+    assert fresh["id"].shape == (1, 2, 2, 1, 2, 5)
     committed = library.table("nfet_g5v0d10v5", "tt")
     for quantity, difference in differences(fresh, committed).items():
         assert difference < 0.005, quantity
@@ -246,5 +346,5 @@ def test_reduced_grid_regenerates_committed_table(library, tmp_path, capsys):
     # the comparison notices a 1 % shift in one value
     shifted = dict(fresh)
     shifted["gds"] = fresh["gds"].copy()
-    shifted["gds"][0, 1, 0, 0, 2] *= 1.01
+    shifted["gds"][0, 1, 0, 0, 0, 2] *= 1.01
     assert differences(shifted, committed)["gds"] > 0.005

@@ -7,7 +7,7 @@
 * schematic, never a multiplier.
 
 * ---- preamplifier -----------------------------------------------------------
-.param w_in      = 25        l_in      = 0.5
+.param w_in      = 30        l_in      = 0.5
 .param w_load    = 2         l_load    = 2
 .param w_bleed   = 2         l_bleed   = 16
 .param w_clamp   = 0.42      l_clamp   = 4
@@ -16,9 +16,9 @@
 .param w_steer   = 4         l_steer   = 1
 
 * ---- tails and bias ---------------------------------------------------------
-.param w_ptail   = 6         w_stail   = 4.5
+.param w_ptail   = 7.65      w_stail   = 4
 .param l_tail    = 4         w_nbias   = 10
-.param w_pbleed  = 2.25      w_cstack  = 6
+.param w_pbleed  = 2.9       w_cstack  = 6
 .param l_cstack  = 1         w_csink   = 1
 
 * ---- enable switches --------------------------------------------------------

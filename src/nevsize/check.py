@@ -14,6 +14,7 @@ import numpy as np
 import tomli_w
 
 from . import corners, kit, netlist, predict, sizer, spice
+from .revision import revision
 
 
 class CheckError(Exception):
@@ -594,7 +595,8 @@ def summary(rows: list[Row], limit: float = SHARE) -> str:
 def markdown(rows: list[Row], cases: int, limit: float = SHARE) -> str:
     """Shares, comparison table, misses and verdict of one run as a short document."""
     lines = ["# Prediction check of median3", "",
-             f"Written by `nevsize check` from {cases} case files. Each predicted quantity passes when at "
+             f"Written by `nevsize check` from {cases} case files on {revision()}. Each predicted quantity "
+             f"passes when at "
              f"least {100 * limit:.0f} % of its cases agree with ngspice within {100 * TOLERANCE:.0f} %, and the check "
              "passes when every quantity passes and every row could be checked.", "",
              "## Shares", "",

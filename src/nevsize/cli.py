@@ -35,6 +35,7 @@ def command_tables(arguments) -> None:
     grid = tables.Grid(
         temp=arguments.temp or tables.TEMPERATURE,
         length=arguments.length or tables.LENGTH,
+        width=arguments.width or tables.WIDTH,
         vsb=arguments.vsb or tables.VSB,
         vds=arguments.vds or tables.VDS,
         vgs=tables.vgs_axis(*(arguments.vgs or tables.VGS)))
@@ -121,6 +122,7 @@ def main(argv=None) -> int:
     sweep.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
     sweep.add_argument("--temp", nargs="+", type=float, help="temperatures in degC, for a reduced grid")
     sweep.add_argument("--length", nargs="+", type=float, help="lengths in um, for a reduced grid")
+    sweep.add_argument("--width", nargs="+", type=float, help="widths in um, for a reduced grid")
     sweep.add_argument("--vsb", nargs="+", type=float, help="|VSB| values in V, for a reduced grid")
     sweep.add_argument("--vds", nargs="+", type=float, help="|VDS| values in V, for a reduced grid")
     sweep.add_argument("--vgs", nargs=3, type=float, metavar=("START", "STOP", "STEP"),

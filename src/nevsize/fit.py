@@ -45,6 +45,20 @@ VT_CURRENT     = 2e-9
 VT_VDS         = 1.0
 BETA_VDS       = 0.05
 
+# width of the plotted curves
+PLOT_WIDTH     = 10.0
+
+# Capacitances the gm/ID tables leave out: gate overlap and drain junction of
+# both devices, and the MIM density. Each is read from a 10 MHz AC run of off
+# devices at 27 degC. Drawn drains reach DRAIN_EXTENT past the gate, so they
+# carry AD = 0.29 W and PD = 2 (W + 0.29).
+CAPACITANCE_BIAS  = (0.0, 0.5, 1.0, 2.0, 3.0)
+CAPACITANCE_SIZE  = {"width": 10.0, "length": 1.0, "area": 10.0, "perimeter": 20.0}
+CAPACITANCE_FREQUENCY = 10e6
+MIM_MODEL         = "sky130_fd_pr__cap_mim_m3_1"
+MIM_SIDES         = (10.0, 20.0)
+DRAIN_EXTENT      = 0.29
+
 
 def thermal_voltage(temperature: float) -> float:
     return BOLTZMANN * (temperature + 273.15) / CHARGE
@@ -55,7 +69,7 @@ def thermal_voltage(temperature: float) -> float:
 def read_table(folder, device: str, corner: str) -> dict:
     """Axes and quantities of one gm/ID table, as one dictionary."""
     table = tables.Table(Path(folder) / f"{device}_{corner}.npz")
-    return {**table.axes, **table.quantities, "width": table.width}
+    return {**table.axes, **table.quantities}
 
 
 def vds_index(table: dict, vds: float, temperature: float) -> int:
@@ -114,26 +128,28 @@ def fit_curve(vgs, current, ratio: float, temperature: float,
 
 
 def fit_table(table: dict, vds: float = VDS) -> dict:
-    """n, I0 and spread on the temperature, length and VSB grid of one table at one VDS."""
-    temperatures, lengths, biases = table["temp"], table["length"], table["vsb"]
-    shape = (len(temperatures), len(lengths), len(biases))
+    """n, I0 and spread on the temperature, length, width and VSB grid of one table at one VDS."""
+    temperatures, lengths, widths, biases = table["temp"], table["length"], table["width"], table["vsb"]
+    shape = (len(temperatures), len(lengths), len(widths), len(biases))
     result = {name: np.full(shape, np.nan) for name in ("n", "i0", "spread")}
     result["points"] = np.zeros(shape, dtype=int)
 
     for t, temperature in enumerate(temperatures):
         column = vds_index(table, vds, temperature)
-        for l, length in enumerate(lengths):
-            ratio = float(table["width"]) / length
+        for (l, length), (w, width) in product(enumerate(lengths), enumerate(widths)):
+            ratio = float(width) / length
             for b, vsb in enumerate(biases):
-                curve = table["id"][t, l, b, column].astype(float)
+                curve = table["id"][t, l, w, b, column].astype(float)
                 try:
                     line = fit_curve(table["vgs"], curve, ratio, temperature)
                 except FitError as error:
-                    raise FitError(f"{temperature:g} degC, L = {length:g} um, VSB = {vsb:g} V: {error}") from None
+                    raise FitError(f"{temperature:g} degC, W/L = {width:g}/{length:g} um, VSB = {vsb:g} V: "
+                                   f"{error}") from None
                 for name in ("n", "i0", "points", "spread"):
-                    result[name][t, l, b] = getattr(line, name)
+                    result[name][t, l, w, b] = getattr(line, name)
 
-    result.update(temp=temperatures.tolist(), length=lengths.tolist(), vsb=biases.tolist())
+    result.update(temp=temperatures.tolist(), length=lengths.tolist(), width=widths.tolist(),
+                  vsb=biases.tolist())
     return result
 
 
@@ -275,6 +291,90 @@ def monte_carlo(folder, seed: int = MC_SEED, samples: int = MC_SAMPLES, areas=MC
     return coefficients
 
 
+# ---- capacitances -----------------------------------------------------------
+
+def impedances(deck: str, nodes: list[str], folder) -> np.ndarray:
+    """Capacitance of every node from one AC run at CAPACITANCE_FREQUENCY, in F.
+
+    Every node is fed its bias through 1 Gohm and an AC current of 1 A, so its
+    AC voltage is its impedance, which the capacitance sets at 10 MHz.
+    """
+    folder = Path(folder)
+    lines = [deck.rstrip(), ".control",
+             f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+             "wrdata impedance.txt " + " ".join(f"mag(v({node}))" for node in nodes),
+             ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, name="capacitance")
+    impedance = spice.read_wrdata(folder / "impedance.txt", len(nodes))[0, 1:]
+    if np.any(impedance <= 0) or not np.all(np.isfinite(impedance)):
+        raise FitError(f"{folder / 'impedance.txt'}: an impedance that is not positive")
+    return 1.0 / (2 * math.pi * CAPACITANCE_FREQUENCY * impedance)
+
+
+def drain_capacitances(device: str, corner: str, folder, library: str = "") -> dict:
+    """Overlap per um of width, and junction per um2 and per um of drain, at each reverse bias.
+
+    Three off devices per bias (gate, source and bulk at 0 V): one without a
+    drain junction, one with junction area only and one with perimeter only.
+    """
+    library = library or str(kit.kit().model_library)
+    model = f"sky130_fd_pr__{device}"
+    sign = 1 if device.startswith("n") else -1
+    size = CAPACITANCE_SIZE
+    shapes = {"plain": (0.0, 0.0), "area": (size["area"], 0.0), "perimeter": (0.0, size["perimeter"])}
+    lines = [f"* drain capacitances of {model} at {corner}", spice.header(corner, 27.0, library).rstrip()]
+    nodes = []
+    for k, bias in enumerate(CAPACITANCE_BIAS):
+        lines.append(f"vb{k} s{k} 0 {sign * bias:g}")
+        for shape, (area, perimeter) in shapes.items():
+            node = f"{shape}{k}"
+            nodes.append(node)
+            lines += [f"r{node} s{k} {node} 1e9",
+                      f"i{node} 0 {node} dc 0 ac 1",
+                      f"x{node} {node} 0 0 0 {model} w={size['width']:g} l={size['length']:g} "
+                      f"ad={area:g} pd={perimeter:g} as=0 ps=0"]
+    value = impedances("\n".join(lines), nodes, folder).reshape(len(CAPACITANCE_BIAS), 3)
+    plain, area, perimeter = value.T
+    return {"bias": list(CAPACITANCE_BIAS),
+            "overlap_f_um": rounded(plain / size["width"], 4),
+            "area_f_um2": rounded((area - plain) / size["area"], 4),
+            "perimeter_f_um": rounded((perimeter - plain) / size["perimeter"], 4)}
+
+
+def mim_capacitance(corner: str, folder, library: str = "") -> dict:
+    """Area and perimeter density of the MIM capacitor from two square sizes."""
+    library = library or str(kit.kit().model_library)
+    lines = [f"* {MIM_MODEL} at {corner}", spice.header(corner, 27.0, library).rstrip()]
+    nodes = []
+    for k, side in enumerate(MIM_SIDES):
+        node = f"top{k}"
+        nodes.append(node)
+        lines += [f"r{k} 0 {node} 1e9", f"i{k} 0 {node} dc 0 ac 1",
+                  f"x{k} {node} 0 {MIM_MODEL} w={side:g} l={side:g}"]
+    small, large = impedances("\n".join(lines), nodes, folder)
+    first, second = MIM_SIDES
+
+    # C = Ca s^2 + 4 Cp s for a square of side s
+    area = (large / second - small / first) / (second - first)
+    perimeter = (small / first - area * first) / 4
+    return {"area_f_um2": rounded(area, 4), "perimeter_f_um": rounded(perimeter, 4)}
+
+
+def capacitance_fits(folder, corners=kit.PROCESS_CORNERS, devices=DEVICES, library: str = "",
+                     workers: int = 2) -> dict:
+    jobs = [(device, corner) for device in devices for corner in corners]
+
+    def one(job):
+        device, corner = job
+        return drain_capacitances(device, corner, Path(folder) / f"capacitance_{device}_{corner}", library)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+    content = {device: {corner: results[device, corner] for corner in corners} for device in devices}
+    content["mim"] = mim_capacitance("tt", Path(folder) / "capacitance_mim", library)
+    return content
+
+
 # ---- fit.toml ---------------------------------------------------------------
 
 def rounded(values, digits: int = 5):
@@ -292,6 +392,8 @@ def settings(seed: int, samples: int, areas, kit_name: str) -> dict:
                        "temperature": MC_TEMPERATURE, "vsb": 0.0,
                        "width": [a[0] for a in areas], "length": [a[1] for a in areas],
                        "vt_current_a": VT_CURRENT, "vt_vds": VT_VDS, "beta_vds": BETA_VDS},
+        "capacitance": {"temperature": 27.0, "frequency_hz": CAPACITANCE_FREQUENCY,
+                        "drain_extent_um": DRAIN_EXTENT, **CAPACITANCE_SIZE, "mim_sides": list(MIM_SIDES)},
     }
 
 
@@ -305,7 +407,8 @@ def build(folder, corners=kit.PROCESS_CORNERS, devices=DEVICES) -> dict:
             except FitError as error:
                 raise FitError(f"{device} {corner}: {error}") from None
             slope[device][corner] = {
-                "temp": result["temp"], "length": result["length"], "vsb": result["vsb"],
+                "temp": result["temp"], "length": result["length"], "width": result["width"],
+                "vsb": result["vsb"],
                 "n": rounded(result["n"]), "i0_a": rounded(result["i0"]),
                 "spread": rounded(result["spread"], 3), "points": result["points"].tolist()}
     return slope
@@ -314,7 +417,7 @@ def build(folder, corners=kit.PROCESS_CORNERS, devices=DEVICES) -> dict:
 def write(path, content: dict) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_bytes(tomli_w.dumps(content).encode())
+    path.write_bytes(tomli_w.dumps(content, indent=1).encode())
 
 
 def read(path) -> dict:
@@ -325,24 +428,25 @@ def read(path) -> dict:
         content = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise FitError(f"{path}: garbled fit file ({error})") from None
-    for section in ("settings", "slope", "pelgrom"):
+    for section in ("settings", "slope", "pelgrom", "capacitance"):
         if section not in content:
             raise FitError(f"{path}: garbled fit file (no [{section}] section)")
     return content
 
 
 def slope_factor(content: dict, device: str, corner: str, temperature: float,
-                 length: float, vsb: float) -> float:
+                 length: float, vsb: float, width: float) -> float:
     """Fitted n at a grid point of fit.toml."""
     try:
         entry = content["slope"][device][corner]
         t = entry["temp"].index(temperature)
         l = entry["length"].index(length)
+        w = entry["width"].index(width)
         b = entry["vsb"].index(vsb)
-        return entry["n"][t][l][b]
+        return entry["n"][t][l][w][b]
     except (KeyError, ValueError, IndexError):
         raise FitError(f"no fitted n for {device} {corner} at {temperature:g} degC, "
-                       f"L = {length:g} um, VSB = {vsb:g} V") from None
+                       f"W/L = {width:g}/{length:g} um, VSB = {vsb:g} V") from None
 
 
 # ---- nevsize fit ------------------------------------------------------------
@@ -358,7 +462,9 @@ def run(folder="tables", output="tables/fit.toml", kit_name: str | None = None,
     for entry in pelgrom.values():
         for name in ("a_vt_mv_um", "a_beta_pct_um", "sigma_dvt_mv", "sigma_dbeta_pct"):
             entry[name] = rounded(entry[name], 4)
-    content = {"settings": settings(seed, samples, MC_AREAS, found.name), "slope": slope, "pelgrom": pelgrom}
+    capacitance = capacitance_fits(work, library=str(found.model_library), workers=workers)
+    content = {"settings": settings(seed, samples, MC_AREAS, found.name), "slope": slope, "pelgrom": pelgrom,
+               "capacitance": capacitance}
     write(output, content)
     return content
 
@@ -366,8 +472,8 @@ def run(folder="tables", output="tables/fit.toml", kit_name: str | None = None,
 # ---- plots ------------------------------------------------------------------
 
 def plot(folder="tables", fit_file="tables/fit.toml", output="build/plots",
-         corner: str = "tt", temperature: float = 27.0) -> list[Path]:
-    """gm/ID against ID/W and the fitted n against VSB, one PNG each."""
+         corner: str = "tt", temperature: float = 27.0, width: float = PLOT_WIDTH) -> list[Path]:
+    """gm/ID against ID/W and the fitted n against VSB at one width, one PNG each."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -382,15 +488,15 @@ def plot(folder="tables", fit_file="tables/fit.toml", output="build/plots",
     for axis, device in zip(axes, DEVICES):
         table = read_table(folder, device, corner)
         t = list(table["temp"]).index(temperature)
+        w = list(table["width"]).index(width)
         column = vds_index(table, VDS, temperature)
         for l, length in enumerate(table["length"]):
-            current = table["id"][t, l, 0, column].astype(float)
-            gm = table["gm"][t, l, 0, column].astype(float)
+            current = table["id"][t, l, w, 0, column].astype(float)
+            gm = table["gm"][t, l, w, 0, column].astype(float)
             shown = current > 1e-15
-            axis.semilogx(current[shown] / table["width"], gm[shown] / current[shown],
-                          label=f"L = {length:g} um")
+            axis.semilogx(current[shown] / width, gm[shown] / current[shown], label=f"L = {length:g} um")
         axis.axhline(1 / thermal_voltage(temperature), color="grey", linestyle=":", linewidth=1)
-        axis.set_title(f"{device}, {corner}, {temperature:g} degC, VDS = {VDS:g} V, VSB = 0")
+        axis.set_title(f"{device}, {corner}, {temperature:g} degC, W = {width:g} um, VDS = {VDS:g} V, VSB = 0")
         axis.set_xlabel("ID/W (A/um)")
         axis.grid(True, which="both", alpha=0.3)
     written.append(save_figure(figure, axes, "gm/ID (1/V)", output / "gm_id.png"))
@@ -400,9 +506,10 @@ def plot(folder="tables", fit_file="tables/fit.toml", output="build/plots",
     for axis, device in zip(axes, DEVICES):
         entry = content["slope"][device][corner]
         t = entry["temp"].index(temperature)
+        w = entry["width"].index(width)
         for l, length in enumerate(entry["length"]):
-            axis.plot(entry["vsb"], entry["n"][t][l], marker="o", label=f"L = {length:g} um")
-        axis.set_title(f"{device}, {corner}, {temperature:g} degC")
+            axis.plot(entry["vsb"], entry["n"][t][l][w], marker="o", label=f"L = {length:g} um")
+        axis.set_title(f"{device}, {corner}, {temperature:g} degC, W = {width:g} um")
         axis.set_xlabel("VSB (V)")
         axis.grid(True, alpha=0.3)
     written.append(save_figure(figure, axes, "fitted n", output / "slope_factor.png"))

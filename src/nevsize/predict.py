@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # predict.py  closed-form predictions for a sized median3
 # -----------------------------------------------------------------------------
+import bisect
 import math
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -54,46 +55,35 @@ TRACK_STOP      = 5.5e-3
 STATIC_TRIPLES  = ((0.8, 1.65, 2.5), (0.8, 0.9, 2.5), (0.8, 2.4, 2.5), (1.55, 1.65, 1.75))
 SIGMA_TRIPLE    = (0.8, 1.65, 2.5)
 
-# MIM density of sky130_fd_pr__cap_mim_m3_1 (2 fF/um2 on a side grown by 0.15 um)
-MIM_DENSITY = 2.0e-15
-MIM_GROWTH  = 0.15
-
-# Drain junctions are not in the gm/ID tables. These are effective values at
-# about 1 V of reverse bias, for the AD = 0.29 W and PD = 2 (W + 0.29) of the
-# schematic devices.
-JUNCTION_AREA      = 0.5e-15
-JUNCTION_PERIMETER = 0.1e-15
-DRAIN_EXTENT       = 0.29
+# Drawn drains reach this far past the gate: AD = 0.29 W and PD = 2 (W + 0.29).
+DRAIN_EXTENT = 0.29
 
 
-# The kit bins its models by width and the tables hold W = 10 um only. These
-# factors were fitted to ngspice operating points of median3 at tt, ss_cold
-# and ff_hot: an n-type mirror copy of width W carries 1 - k (1/W - 1/10) of
-# its width share, and the minimum-width clamp conducts this many times what
-# the table scaled by width gives.
-NARROW_TEMPERATURE = (-40.0, 27.0, 85.0)
-NARROW_N           = (0.35, 0.15, 0.0)
-NARROW_CLAMP       = (31.0, 16.5, 15.0)
-NARROW_CLAMP_WIDTH = 0.5
+def capacitance_entry(source: "Data", name: str, corner: str = "") -> dict:
+    try:
+        entry = source.fits["capacitance"][name]
+        return entry[corner] if corner else entry
+    except KeyError:
+        raise PredictError(f"fit.toml holds no capacitance of {name} {corner}".rstrip()) from None
 
 
-def narrow_copy(width: float, temperature: float) -> float:
-    k = float(np.interp(temperature, NARROW_TEMPERATURE, NARROW_N))
-    return 1.0 - k * (1.0 / width - 1.0 / tables.WIDTH)
+def mim(source: "Data", width: float, length: float) -> float:
+    entry = capacitance_entry(source, "mim")
+    return entry["area_f_um2"] * width * length + entry["perimeter_f_um"] * 2 * (width + length)
 
 
-def narrow_clamp(width: float, temperature: float) -> float:
-    if width >= NARROW_CLAMP_WIDTH:
-        return 1.0
-    return float(np.interp(temperature, NARROW_TEMPERATURE, NARROW_CLAMP))
+def junction(source: "Data", table: tables.Table, width: float, reverse: float) -> float:
+    """Drain junction of a drawn device at a reverse bias."""
+    entry = capacitance_entry(source, table.device, table.corner)
+    area = np.interp(abs(reverse), entry["bias"], entry["area_f_um2"])
+    perimeter = np.interp(abs(reverse), entry["bias"], entry["perimeter_f_um"])
+    return float(area * DRAIN_EXTENT * width + perimeter * 2 * (width + DRAIN_EXTENT))
 
 
-def mim(width: float, length: float) -> float:
-    return MIM_DENSITY * (width + MIM_GROWTH) * (length + MIM_GROWTH)
-
-
-def junction(width: float) -> float:
-    return JUNCTION_AREA * width * DRAIN_EXTENT + JUNCTION_PERIMETER * 2 * (width + DRAIN_EXTENT)
+def overlap(source: "Data", table: tables.Table, width: float, reverse: float = 1.0) -> float:
+    """Gate overlap on one side of a device, which the tables leave out."""
+    entry = capacitance_entry(source, table.device, table.corner)
+    return float(np.interp(abs(reverse), entry["bias"], entry["overlap_f_um"]) * width)
 
 
 # ---- transconductance -------------------------------------------------------
@@ -127,19 +117,18 @@ def clip(table: tables.Table, axis: str, value: float) -> float:
 
 
 def point(table: tables.Table, vgs: float, width: float, length: float, vds: float, vsb: float,
-          temperature: float) -> dict:
-    """Table quantities scaled to a device of the given width."""
+          temperature: float, count: int = 1) -> dict:
+    """Table quantities of count parallel devices of the given width."""
     values = table.point(clip(table, "vgs", vgs), clip(table, "length", length), clip(table, "vds", vds),
-                         clip(table, "vsb", vsb), temperature)
-    scale = width / table.width
-    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd"):
-        values[name] *= scale
+                         clip(table, "vsb", vsb), temperature, width=width)
+    for name in ("id", "gm", "gds", "cgg", "cgd"):
+        values[name] *= count
     return values
 
 
 def gate_voltage(table: tables.Table, current: float, width: float, length: float, vds: float,
-                 vsb: float, temperature: float) -> float:
-    return table.vgs_at_id(current, width, clip(table, "length", length), clip(table, "vds", vds),
+                 vsb: float, temperature: float, count: int = 1) -> float:
+    return table.vgs_at_id(current / count, width, clip(table, "length", length), clip(table, "vds", vds),
                            clip(table, "vsb", vsb), temperature)
 
 
@@ -150,28 +139,55 @@ def diode_voltage(table, current, width, length, vsb, temperature) -> float:
     return vgs
 
 
+# The fitted n stands for a device only where ln ID is close to a line over
+# the fit window; long n-type devices bend there and take the table instead.
+FIT_SPREAD = 0.05
+
+
+def fitted(source: Data, table: tables.Table, name: str, width: float, length: float, vsb: float,
+           temperature: float) -> float:
+    """A field of the slope fit in fit.toml, linear in temperature, log L, 1/W and VSB."""
+    entry = source.fits["slope"][table.device][table.corner]
+    temps = entry["temp"]
+    if not temps[0] <= temperature <= temps[-1]:
+        raise PredictError(f"no fitted n at {temperature:g} degC (fit.toml covers {temps[0]:g} to {temps[-1]:g})")
+    widths = np.array(entry["width"])
+    order = np.argsort(1.0 / widths)
+
+    def at(index):
+        grid = np.array(entry[name][index])
+        across_vsb = np.array([[np.interp(vsb, entry["vsb"], row) for row in rows] for rows in grid])
+        across_width = [np.interp(1.0 / width, 1.0 / widths[order], row[order]) for row in across_vsb]
+        return float(np.interp(math.log(length), np.log(entry["length"]), across_width))
+
+    upper = min(int(np.searchsorted(temps, temperature)), len(temps) - 1)
+    if temps[upper] == temperature or upper == 0:
+        return at(upper)
+    fraction = (temperature - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
+    return (1 - fraction) * at(upper - 1) + fraction * at(upper)
+
+
 def slope_factor(source: Data, table: tables.Table, current: float, width: float, length: float,
-                 vds: float, vsb: float, temperature: float) -> float:
-    """n of a device at its bias.
+                 vds: float, vsb: float, temperature: float, count: int = 1) -> float:
+    """n of count parallel devices at their bias.
 
     n-type devices inside the weak-inversion window of the fit take the
-    fitted n, interpolated in length and VSB. The p-type fit misses the table
-    gm/ID by 8 % to 15 % (see the fit notes), and devices above the window are
-    no longer exponential, so those take n from the table gm/ID at the bias.
+    fitted n where the fit is straight. The p-type fit misses the table gm/ID
+    by 8 % to 15 % (see the fit notes), and devices above the window are no
+    longer exponential, so those take n from the table gm/ID at the bias.
     """
-    density = current / (width / length)
-    if table.device == NFET and density <= fit.WINDOW_TOP:
-        entry = source.fits["slope"][NFET][table.corner]
-        temps = entry["temp"]
-        if temperature not in temps:
-            raise PredictError(f"no fitted n at {temperature:g} degC (fit.toml has {temps})")
-        grid = np.array(entry["n"][temps.index(temperature)])
-        lengths = np.log(entry["length"])
-        across = [np.interp(vsb, entry["vsb"], row) for row in grid]
-        return float(np.interp(math.log(length), lengths, across))
-    vgs = gate_voltage(table, current, width, length, vds, vsb, temperature)
-    values = point(table, vgs, width, length, vds, vsb, temperature)
+    density = current / count / (width / length)
+    if (table.device == NFET and density <= fit.WINDOW_TOP
+            and fitted(source, table, "spread", width, length, vsb, temperature) <= FIT_SPREAD):
+        return fitted(source, table, "n", width, length, vsb, temperature)
+    vgs = gate_voltage(table, current, width, length, vds, vsb, temperature, count)
+    values = point(table, vgs, width, length, vds, vsb, temperature, count)
     return 1.0 / (values["gm_id"] * fit.thermal_voltage(temperature))
+
+
+def pair_offset(source: Data, device: str, width: float, length: float, count: int = 1) -> float:
+    """Sigma of the VT difference of a pair with count parallel W/L devices a side (Pelgrom)."""
+    return source.fits["pelgrom"][device]["a_vt_mv_um"] * 1e-3 / math.sqrt(count * width * length)
 
 
 # ---- operating point --------------------------------------------------------
@@ -230,17 +246,15 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     reference = point(n_table, nbias, v["w_nbias"], v["l_tail"], nbias, 0.0, temperature)["id"]
 
     def tail(width, vds):
-        copy = point(n_table, nbias, v["w_nbias"], v["l_tail"], vds, 0.0, temperature)["id"]
-        return (ibias * width / v["w_nbias"] * copy / reference
-                * narrow_copy(width, temperature) / narrow_copy(v["w_nbias"], temperature))
+        return ibias * point(n_table, nbias, width, v["l_tail"], vds, 0.0, temperature)["id"] / reference
 
-    # preamplifier pair at the middle of the input range
+    # preamplifier pair at the middle of the input range; each half is two devices
     side = 2 * v["w_in"]
     common = level - 0.6
     pre = tail(v["w_ptail"], common)
     for _ in range(4):
         pre = tail(v["w_ptail"], common)
-        common = level - gate_voltage(n_table, pre / 2, side, v["l_in"], 1.0, common, temperature)
+        common = level - gate_voltage(n_table, pre / 2, v["w_in"], v["l_in"], 1.0, common, temperature, 2)
 
     # bleed reference, mirrored one to one into every preamplifier node
     reference_bleed = tail(v["w_pbleed"], 1.0)
@@ -267,7 +281,8 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
 
     # clamp conductance at balance, where it has no VDS
     forward = point(p_table, node - clamp_gate, v["w_clamp"], v["l_clamp"], 1.0, bias_load, temperature)["id"]
-    clamp_conductance = forward * narrow_clamp(v["w_clamp"], temperature) / thermal
+    clamp_conductance = forward / thermal
+    n_clamp = slope_factor(source, p_table, forward, v["w_clamp"], v["l_clamp"], 1.0, bias_load, temperature)
 
     # clamp limit: the off side rises until the clamp carries the bleed
     high = node
@@ -294,7 +309,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     n_gate = diode_voltage(n_table, mirror_current, v["w_mirror"], mirror_length, 0.0, temperature)
 
     # slope factors and transconductances
-    n_in = slope_factor(source, n_table, pre / 2, side, v["l_in"], 1.0, common, temperature)
+    n_in = slope_factor(source, n_table, pre / 2, v["w_in"], v["l_in"], 1.0, common, temperature, 2)
     n_steer = slope_factor(source, n_table, steer / 2, v["w_steer"], v["l_steer"], 0.8, steer_source,
                            temperature)
     n_load = slope_factor(source, p_table, load_current, v["w_load"], v["l_load"], bias_load, 0.0,
@@ -312,7 +327,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
 
     # capacitances
     input_vgs = level - common
-    input_device = point(n_table, input_vgs, side, v["l_in"], node - common, common, temperature)
+    input_device = point(n_table, input_vgs, v["w_in"], v["l_in"], node - common, common, temperature, 2)
     load_device = point(p_table, bias_load, v["w_load"], v["l_load"], bias_load, 0.0, temperature)
     steer_device = point(n_table, node - steer_source, v["w_steer"], v["l_steer"], 0.8, steer_source,
                          temperature)
@@ -324,29 +339,42 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     mirror_n = point(n_table, n_gate, v["w_mirror"], v["l_mirror"], 0.2, 0.0, temperature)
     cascode_n = point(n_table, n_gate, v["w_mcas"], v["l_mcas"], n_gate, 0.0, temperature)
 
-    gates_on_output = 3 * input_device["cgg"]
-    drains_on_output = 2 * junction(v["w_mcas"]) + cascode_p["cgd"] + cascode_n["cgd"]
-    compensation = mim(v["w_comp"], v["l_comp"])
+    # Table capacitances are intrinsic, so every gate adds an overlap for each
+    # side held still, and every drain its overlap and junction.
+    def gate(device, table, width, sides=2, count=1):
+        return device["cgg"] + sides * count * overlap(source, table, width)
+
+    def drain(table, width, reverse, count=1):
+        return count * (overlap(source, table, width, reverse) + junction(source, table, width, reverse))
+
+    up, sink = vdd - up_gate, n_gate
+    gates_on_output = 3 * gate(input_device, n_table, v["w_in"], count=2)
+    drains_on_output = drain(p_table, v["w_mcas"], vdd - level) + drain(n_table, v["w_mcas"], level)
+    compensation = mim(source, v["w_comp"], v["l_comp"])
     output = load + compensation + gates_on_output + drains_on_output
-    preamplifier = (load_device["cgg"] + bleed_device["cgd"] + input_device["cgd"] + steer_device["cgg"]
-                    + clamp_device["cgg"] / 2 + 2 * junction(v["w_load"]) + junction(side)
-                    + junction(v["w_bleed"]))
-    summing_p = (2 * (mirror_p["cgg"] + cascode_p["cgg"]) + 3 * steer_device["cgd"]
-                 + 3 * junction(v["w_steer"]) + junction(v["w_mcas"]))
-    summing_n = 2 * (mirror_n["cgg"] + cascode_n["cgg"]) + 2 * junction(v["w_mcas"])
+    preamplifier = (gate(load_device, p_table, v["w_load"], sides=1) + drain(p_table, v["w_load"], bias_load)
+                    + drain(p_table, v["w_bleed"], bias_load) + drain(n_table, v["w_in"], node, count=2)
+                    + gate(steer_device, n_table, v["w_steer"]) + clamp_device["cgg"] / 2
+                    + drain(p_table, v["w_clamp"], bias_load))
+    summing_p = (2 * (gate(mirror_p, p_table, v["w_mirror"]) + gate(cascode_p, p_table, v["w_mcas"]))
+                 + drain(n_table, v["w_steer"], up, count=3) + drain(p_table, v["w_mcas"], vdd - up))
+    summing_n = (2 * (gate(mirror_n, n_table, v["w_mirror"]) + gate(cascode_n, n_table, v["w_mcas"]))
+                 + drain(n_table, v["w_mcas"], sink) + drain(p_table, v["w_mcas"], vdd - sink))
     tails = [(v["w_ptail"], 3), (v["w_stail"], 3), (v["w_nbias"], 1), (v["w_pbleed"], 1), (v["w_csink"], 1)]
-    nbias_line = sum(count * point(n_table, nbias, width, v["l_tail"], 0.5, 0.0, temperature)["cgg"]
+    nbias_line = sum(count * gate(point(n_table, nbias, width, v["l_tail"], 0.5, 0.0, temperature), n_table, width)
                      for width, count in tails)
-    bleed_line = 7 * bleed_device["cgg"]
-    clamp_line = 3 * clamp_device["cgg"] + cstack_device["cgg"] + junction(v["w_cstack"])
+    bleed_line = 7 * gate(bleed_device, p_table, v["w_bleed"])
+    clamp_line = (3 * gate(clamp_device, p_table, v["w_clamp"]) + gate(cstack_device, p_table, v["w_cstack"])
+                  + drain(p_table, v["w_cstack"], vdd - clamp_gate))
 
     result.currents = {"pre": pre, "steer": steer, "bleed": bleed, "bleed_reference": reference_bleed,
-                       "load": load_current, "clamp_reference": clamp_current, "mirror": mirror_current,
+                       "load": load_current, "clamp_reference": clamp_current, "clamp_forward": forward,
+                       "mirror": mirror_current,
                        "supply": ibias + 3 * pre + 3 * steer + reference_bleed + clamp_current + 3 * steer}
     result.voltages = {"nbias": nbias, "pre_source": common, "node": node, "steer_source": steer_source,
                        "clamp_gate": clamp_gate, "bleed_gate": vdd - bias_bleed, "up": vdd - up_gate,
                        "nm": n_gate, "clamp_high": high, "clamp_low": low}
-    result.slopes = {"in": n_in, "steer": n_steer, "load": n_load, "mirror_p": n_mirror_p,
+    result.slopes = {"in": n_in, "steer": n_steer, "load": n_load, "clamp": n_clamp, "mirror_p": n_mirror_p,
                      "mirror_n": n_mirror_n}
     result.gm = {"in": gm_in, "steer": gm_steer, "load": gm_load, "clamp": clamp_conductance,
                  "mirror_p": gm_mirror_p, "mirror_n": gm_mirror_n}
@@ -359,21 +387,20 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     result.clamp_limit = clamp_limit
 
     # mismatch, input-referred, one term per device group
-    pelgrom = source.fits["pelgrom"]
-    a_n = pelgrom[NFET]["a_vt_mv_um"] * 1e-3
-    a_p = pelgrom[PFET]["a_vt_mv_um"] * 1e-3
     width = result.width_steer
     tail_ratio = point(n_table, nbias, v["w_stail"], v["l_tail"], 1.0, 0.0, temperature)["gm_id"]
     bleed_ratio = point(p_table, bias_bleed, v["w_bleed"], v["l_bleed"], bias_load, 0.0, temperature)["gm_id"]
-    mirror_error_p = transconductance(1.0, n_mirror_p, temperature) * a_p / math.sqrt(v["w_mirror"] * v["l_mirror"])
-    mirror_error_n = transconductance(1.0, n_mirror_n, temperature) * a_n / math.sqrt(v["w_mirror"] * v["l_mirror"])
+    mirror_error_p = (transconductance(1.0, n_mirror_p, temperature)
+                      * pair_offset(source, PFET, v["w_mirror"], v["l_mirror"]))
+    mirror_error_n = (transconductance(1.0, n_mirror_n, temperature)
+                      * pair_offset(source, NFET, v["w_mirror"], v["l_mirror"]))
     mirror_error = math.sqrt(2 * mirror_error_p ** 2 + mirror_error_n ** 2)
     result.sigma_terms = {
-        "input pair":       a_n / math.sqrt(side * v["l_in"]),
-        "loads":            a_p / math.sqrt(v["w_load"] * v["l_load"]) * gm_load / gm_in,
-        "bleeds":           bleed * bleed_ratio * a_p / math.sqrt(v["w_bleed"] * v["l_bleed"]) / gm_in,
-        "steering pair":    a_n / math.sqrt(v["w_steer"] * v["l_steer"]) / gain,
-        "steering tails":   tail_ratio * a_n / math.sqrt(v["w_stail"] * v["l_tail"]) * width / gain,
+        "input pair":       pair_offset(source, NFET, v["w_in"], v["l_in"], 2),
+        "loads":            pair_offset(source, PFET, v["w_load"], v["l_load"]) * gm_load / gm_in,
+        "bleeds":           bleed * bleed_ratio * pair_offset(source, PFET, v["w_bleed"], v["l_bleed"]) / gm_in,
+        "steering pair":    pair_offset(source, NFET, v["w_steer"], v["l_steer"]) / gain,
+        "steering tails":   tail_ratio * pair_offset(source, NFET, v["w_stail"], v["l_tail"]) * width / gain,
         "summing mirrors":  1.5 * mirror_error * width / gain,
     }
     result.sigma_terms["mirror gain error"] = mirror_error
@@ -381,6 +408,36 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
 
 
 # ---- behavioural model ------------------------------------------------------
+
+def preamplifier_transfer(op: Point, points: int = 201) -> tuple[np.ndarray, np.ndarray]:
+    """Static output difference of a preamplifier against tanh of its input over its width.
+
+    The tail splits as Ipre (1 +- t)/2, the bleeds take their share, and the
+    diode loads carry the rest; the clamp passes its forward current times
+    1 - exp(-x/UT), and that forward current grows with the higher node.
+    Without the clamp the output would grow as artanh, so it is solved here
+    rather than drawn as a tanh.
+    """
+    thermal = op.thermal
+    balance = op.currents["load"]
+    forward = op.currents["clamp_forward"]
+    n_load, n_clamp = op.slopes["load"], op.slopes["clamp"]
+    fractions = np.linspace(0.0, 1.0, points)
+    outputs = np.zeros(points)
+    for k, fraction in enumerate(fractions[1:], start=1):
+        half = op.currents["pre"] * fraction / 2
+
+        def excess(clamp):
+            low_side, high_side = balance + half - clamp, balance - half + clamp
+            carried = (forward * (balance / high_side) ** (n_load / n_clamp)
+                       * (1 - (high_side / low_side) ** n_load))
+            return clamp - carried
+
+        lowest = max(0.0, half - balance) * (1 + 1e-12) + 1e-24
+        clamp = brentq(excess, lowest, half, xtol=1e-22) if half > 0 else 0.0
+        outputs[k] = n_load * thermal * math.log((balance + half - clamp) / (balance - half + clamp))
+    return fractions, outputs
+
 
 class Loop:
     """Three cells, the clamped preamplifier and steering pair each, two mirror poles and OUT."""
@@ -392,32 +449,60 @@ class Loop:
         self.gain = op.gain
         self.width_pre = op.width_pre
         self.width = op.width_steer
-        self.limit = max(op.clamp_limit, 1e-3)
+        self.fractions, self.outputs = preamplifier_transfer(op)
         conductance = op.gm["load"] + 2 * op.gm["clamp"]
         self.conductance = conductance
         self.tau_pre = op.capacitances["preamplifier"] / conductance
         self.tau_p = op.capacitances["summing_p"] / op.gm["mirror_p"]
         self.tau_n = op.capacitances["summing_n"] / op.gm["mirror_n"]
         self.load = op.capacitances["output"]
+        self.steepest = (self.fractions[-1] - self.fractions[-2]) / (self.outputs[-1] - self.outputs[-2])
+        self.output_list, self.fraction_list = self.outputs.tolist(), self.fractions.tolist()
 
     def derivative(self, time, state, inputs):
-        x = state[0:3]
+        # Plain floats over the three cells, because the integrator calls this
+        # a million times in a sizing run and numpy's overhead dominates there.
         up, down, sink, out = state[3], state[4], state[5], state[6]
-        levels = inputs(time)
-        target = np.array([self.conductance * self.limit
-                           * math.tanh(self.pre * math.tanh((level - out) / self.width_pre)
-                                       / (self.conductance * self.limit)) for level in levels])
-        drive = np.clip(target - self.conductance * x, -self.pre, self.pre)
-        dx = drive / (self.conductance * self.tau_pre)
-        share = np.tanh(x / self.width)
-        into_up = 0.5 * self.steer * np.sum(1 + share)
-        into_down = 0.5 * self.steer * np.sum(1 - share)
-        return np.concatenate([dx, [(into_up - up) / self.tau_p, (into_down - down) / self.tau_p,
-                                    (down - sink) / self.tau_n, (up - sink) / self.load]])
+        capacitance = self.conductance * self.tau_pre
+        rates, balance = [], 0.0
+        for level, x in zip(inputs(time), state[0:3]):
+            drive = self.pre * (math.tanh((level - out) / self.width_pre) - self.hold(x))
+            rates.append(min(max(drive, -self.pre), self.pre) / capacitance)
+            balance += math.tanh(x / self.width)
+        into_up = 0.5 * self.steer * (3 + balance)
+        into_down = 0.5 * self.steer * (3 - balance)
+        return rates + [(into_up - up) / self.tau_p, (into_down - down) / self.tau_p,
+                        (down - sink) / self.tau_n, (up - sink) / self.load]
+
+    def hold(self, x: float) -> float:
+        """holding() of one output, for the integrator."""
+        size = abs(x)
+        outputs, fractions = self.output_list, self.fraction_list
+        if size >= outputs[-1]:
+            share = fractions[-1] + (size - outputs[-1]) * self.steepest
+        else:
+            k = max(bisect.bisect_right(outputs, size), 1)
+            share = fractions[k - 1] + (size - outputs[k - 1]) * (fractions[k] - fractions[k - 1]) / (
+                outputs[k] - outputs[k - 1])
+        return share if x >= 0 else -share
+
+    def holding(self, x: np.ndarray) -> np.ndarray:
+        """Share of the tail current that holds the preamplifier output at x.
+
+        Past the end of the transfer the share grows along its last segment,
+        which the clamp makes steep.
+        """
+        size = np.abs(x)
+        share = np.interp(size, self.outputs, self.fractions)
+        beyond = np.maximum(size - self.outputs[-1], 0.0) * self.steepest
+        return np.sign(x) * (share + beyond)
+
+    def static(self, difference: np.ndarray) -> np.ndarray:
+        fraction = np.tanh(difference / self.width_pre)
+        return np.sign(fraction) * np.interp(np.abs(fraction), self.fractions, self.outputs)
 
     def settled(self, levels, out: float) -> np.ndarray:
-        x = np.array([self.limit * math.tanh(self.pre * math.tanh((level - out) / self.width_pre)
-                                             / (self.conductance * self.limit)) for level in levels])
+        x = self.static(np.asarray(levels, dtype=float) - out)
         share = np.tanh(x / self.width)
         up = 0.5 * self.steer * np.sum(1 + share)
         down = 0.5 * self.steer * np.sum(1 - share)

@@ -8,6 +8,7 @@ from itertools import product
 from pathlib import Path
 
 from . import corners, fit, kit, params, predict, tables
+from .revision import revision
 
 
 class SizeError(Exception):
@@ -115,8 +116,8 @@ STEER_NA      = (6.0, 8.0, 9.0, 10.0, 12.0, 14.0, 16.0, 18.0)
 GAINS         = (2.5, 3.0, 3.5)
 MIM_SIDES     = (20.0, 24.0, 27.0, 30.0)
 MIRROR_WIDTHS = (2.0, 3.0)
-PRE_RATIO     = 4.0 / 3.0
-DYNAMIC_CHECKS = 8
+PRE_RATIOS    = (4.0 / 3.0, 2.0)
+DYNAMIC_CHECKS = 16
 POLE_MARGIN   = 1.2
 WIDTH_STEP    = 0.05
 
@@ -184,8 +185,8 @@ def headroom(values: dict, spec: Spec, source: predict.Data, cold: corners.Corne
                                  corners.supply(where, spec.vdd_v), source)
     common = spec.input_low_v - 0.6
     for _ in range(4):
-        vgs = predict.gate_voltage(table, op.currents["pre"] / 2, 2 * values["w_in"], values["l_in"], 1.0,
-                                   max(common, 0.0), where.temp)
+        vgs = predict.gate_voltage(table, op.currents["pre"] / 2, values["w_in"], values["l_in"], 1.0,
+                                   max(common, 0.0), where.temp, 2)
         common = spec.input_low_v - vgs
     return common
 
@@ -203,12 +204,12 @@ def output_swing(op: predict.Point, values: dict) -> tuple[float, float]:
 
 
 def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side: float, mirror: float,
-              input_width: float) -> dict | None:
+              input_width: float, pre_ratio: float = PRE_RATIOS[0]) -> dict | None:
     """Sizes for one point of the search, from the currents and the gain asked for."""
     ibias = spec.ibias_na * 1e-9
     values = dict(FIXED, w_in=input_width, w_mirror=mirror, w_comp=side, l_comp=side)
     values["w_stail"] = rounded_width(values["w_nbias"] * steer / ibias)
-    values["w_ptail"] = rounded_width(values["w_stail"] * PRE_RATIO)
+    values["w_ptail"] = rounded_width(values["w_stail"] * pre_ratio)
     values["w_pbleed"] = rounded_width(values["w_nbias"] * 0.2)
 
     # The bleed is set for the gain at tt, then the pole condition of the
@@ -220,7 +221,7 @@ def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side:
         except (predict.PredictError, tables.TableError):
             return None
         needed = 6 * gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"] * POLE_MARGIN
-        pre = max(PRE_RATIO, needed) * op.currents["steer"]
+        pre = max(pre_ratio, needed) * op.currents["steer"]
         values["w_ptail"] = rounded_width(values["w_ptail"] * pre / op.currents["pre"])
         load_gm = op.gm["in"] * pre / op.currents["pre"] / gain - 2 * op.gm["clamp"]
         load = load_gm * op.slopes["load"] * op.thermal
@@ -335,8 +336,9 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
 
     # closed-form search
     ranked = []
-    for steer, gain, side, mirror in product(STEER_NA, GAINS, MIM_SIDES, MIRROR_WIDTHS):
-        values = candidate(spec, source, steer * 1e-9 * spec.ibias_na / 20.0, gain, side, mirror, input_width)
+    for steer, gain, side, mirror, pre_ratio in product(STEER_NA, GAINS, MIM_SIDES, MIRROR_WIDTHS, PRE_RATIOS):
+        values = candidate(spec, source, steer * 1e-9 * spec.ibias_na / 20.0, gain, side, mirror, input_width,
+                           pre_ratio)
         if values is None:
             continue
         try:
@@ -349,19 +351,18 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
         raise SizeError("no candidate design could be evaluated; the tables do not cover the specification")
     ranked.sort(key=lambda item: item[0])
 
-    # dynamic check of the best few: the first without overshoot or static
-    # misses wins, otherwise the one that misses least
+    # dynamic check of the best few: the first that misses no binding
+    # condition but start-up wins, otherwise the one that misses least
     chosen = None
     for _, values in ranked[:DYNAMIC_CHECKS]:
         conditions = evaluate(values, spec, source, dynamic=True, where=where)
-        missed = sum(-condition.margin for condition in conditions
-                     if condition.name.startswith(("step overshoot", "static error")) and not condition.met)
+        short = shortfall(conditions)
         if log:
-            log(f"checked steering tail {values['w_stail']:g} um, MIM {values['w_comp']:g} um, "
-                f"mirror {values['w_mirror']:g} um: overshoot and static misses {missed:.3g}")
-        if chosen is None or missed < chosen[2]:
-            chosen = (values, conditions, missed)
-        if missed == 0:
+            log(f"checked steering tail {values['w_stail']:g} um, preamplifier tail {values['w_ptail']:g} um, "
+                f"MIM {values['w_comp']:g} um, mirror {values['w_mirror']:g} um: binding misses {short:.3g}")
+        if chosen is None or short < chosen[2]:
+            chosen = (values, conditions, short)
+        if short == 0:
             break
     values, conditions, _ = chosen
     figures = {name: predict.predict(values, spec, where[name], source) for name in NAMED_CORNERS}
@@ -375,6 +376,11 @@ def missed(conditions) -> list[Condition]:
     return [condition for condition in conditions if not condition.met and "(stretch)" not in condition.name]
 
 
+def shortfall(conditions) -> float:
+    """Summed shortfall of the binding conditions but start-up, which waits for the start-up boost."""
+    return sum(-condition.margin for condition in missed(conditions) if not condition.name.startswith("start-up"))
+
+
 def binding(conditions, count: int = 4) -> list[Condition]:
     """Missed conditions first, then the tightest of the rest."""
     return sorted(conditions, key=lambda condition: condition.margin)[:count]
@@ -383,7 +389,7 @@ def binding(conditions, count: int = 4) -> list[Condition]:
 def report(result: Result, command: str) -> str:
     spec = result.spec
     lines = [f"# median3 sizing report", "",
-             f"Written by `{command}` from {spec.source}.", ""]
+             f"Written by `{command}` from {spec.source} on {revision()}.", ""]
     missed = [condition for condition in result.conditions if not condition.met]
     lines.append("## Binding conditions")
     lines.append("")

@@ -11,10 +11,11 @@ import zlib
 from collections import OrderedDict
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator, interp1d
+from scipy.interpolate import interp1d
 
 from . import kit, spice
 
@@ -28,21 +29,33 @@ class TableError(Exception):
 DEVICES     = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 TEMPERATURE = (-40.0, 27.0, 85.0)
 LENGTH      = (0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
+# The kit bins both devices by width, with edges at 0.42, 0.75, 1, 3, 5 (n-type
+# only), 7, 15 and 20 um. Inside a bin the current density still bends against
+# 1/W, by up to 18 % of gds at 0.85 um, so every edge is a grid width and each
+# bin up to 7 um holds one or two more. The look-up interpolates densities in 1/W.
+WIDTH       = (0.42, 0.5, 0.6, 0.75, 0.85, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 10.0, 15.0, 20.0, 50.0)
 VSB         = (0.0, 0.5, 1.0, 1.5, 2.0)
 VDS         = (0.1, 0.2, 0.5, 1.0, 1.65)
 # The sweep starts below 0 V so that the hot n-type tables still reach 1 pA per
 # W/L, which VGS = 0 does not at 85 degC.
-VGS         = (-0.3, 3.3, 0.01)
-WIDTH       = 10.0
+VGS         = (-0.3, 3.3, 0.02)
 
-AXES       = ("temp", "length", "vsb", "vds", "vgs")
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
-SETTINGS   = ("device", "model", "corner", "kit", "library", "generator", "ngspice")
-PARAMETER  = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs",
-              "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "vth": "vth"}
-UNITS      = {"temp": "degC", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
+AXES       = ("temp", "length", "width", "vsb", "vds", "vgs")
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "vth")
+SETTINGS   = ("device", "model", "corner", "kit", "library", "generator", "ngspice", "coding")
+PARAMETER  = {"id": "id", "gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "vth": "vth"}
+UNITS      = {"temp": "degC", "length": "um", "width": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+# Every quantity is stored as integer second differences along VGS, which
+# compress far better than float32. Currents, conductances and capacitances
+# span many decades and are positive, so they are kept as natural logarithms
+# rounded to 1e-3 (at most 0.05 % off); VTH is rounded to 10 uV.
+LOGARITHMIC = ("id", "gm", "gds", "cgg", "cgd")
+STEP        = {"id": 1e-3, "gm": 1e-3, "gds": 1e-3, "cgg": 1e-3, "cgd": 1e-3, "vth": 1e-5}
+CODING      = "ln of id gm gds cgg cgd in 1e-3, vth in 1e-5 V, int32 second differences along vgs"
+TINY        = 1e-30
 
 
 def vgs_axis(start: float, stop: float, step: float) -> np.ndarray:
@@ -54,6 +67,7 @@ def vgs_axis(start: float, stop: float, step: float) -> np.ndarray:
 class Grid:
     temp: np.ndarray = field(default_factory=lambda: np.array(TEMPERATURE))
     length: np.ndarray = field(default_factory=lambda: np.array(LENGTH))
+    width: np.ndarray = field(default_factory=lambda: np.array(WIDTH))
     vsb: np.ndarray = field(default_factory=lambda: np.array(VSB))
     vds: np.ndarray = field(default_factory=lambda: np.array(VDS))
     vgs: np.ndarray = field(default_factory=lambda: vgs_axis(*VGS))
@@ -68,8 +82,8 @@ class Grid:
             setattr(self, name, values)
         if self.vgs.size > 1 and not np.allclose(np.diff(self.vgs), self.vgs[1] - self.vgs[0]):
             raise TableError("vgs axis must be evenly spaced (one dc sweep)")
-        if self.vsb[0] < 0 or self.vds[0] <= 0 or self.length[0] <= 0:
-            raise TableError("vsb and vds are magnitudes and length is positive")
+        if self.vsb[0] < 0 or self.vds[0] <= 0 or self.length[0] <= 0 or self.width[0] <= 0:
+            raise TableError("vsb and vds are magnitudes, and length and width are positive")
 
 
 def short_name(device: str) -> str:
@@ -79,14 +93,34 @@ def short_name(device: str) -> str:
     return name
 
 
+# ---- coding -----------------------------------------------------------------
+
+def encode(quantity: str, values: np.ndarray) -> np.ndarray:
+    if quantity in LOGARITHMIC:
+        values = np.log(np.maximum(values, TINY))
+    steps = np.round(values / STEP[quantity]).astype(np.int64)
+    first = np.diff(steps, axis=-1, prepend=0)
+    return np.diff(first, axis=-1, prepend=0).astype(np.int32)
+
+
+def decode(quantity: str, stored: np.ndarray) -> np.ndarray:
+    """Values as the look-up keeps them (logarithms where coded so), float32."""
+    steps = np.cumsum(np.cumsum(stored.astype(np.int64), axis=-1), axis=-1)
+    return (steps * STEP[quantity]).astype(np.float32)
+
+
 # ---- deck -------------------------------------------------------------------
 
 def vector(instance: str, model: str, quantity: str) -> str:
     return f"@m.{instance}.m{model}[{PARAMETER[quantity]}]"
 
 
+def instance_name(length: int, width: int, vds: int) -> str:
+    return f"x{length}_{width}_{vds}"
+
+
 def deck(device: str, corner: str, temperature: float, grid: Grid, library: str) -> str:
-    """One sweep deck: every (length, vds) pair as its own device on shared gate, source and bulk."""
+    """One sweep deck: every (length, width, vds) as its own device on shared gate, source and bulk."""
     device = short_name(device)
     model = f"sky130_fd_pr__{device}"
     sign = 1.0 if device.startswith("nfet") else -1.0
@@ -96,31 +130,31 @@ def deck(device: str, corner: str, temperature: float, grid: Grid, library: str)
              "",
              "vg g 0 0",
              "vb b 0 0"]
-    instances = []
+    for number_of_vds, vds in enumerate(grid.vds):
+        lines.append(f"vd{number_of_vds} d{number_of_vds} 0 {sign * vds:g}")
+    instances = {}
     for number_of_length, length in enumerate(grid.length):
-        for number_of_vds, vds in enumerate(grid.vds):
-            instance = f"x{number_of_length}_{number_of_vds}"
-            drain = f"d{number_of_length}_{number_of_vds}"
-            lines.append(f"vd{number_of_length}_{number_of_vds} {drain} 0 {sign * vds:g}")
-            lines.append(f"{instance} {drain} g 0 b {model} l={length:g} w={WIDTH:g}")
-            instances.append((number_of_length, instance))
+        for number_of_width, width in enumerate(grid.width):
+            for number_of_vds in range(grid.vds.size):
+                name = instance_name(number_of_length, number_of_width, number_of_vds)
+                lines.append(f"{name} d{number_of_vds} g 0 b {model} l={length:g} w={width:g}")
+                instances.setdefault(number_of_length, []).append(name)
 
     # Device parameters are kept per sweep point only when they are saved
     # before the analysis; otherwise wrdata repeats the operating point.
     lines += ["", ".control"]
-    for _, instance in instances:
-        lines.append("save " + " ".join(vector(instance, model, quantity) for quantity in QUANTITIES))
+    for names in instances.values():
+        for name in names:
+            lines.append("save " + " ".join(vector(name, model, quantity) for quantity in QUANTITIES))
 
     step = grid.vgs[1] - grid.vgs[0] if grid.vgs.size > 1 else 0.01
     start, stop = grid.vgs[0], grid.vgs[-1] + step / 2
     for number_of_vsb, vsb in enumerate(grid.vsb):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
         lines.append(f"dc vg {sign * start:.6g} {sign * stop:.6g} {sign * step:.6g}")
-        for number_of_length in range(grid.length.size):
-            names = [vector(instance, model, quantity)
-                     for length_index, instance in instances if length_index == number_of_length
-                     for quantity in QUANTITIES]
-            lines.append(f"wrdata {data_name(number_of_vsb, number_of_length)} " + " ".join(names))
+        for number_of_length, names in instances.items():
+            vectors = [vector(name, model, quantity) for name in names for quantity in QUANTITIES]
+            lines.append(f"wrdata {data_name(number_of_vsb, number_of_length)} " + " ".join(vectors))
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -134,13 +168,14 @@ def data_name(number_of_vsb: int, number_of_length: int) -> str:
 
 def sweep(device: str, corner: str, temperature: float, grid: Grid, library: str,
           folder: str | Path) -> np.ndarray:
-    """Quantities of one temperature, shape (length, vsb, vds, vgs, quantity)."""
+    """Quantities of one temperature, shape (length, width, vsb, vds, vgs, quantity)."""
     folder = Path(folder)
     sign = 1.0 if short_name(device).startswith("nfet") else -1.0
-    spice.run(deck(device, corner, temperature, grid, library), folder, name="sweep")
+    spice.run(deck(device, corner, temperature, grid, library), folder, name="sweep", timeout=1800)
 
-    result = np.empty((grid.length.size, grid.vsb.size, grid.vds.size, grid.vgs.size, len(QUANTITIES)))
-    columns = grid.vds.size * len(QUANTITIES)
+    result = np.empty((grid.length.size, grid.width.size, grid.vsb.size, grid.vds.size, grid.vgs.size,
+                       len(QUANTITIES)))
+    columns = grid.width.size * grid.vds.size * len(QUANTITIES)
     for number_of_vsb in range(grid.vsb.size):
         for number_of_length in range(grid.length.size):
             path = folder / data_name(number_of_vsb, number_of_length)
@@ -149,8 +184,9 @@ def sweep(device: str, corner: str, temperature: float, grid: Grid, library: str
             if scale.size < grid.vgs.size or not np.allclose(scale[:grid.vgs.size], grid.vgs, atol=1e-6):
                 raise TableError(f"{path}: the sweep does not match the vgs axis "
                                  f"({scale.size} points from {scale[0]:g} V)")
-            values = data[:grid.vgs.size, 1:].reshape(grid.vgs.size, grid.vds.size, len(QUANTITIES))
-            result[number_of_length, number_of_vsb] = np.abs(values).transpose(1, 0, 2)
+            values = data[:grid.vgs.size, 1:].reshape(grid.vgs.size, grid.width.size, grid.vds.size,
+                                                       len(QUANTITIES))
+            result[number_of_length, :, number_of_vsb] = np.abs(values).transpose(1, 2, 0, 3)
     return result
 
 
@@ -236,12 +272,11 @@ def generate(devices, corners, grid: Grid, output: str | Path, workers: int = 2,
         for corner in corners:
             stack = np.stack([results[device, corner, index] for index in range(grid.temp.size)])
             arrays = {name: getattr(grid, name) for name in AXES}
-            arrays["width"] = np.array(WIDTH)
             for position, quantity in enumerate(QUANTITIES):
-                arrays[quantity] = stack[..., position].astype(np.float32)
+                arrays[quantity] = encode(quantity, stack[..., position])
             settings = {"device": device, "model": f"sky130_fd_pr__{device}", "corner": corner,
                         "kit": found.name, "library": LIBRARY, "generator": "nevsize tables",
-                        "ngspice": version}
+                        "ngspice": version, "coding": CODING}
             arrays.update({name: np.array(value) for name, value in settings.items()})
             path = output / f"{device}_{corner}.npz"
             np.savez_compressed(path, **arrays)
@@ -254,11 +289,6 @@ def generate(devices, corners, grid: Grid, output: str | Path, workers: int = 2,
 
 # ---- look-up ----------------------------------------------------------------
 
-# Currents and conductances span many decades, so they are interpolated in
-# log, and so is length.
-LOGARITHMIC = {"id", "gm", "gds", "gmb"}
-TINY = 1e-30
-
 # Points below this ID/(W/L) are left out of the gm/ID search, because the
 # model's gm/ID there climbs past 1/UT.
 DENSITY_FLOOR = 1e-12
@@ -269,7 +299,7 @@ CURVE_CACHE = 512
 
 @dataclass
 class Curve:
-    """Every quantity along the vgs axis at one temperature, L, VSB and VDS."""
+    """Every quantity along the vgs axis of one device at one temperature, VSB and VDS."""
     vgs: np.ndarray
     values: dict[str, np.ndarray]
 
@@ -281,16 +311,37 @@ class Curve:
         return self.values["gm"] / self.values["id"]
 
 
+def weights(axis: np.ndarray, value: float, transform=None) -> tuple[list[int], list[float]]:
+    """Indices and linear weights of a value on one axis, in the transformed coordinate."""
+    if axis.size == 1:
+        return [0], [1.0]
+    upper = int(np.clip(np.searchsorted(axis, value), 1, axis.size - 1))
+    lower = upper - 1
+    if transform is None:
+        low, high, at = axis[lower], axis[upper], value
+    else:
+        low, high, at = transform(axis[lower]), transform(axis[upper]), transform(value)
+    fraction = float((at - low) / (high - low))
+    if fraction <= 1e-12:
+        return [lower], [1.0]
+    if fraction >= 1 - 1e-12:
+        return [upper], [1.0]
+    return [lower, upper], [1.0 - fraction, fraction]
+
+
 class Table:
     def __init__(self, path: str | Path):
         self.path = Path(path)
-        self.axes, self.quantities, self.settings, self.width = read(self.path)
-        points = [self.axes[name] for name in AXES[:-1]]
-        points[1] = np.log(points[1])
-        stacked = np.stack([self.stored(quantity) for quantity in QUANTITIES], axis=-1)
-        self.curves = RegularGridInterpolator(
-            [axis if axis.size > 1 else np.array([axis[0], axis[0] + 1.0]) for axis in points],
-            self.pad(stacked), method="linear", bounds_error=False, fill_value=None)
+        self.axes, self.stored, self.settings = read(self.path)
+
+        # Logarithmic quantities are kept per um of width, because a density,
+        # not a total, is what varies as 1/W inside a bin.
+        self.log_width = np.log(self.axes["width"]).astype(np.float32)[:, None, None, None]
+        for name in LOGARITHMIC:
+            self.stored[name] = self.stored[name] - self.log_width
+
+        # one array with the quantities last, so that a curve is one weighted sum
+        self.stacked = np.stack([self.stored[name] for name in QUANTITIES], axis=-1)
         self.cache: OrderedDict[tuple, Curve] = OrderedDict()
         self.vgs = self.axes["vgs"].copy()
         self.vgs.flags.writeable = False
@@ -303,16 +354,11 @@ class Table:
     def corner(self) -> str:
         return self.settings["corner"]
 
-    def stored(self, quantity: str) -> np.ndarray:
-        values = self.quantities[quantity].astype(float)
-        return np.log(np.maximum(values, TINY)) if quantity in LOGARITHMIC else values
-
-    def pad(self, values: np.ndarray) -> np.ndarray:
-        # a single-point axis is doubled so that the interpolator accepts it
-        for position, name in enumerate(AXES[:-1]):
-            if self.axes[name].size == 1:
-                values = np.concatenate([values, values], axis=position)
-        return values
+    @cached_property
+    def quantities(self) -> dict[str, np.ndarray]:
+        """Every quantity on the grid in SI units, float32."""
+        return {name: np.exp(values + self.log_width) if name in LOGARITHMIC else values
+                for name, values in self.stored.items()}
 
     # range checks
     def check(self, name: str, value: float, label: str = "") -> float:
@@ -325,8 +371,9 @@ class Table:
         return min(max(value, axis[0]), axis[-1])
 
     # curves and points
-    def curve(self, length: float, vds: float, vsb: float = 0.0, temp: float = 27.0) -> Curve:
-        point = (self.check("temp", temp), float(np.log(self.check("length", length, "L"))),
+    def curve(self, length: float, vds: float, vsb: float = 0.0, temp: float = 27.0, *,
+              width: float) -> Curve:
+        point = (self.check("temp", temp), self.check("length", length, "L"), self.check("width", width, "W"),
                  self.check("vsb", vsb, "VSB"), self.check("vds", vds, "VDS"))
 
         # The sizer asks for the same curves many times in a row, so the most
@@ -335,22 +382,35 @@ class Table:
         if point in self.cache:
             self.cache.move_to_end(point)
             return self.cache[point]
-        stacked = self.curves(np.array(point))[0]
+
+        # multilinear in temperature, log L, 1/W, VSB and VDS
+        temp, length, width, vsb, vds = point
+        located = [weights(self.axes["temp"], temp),
+                   weights(self.axes["length"], length, np.log),
+                   weights(self.axes["width"], width, np.reciprocal),
+                   weights(self.axes["vsb"], vsb),
+                   weights(self.axes["vds"], vds)]
+        where = np.ix_(*[indices for indices, _ in located])
+        factors = np.ones(1)
+        for _, axis_factors in located:
+            factors = np.outer(factors, axis_factors).ravel()
+        block = self.stacked[where].reshape(factors.size, -1).astype(float)
+        combined = (factors @ block).reshape(self.vgs.size, len(QUANTITIES))
         values = {}
         for position, quantity in enumerate(QUANTITIES):
-            column = stacked[:, position]
-            values[quantity] = np.exp(column) if quantity in LOGARITHMIC else column
+            column = combined[:, position]
+            values[quantity] = np.exp(column) * width if quantity in LOGARITHMIC else column.copy()
             values[quantity].flags.writeable = False
         self.cache[point] = Curve(self.vgs, values)
         if len(self.cache) > CURVE_CACHE:
             self.cache.popitem(last=False)
         return self.cache[point]
 
-    def point(self, vgs: float, length: float, vds: float, vsb: float = 0.0,
-              temp: float = 27.0) -> dict[str, float]:
-        """Every quantity, and gm/ID, at one bias."""
+    def point(self, vgs: float, length: float, vds: float, vsb: float = 0.0, temp: float = 27.0, *,
+              width: float) -> dict[str, float]:
+        """Every quantity, and gm/ID, of one device of the given width at one bias."""
         vgs = self.check("vgs", vgs, "VGS")
-        curve = self.curve(length, vds, vsb, temp)
+        curve = self.curve(length, vds, vsb, temp, width=width)
         result = {}
         for quantity in QUANTITIES:
             column = np.log(curve[quantity]) if quantity in LOGARITHMIC else curve[quantity]
@@ -360,15 +420,15 @@ class Table:
         result["vgs"] = vgs
         return result
 
-    def floor(self, length: float) -> float:
-        """Drain current of the table device at the lowest current density covered."""
-        return DENSITY_FLOOR * self.width / length
+    def floor(self, length: float, width: float) -> float:
+        """Drain current of a device at the lowest current density covered."""
+        return DENSITY_FLOOR * width / length
 
     def at_gm_id(self, gm_id: float, length: float, vds: float, vsb: float = 0.0,
-                 temp: float = 27.0) -> dict[str, float]:
+                 temp: float = 27.0, *, width: float) -> dict[str, float]:
         """Bias, current density, gds and capacitances at a given gm/ID."""
-        curve = self.curve(length, vds, vsb, temp)
-        covered = curve["id"] >= self.floor(length)
+        curve = self.curve(length, vds, vsb, temp, width=width)
+        covered = curve["id"] >= self.floor(length, width)
         if not covered.any():
             raise TableError(f"{self.path.name}: no point at L = {length:g} um reaches "
                              f"ID/(W/L) = {DENSITY_FLOOR:g} A")
@@ -377,8 +437,8 @@ class Table:
         low, high = float(np.exp(ratio.min())), float(np.exp(ratio.max()))
         if not low <= gm_id <= high:
             raise TableError(f"gm/ID = {gm_id:g} /V is outside what {self.device} ({self.corner}) reaches "
-                             f"at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} degC "
-                             f"({low:.4g} .. {high:.4g} /V)")
+                             f"at W/L = {width:g}/{length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, "
+                             f"{temp:g} degC ({low:.4g} .. {high:.4g} /V)")
 
         # gm/ID of these devices is not monotonic near threshold, so the
         # highest VGS, the largest current density, that gives it is taken.
@@ -390,8 +450,8 @@ class Table:
             segment = slice(last, last + 2)
             found = float(interp1d(ratio[segment], vgs[segment])(target))
 
-        result = self.point(found, length, vds, vsb, temp)
-        result["id_w"] = result["id"] / self.width
+        result = self.point(found, length, vds, vsb, temp, width=width)
+        result["id_w"] = result["id"] / width
         return result
 
     def vgs_at_id(self, current: float, width: float, length: float, vds: float,
@@ -399,20 +459,19 @@ class Table:
         """Gate-source voltage that gives a drain current to a W/L device."""
         if width <= 0 or current <= 0:
             raise TableError("current and width are magnitudes and must be positive")
-        curve = self.curve(length, vds, vsb, temp)
-        scale = width / self.width
-        low = max(self.floor(length), float(curve["id"][0])) * scale
-        high = float(curve["id"][-1]) * scale
+        curve = self.curve(length, vds, vsb, temp, width=width)
+        low = max(self.floor(length, width), float(curve["id"][0]))
+        high = float(curve["id"][-1])
         if not low <= current <= high:
             raise TableError(f"ID = {current:g} A is outside the range of a {width:g}/{length:g} "
                              f"{self.device} ({self.corner}) in the table ({low:.3g} .. {high:.3g} A)")
         # Below the density floor the stored currents sit on the TINY clamp.
-        covered = curve["id"] >= self.floor(length)
+        covered = curve["id"] >= self.floor(length, width)
         logarithm = np.log(curve["id"][covered])
         if np.any(np.diff(logarithm) <= 0):
-            raise TableError(f"{self.path.name}: ID does not rise with VGS at L = {length:g} um, "
+            raise TableError(f"{self.path.name}: ID does not rise with VGS at W/L = {width:g}/{length:g} um, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} degC")
-        return float(np.interp(np.log(current / scale), logarithm, curve.vgs[covered]))
+        return float(np.interp(np.log(current), logarithm, curve.vgs[covered]))
 
 
 def along(vgs: np.ndarray, values: np.ndarray, target: float) -> float:
@@ -424,7 +483,7 @@ def along(vgs: np.ndarray, values: np.ndarray, target: float) -> float:
 # ---- files ------------------------------------------------------------------
 
 def read(path: Path):
-    """Axes, quantities, settings and width of one table file, checked."""
+    """Axes, stored quantities (logarithms where coded) and settings of one table file, checked."""
     if not path.is_file():
         raise TableError(f"table not found: {path} (it is written by 'nevsize tables')")
     try:
@@ -436,9 +495,12 @@ def read(path: Path):
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: not a readable .npz table ({error})") from None
 
-    missing = [key for key in AXES + ("width",) + QUANTITIES + SETTINGS if key not in contents]
+    missing = [key for key in AXES + QUANTITIES + SETTINGS if key not in contents]
     if missing:
         raise TableError(f"{path}: key {', '.join(missing)} missing")
+    if str(contents["coding"]) != CODING:
+        raise TableError(f"{path}: coded as '{contents['coding']}', not '{CODING}'; "
+                         f"rebuild it with 'nevsize tables'")
 
     axes = {}
     for name in AXES:
@@ -446,24 +508,25 @@ def read(path: Path):
         if axis.ndim != 1 or not axis.size or (axis.size > 1 and np.any(np.diff(axis) <= 0)):
             raise TableError(f"{path}: axis '{name}' is not a rising 1-D array")
         axes[name] = axis
-    if axes["length"][0] <= 0:
-        raise TableError(f"{path}: axis 'length' holds a length of zero or below")
-    width = contents["width"]
-    if width.shape != () or not width > 0:
-        raise TableError(f"{path}: 'width' is not one positive number")
+    for name in ("length", "width"):
+        if axes[name][0] <= 0:
+            raise TableError(f"{path}: axis '{name}' holds a value of zero or below")
 
     shape = tuple(axes[name].size for name in AXES)
-    quantities = {}
+    stored = {}
     for name in QUANTITIES:
         values = contents[name]
         if values.shape != shape:
             raise TableError(f"{path}: '{name}' has shape {values.shape} where {shape} was expected")
+        if values.dtype != np.int32:
+            raise TableError(f"{path}: '{name}' is {values.dtype}, not int32")
+        values = decode(name, values)
         if not np.all(np.isfinite(values)):
             raise TableError(f"{path}: '{name}' holds values that are not finite")
-        quantities[name] = values
+        stored[name] = values
 
     settings = {name: str(contents[name]) for name in SETTINGS}
-    return axes, quantities, settings, float(width)
+    return axes, stored, settings
 
 
 class Tables:
