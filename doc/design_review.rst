@@ -15,11 +15,12 @@ its flag when the pixel exceeds it by more than REFP − REFN. Both blocks run
 from a 20 nA bias and are powered down between frames.
 
 Two reviews worked concrete cases through the plan for these blocks (nevsize
-architecture). Every row below is a case in which the plan, as it then stood,
-misses a row of the specification or fails in function. Where the covering test
-does not exist yet, the row gives the delivery step that adds it (nevsize
-architecture, section 7) and the row of the pending list (signoff/pending) that
-stands for it until then.
+architecture), and a third through the built sizer and its check. Every row
+below is a case in which the plan or the tool, as it then stood, misses a row
+of the specification, fails in function or claims more than was run. Where
+the covering test does not exist yet, the row gives the delivery step that
+adds it (nevsize architecture, section 7) and the row of the pending list
+(signoff/pending) that stands for it until then.
 
 
 ----------------------------------------------------------------------------
@@ -209,9 +210,11 @@ architecture.
 ----------------------------------------------------------------------------
 
 The first delivery step contains the two items below, which bear on rows of
-the first review. The figures come from the sign-off run of CI
-(``signoff run signoff/prefilter.toml``) on the median3 schematic, because
-median3 has no layout yet.
+the first review. The figures come from the CI sign-off run
+(``signoff run signoff/prefilter.toml``) at commit 6172423, on the median3
+schematic because median3 has no layout yet. They belong to the design that
+the sizer gave at that commit, before its tables held a width axis. The
+figures of the present sized design stand in signoff/pending and doc/results.
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +225,11 @@ median3 has no layout yet.
      - bears on
    * - static bench (benches/static.spice)
      - error_mv, offset_mv and tie_error_mv of median3 at the five corners of
-       the limits file. With the sized default design the worst static error
-       is 3.38 mV (ss_cold), mean + 3σ over 40 samples at tt is 19.3 mV, and
-       the signed offset spans −17.5 mV to 17.7 mV. These hold only on the schematic until the layout and its
-       extraction exist (step 6).
+       the limits file. In the CI sign-off run at commit 6172423 the earlier
+       sized point gave a worst static error of 3.38 mV (ss_cold), mean + 3σ
+       of 19.3 mV over 40 samples at tt and a signed offset of −17.5 mV to
+       17.7 mV. These are figures of the schematic, and none is signed off
+       until the layout and its extraction exist (step 6).
      - R6, R7
    * - preamplifier clamp (design/median_cell.sch)
      - A p-type device between the two preamplifier outputs, with its gate held
@@ -233,3 +237,129 @@ median3 has no layout yet.
        about 2a apart. Its effect on tracking is not measured until the track
        bench exists (step 5).
      - R2
+
+
+----------------------------------------------------------------------------
+4  Third review
+----------------------------------------------------------------------------
+
+The third review took the sizer, its predictions, the case check and the
+documents of commit 6172423 as a new user would, and read their code. It
+found the nine cases below. Each is fixed in the project, and the last column
+names the test or sign-off item that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The case check pooled all five quantities into one share. A predictor
+       that is wrong for one quantity in every case still reaches 48 of 60
+       (80 %) over twelve cases and passes.
+     - high
+     - Each quantity passes on its own when at least 80 % of its cases agree
+       within 25 %. The check prints each share and every miss and writes a
+       markdown report with ``--report``.
+     - tests/test_check.py: test_one_quantity_wrong_in_every_case_fails,
+       test_quantity_at_80_percent_passes,
+       test_quantity_just_below_80_percent_fails.
+   * - P2
+     - The predictor was calibrated on the circuit that it is checked
+       against. NARROW_N and NARROW_CLAMP were width corrections fitted to
+       ngspice operating points of median3, because the tables held
+       W = 10 µm only, so agreement in the check did not show that the models
+       hold.
+     - high
+     - ``nevsize tables`` sweeps the widths that the sizer uses, and every
+       device is looked up at its own width. n-type devices take the fitted n
+       only where the fit is straight, otherwise n from the table gm/ID. Gate
+       overlap, drain junctions and the MIM come from AC runs of single
+       devices in ``nevsize fit``, and the preamplifier load is solved from
+       the diode law and the clamp. No constant fitted to a simulation of
+       median3 is left in the predictor. doc/results/check.md holds the
+       prediction check of every case after the fix.
+     - tests/test_predict.py: test_narrow_gm_matches_a_simulation_of_the_device,
+       test_narrow_mismatch_matches_a_monte_carlo_of_the_device.
+       tests/test_tables.py: test_widths_between_grid_values_match_ngspice,
+       test_table_point_matches_operating_point,
+       test_narrow_pfet_is_not_a_scaled_wide_one.
+   * - P3
+     - The sizer searched and checked tt, ss_cold and ff_hot only, and every
+       case sat at one of these corners. A design that misses a row only at
+       sf or fs, both in the limits file, is accepted by the sizer and never
+       compared by the check.
+     - medium
+     - The check, the predictor and the sizer read the corners from
+       signoff/prefilter.limits.toml. A case names a corner or gives its own.
+       New cases at sf, fs, 10 nA with 1 pF at ss_cold, 40 nA with 100 fF at
+       ff_hot, and ss at 3.0 V and −40 °C with 15 nA and 300 fF.
+     - tests/test_check.py: test_case_takes_every_corner_of_the_limits_file,
+       test_case_with_its_own_corner,
+       test_cases_cover_the_corners_and_ranges. tests/test_corners.py.
+   * - P4
+     - ``nevsize size`` exited with status 0 when the sized design missed a
+       binding row, so a script or make target could not tell a miss of
+       start-up from a met design.
+     - medium
+     - Status 3 when a binding condition is missed, after the parameter file
+       and the report are written. Stretch rows do not count. ``make size``
+       accepts status 3 while the start-up boost is not built.
+     - tests/test_size_command.py.
+   * - P5
+     - The committed parameter file was never rebuilt in CI. A change to the
+       sizer, the tables or the fit left design/params/median3.spice stale,
+       and nothing in CI compared it with a fresh sizing.
+     - medium
+     - ``make resize`` sizes the default specification into build/params in
+       CI, and ``nevsize params`` is the only writer of the Tcl copy.
+     - [[rebuilt]] entry of signoff/prefilter.toml comparing
+       ``design/params/*.spice`` with ``build/params/*.spice``.
+       tests/test_size_command.py: test_params_command_rebuilds_the_committed_tcl.
+   * - P6
+     - layout/median_cell.tcl held its own device sizes and read
+       design/params/median3.tcl only where that file existed. With the file
+       missing, Magic drew the built-in sizes without an error.
+     - low
+     - The script holds no sizes and stops with an error naming
+       design/params/median3.tcl when the file is missing.
+     - tests/test_layout.py: test_missing_sizes_stop_magic.
+   * - P7
+     - benches/static.spice named the model library by the absolute PDK path
+       of the machine that built it, and xschemrc fell back to that folder
+       when PDK_ROOT was unset.
+       On a machine with the kit elsewhere the deck reads another copy of the
+       kit or fails.
+     - low
+     - The deck names no model library, because the sign-off supplies the
+       models. xschemrc stops when PDK_ROOT is unset.
+     - tests/test_repository.py: test_no_tracked_file_holds_pdk_root.
+   * - P8
+     - The tool document held a pasted 60-row table, DRC and LVS taken from
+       an ``--only`` run and calibration runs that are not in the repository.
+       The hand sizing note quoted Monte Carlo results that it called not
+       run, and the README said that the project holds defect_cmp, which is
+       not built.
+     - low
+     - Every figure in a document names the command and the commit that made
+       it. Generated tables are written by their command to doc/results
+       (check.md, size.md) and are not pasted. The tool document is cut to
+       the method and use of the tool.
+     - No test reads the documents. doc/results/check.md and
+       doc/results/size.md are written by ``nevsize check --report`` and
+       ``nevsize size --report`` and name their commit.
+   * - P9
+     - tests/cases/netlist/cell_raw.spice began with an xschem sch_path line
+       naming a schematic that does not exist, although it is written by
+       hand. ``nevsize check`` left an empty run folder behind when every
+       case failed before simulation.
+     - low
+     - The fixture says in its banner that it is hand-written in the form of
+       xschem output. A run folder that the check made and left empty is
+       removed, also when a run raises.
+     - tests/test_check.py: test_no_empty_run_folder_is_left. No test reads
+       the fixture's banner.

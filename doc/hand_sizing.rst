@@ -7,15 +7,20 @@
 median3 Hand Sizing
 =====================
 
-The device sizes in design/params/median3.spice were first set by the
-calculation below. The file is now written by ``nevsize size``, whose default
-design keeps every hand size except the bleed reference (2.25 µm instead of
-2.2 µm), so the calculation still describes the circuit. The calculation follows the
-budgets of the nevsize architecture (section 2) at 3.3 V, 27 °C and the tt
-corner. It uses the slope factors of the architecture's device table
-(n = 1.9 to 2.2 for nfet_g5v0d10v5, 1.77 for pfet_g5v0d10v5), UT = 25.9 mV and
-the mismatch coefficients of the same section (12 mV·µm n-type, 20 mV·µm
-p-type).
+This note gives the hand sizing of the first median3 point, from which the
+devices outside the search of nevsize keep their sizes. The calculation
+follows the budgets of the nevsize architecture (section 2) at 3.3 V, 27 °C
+and the tt corner. It uses the slope factors of the architecture's device
+table (n = 1.9 to 2.2 for nfet_g5v0d10v5, 1.77 for pfet_g5v0d10v5),
+UT = 25.9 mV and the mismatch coefficients of the same section (12 mV·µm
+n-type, 20 mV·µm p-type).
+
+design/params/median3.spice is written by ``nevsize size``. At commit 6172423
+its default design differed from the hand point only in the bleed reference
+(2.25 µm instead of 2.2 µm). The sizer has since moved to tables with a width
+axis, which changes the sized design. The present sizes and predictions are in
+the sizing report doc/results/size.md, and the rows that are not met yet stand
+in signoff/pending.
 
 
 ----------------------------------------------------------------------------
@@ -133,45 +138,55 @@ the specification. The start-up boost that closes this is not built yet
 
 The self-cascode mirrors have a 2/20 lower device, whose ratio σ is about
 4.4 % at 13.5 nA (architecture, section 2.1). The resulting offset,
-1.5 · 0.044 · 115 mV/3.5 = 2.2 mV σ for one mirror, is checked only by the
-Monte Carlo rows, which are not run yet.
+1.5 · 0.044 · 115 mV/3.5 = 2.2 mV σ for one mirror, enters the Monte Carlo
+rows of the static bench in section 6.
 
 
 ----------------------------------------------------------------------------
 6  Static results on the schematic
 ----------------------------------------------------------------------------
 
-The static testbench was run on the median3 schematic with the hand sizes
-(bleed reference 2.2 µm) by ``signoff sim signoff/prefilter.toml static
---schematic``, at the five corners of the limits file and over 40 mismatch
-samples at tt. Its figures are listed below. The sized design of the sign-off
-run in CI gives 3.38 mV, 19.3 mV, −17.5 mV to 17.7 mV and 20.2 mV.
+The static testbench runs at the five corners of the limits file and over 40
+mismatch samples at tt. Its figures for two designs are listed below. The hand
+point (bleed reference 2.2 µm) was run by ``signoff sim signoff/prefilter.toml
+static --schematic`` on the hand parameter file, which the repository held
+until commit d6f60af replaced it with the first sizing. The sized column is
+the default design of commit 6172423, run by the CI sign-off
+(``signoff run signoff/prefilter.toml``) at that commit. Both sets of figures
+are given as they stood in this note at commit 6172423.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 26 18 18 14 24
 
    * - figure
-     - result
+     - hand point
+     - sized at 6172423
      - limit
      - where
    * - error_mv
      - 3.47 mV
+     - 3.38 mV
      - 10 mV
-     - worst corner, ss_cold (tt 0.93 mV)
+     - worst corner, ss_cold
    * - error_mv, mean + 3σ
      - 19.9 mV
+     - 19.3 mV
      - 25 mV
      - tt, 40 samples
    * - offset_mv, mean ± 3σ
      - −18.1 mV to 18.2 mV
+     - −17.5 mV to 17.7 mV
      - ±25 mV
      - tt, 40 samples
    * - tie_error_mv
      - 21.1 mV
+     - 20.2 mV
      - 10 mV (stretch)
      - worst corner, fs
 
-The tie error is the 0.55a/A offset of section 2.2 of the architecture with
-A near 3, and it misses the stretch row. The layout of median3 is not drawn
-yet, so none of these rows is signed off after extraction.
+The hand point gives 0.93 mV of static error at tt. The tie error is the
+0.55a/A offset of section 2.2 of the architecture with A near 3, and it misses
+the stretch row. Both designs are older than the sizer's width tables, and
+neither column describes the present sized design. The layout of median3 is
+not drawn yet, so none of these rows is signed off after extraction.
