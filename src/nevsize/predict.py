@@ -55,10 +55,6 @@ TRACK_STOP      = 5.5e-3
 STATIC_TRIPLES  = ((0.8, 1.65, 2.5), (0.8, 0.9, 2.5), (0.8, 2.4, 2.5), (1.55, 1.65, 1.75))
 SIGMA_TRIPLE    = (0.8, 1.65, 2.5)
 
-# Drawn drains reach this far past the gate: AD = 0.29 W and PD = 2 (W + 0.29).
-DRAIN_EXTENT = 0.29
-
-
 def capacitance_entry(source: "Data", name: str, corner: str = "") -> dict:
     try:
         entry = source.fits["capacitance"][name]
@@ -77,7 +73,8 @@ def junction(source: "Data", table: tables.Table, width: float, reverse: float) 
     entry = capacitance_entry(source, table.device, table.corner)
     area = np.interp(abs(reverse), entry["bias"], entry["area_f_um2"])
     perimeter = np.interp(abs(reverse), entry["bias"], entry["perimeter_f_um"])
-    return float(area * DRAIN_EXTENT * width + perimeter * 2 * (width + DRAIN_EXTENT))
+    extent = fit.DRAIN_EXTENT
+    return float(area * extent * width + perimeter * 2 * (width + extent))
 
 
 def overlap(source: "Data", table: tables.Table, width: float, reverse: float = 1.0) -> float:
@@ -452,7 +449,8 @@ class Loop:
         self.fractions, self.outputs = preamplifier_transfer(op)
         conductance = op.gm["load"] + 2 * op.gm["clamp"]
         self.conductance = conductance
-        self.tau_pre = op.capacitances["preamplifier"] / conductance
+        self.node = op.capacitances["preamplifier"]
+        self.tau_pre = self.node / conductance
         self.tau_p = op.capacitances["summing_p"] / op.gm["mirror_p"]
         self.tau_n = op.capacitances["summing_n"] / op.gm["mirror_n"]
         self.load = op.capacitances["output"]
@@ -463,11 +461,10 @@ class Loop:
         # Plain floats over the three cells, because the integrator calls this
         # a million times in a sizing run and numpy's overhead dominates there.
         up, down, sink, out = state[3], state[4], state[5], state[6]
-        capacitance = self.conductance * self.tau_pre
         rates, balance = [], 0.0
         for level, x in zip(inputs(time), state[0:3]):
             drive = self.pre * (math.tanh((level - out) / self.width_pre) - self.hold(x))
-            rates.append(min(max(drive, -self.pre), self.pre) / capacitance)
+            rates.append(min(max(drive, -self.pre), self.pre) / self.node)
             balance += math.tanh(x / self.width)
         into_up = 0.5 * self.steer * (3 + balance)
         into_down = 0.5 * self.steer * (3 - balance)
@@ -475,7 +472,11 @@ class Loop:
                         (down - sink) / self.tau_n, (up - sink) / self.load]
 
     def hold(self, x: float) -> float:
-        """holding() of one output, for the integrator."""
+        """Share of the tail current that holds the preamplifier output at x.
+
+        Past the end of the transfer the share grows along its last segment,
+        which the clamp makes steep.
+        """
         size = abs(x)
         outputs, fractions = self.output_list, self.fraction_list
         if size >= outputs[-1]:
@@ -485,17 +486,6 @@ class Loop:
             share = fractions[k - 1] + (size - outputs[k - 1]) * (fractions[k] - fractions[k - 1]) / (
                 outputs[k] - outputs[k - 1])
         return share if x >= 0 else -share
-
-    def holding(self, x: np.ndarray) -> np.ndarray:
-        """Share of the tail current that holds the preamplifier output at x.
-
-        Past the end of the transfer the share grows along its last segment,
-        which the clamp makes steep.
-        """
-        size = np.abs(x)
-        share = np.interp(size, self.outputs, self.fractions)
-        beyond = np.maximum(size - self.outputs[-1], 0.0) * self.steepest
-        return np.sign(x) * (share + beyond)
 
     def static(self, difference: np.ndarray) -> np.ndarray:
         fraction = np.tanh(difference / self.width_pre)
