@@ -2,6 +2,7 @@
 # test_check.py  prediction check over the sized cases
 # -----------------------------------------------------------------------------
 import math
+import re
 import tempfile
 from pathlib import Path
 from types import SimpleNamespace
@@ -276,9 +277,49 @@ def test_missing_and_garbled_wrdata_files_fail(tmp_path):
 def test_run_without_measures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(check, "run", lambda deck, folder, name: "No. of Data Rows : 1\n")
     case = make_case()
-    for function in (check.run_step, check.run_startup, check.run_mismatch):
+    for function in (check.run_step, check.run_startup, check.run_mismatch, check.run_track):
         with pytest.raises(check.CheckError):
             function(case, tmp_path / function.__name__, "models.lib")
+
+
+# ---- tracking bench ---------------------------------------------------------
+
+BENCH = ROOT / "benches" / "track.spice"
+
+
+def test_track_deck_takes_the_case(tmp_path):
+    case = make_case("ss_cold", load=500e-15)
+    deck = check.bench_deck(case, "models.lib", BENCH.read_text(), "tracking bench")
+    assert deck.startswith("* nevsize check one  tracking bench\n")
+    assert "parameters_cap_high.spice" in deck and ".temp -40" in deck
+    assert ".include median3.spice" in deck and "../design/params" not in deck
+    assert not re.search(r"^\.(subckt|ends)", deck, re.M | re.I) and "peak_error_mv" in deck
+    assert ".param vdd=3" in deck and ".param cload=5e-13" in deck
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".param cload=200f", ""), "cload 0 times"),
+    (lambda text: text + "\n.param vdd=3.3\n", "vdd 2 times"),
+    (lambda text: re.sub(r"^\.ends.*$", "", text, count=1, flags=re.M), "before the last one ends"),
+    (lambda text: text + "\n.subckt stray a b\n", "without .ends"),
+])
+def test_garbled_track_bench_fails(change, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.bench_deck(make_case(), "models.lib", change(BENCH.read_text()), "tracking bench")
+
+
+def test_missing_track_bench_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="tracking bench not found"):
+        check.run_track(make_case(), tmp_path, "models.lib", tmp_path / "track.spice")
+
+
+def test_predictor_uses_the_bench_stimulus():
+    found = dict(re.findall(r"(\w+)=(\S+)", " ".join(line for line in BENCH.read_text().splitlines()
+                                                    if line.startswith(".param"))))
+    assert tuple(float(found[name]) for name in ("f1", "f2", "f3")) == check.predict.TRACK_FREQUENCY
+    assert tuple(float(found[name]) for name in ("ph1", "ph2", "ph3")) == check.predict.TRACK_PHASE
+    assert float(found["window_start"].rstrip("m")) * 1e-3 == pytest.approx(check.predict.TRACK_START)
+    assert float(found["window_stop"].rstrip("m")) * 1e-3 == pytest.approx(check.predict.TRACK_STOP)
 
 
 # ---- case files -------------------------------------------------------------
@@ -523,7 +564,8 @@ def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
 
     monkeypatch.setattr(check.sizer, "size", size)
     monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking: {
-        "gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 300.0, "sigma_mv": 6.0})
+        "gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 300.0, "tracking_error_mv": 30.0,
+        "sigma_mv": 6.0})
     paths = []
     for corner in ("tt", "ss_cold"):
         paths.append(tmp_path / f"{corner}.toml")

@@ -77,7 +77,8 @@ def test_corner_named_twice_fails(tmp_path):
     (lambda text: text.replace("vdd = 3.0", 'vdd = "3.0"'), "vdd is not a number"),
     (lambda text: text.replace("vdd = 3.0", "vdd = 0"), "vdd must be positive"),
     (lambda text: text.replace('res = "high"', 'resistor = "high"'), "unknown key resistor"),
-    (lambda text: text.replace('cap = "high"', "cap = 2"), "cap must be a string"),
+    (lambda text: text.replace('cap = "high"', "cap = 2"), "cap must be one of typical, high, low"),
+    (lambda text: text.replace('cap = "high"', 'cap = "nominal"'), "cap must be one of"),
     (lambda text: "kind = 'analog'\n", r"no \[\[corner\]\]"),
 ])
 def test_bad_corner_fails(tmp_path, change, message):

@@ -217,3 +217,41 @@ def test_missing_table_fails(tmp_path):
 def test_missing_fit_fails(tmp_path):
     with pytest.raises(fit.FitError, match="fit file missing"):
         predict.data(str(tmp_path))
+
+
+# ---- tracking ---------------------------------------------------------------
+
+def hand_lag(op, frequency=1050.0):
+    """Lag of OUT behind a ramp at the steepest slope of a 1 Vpp sine, one cell balanced."""
+    slope = 2 * math.pi * frequency * 0.5
+    return slope * op.width_steer * op.capacitances["output"] / (op.gain * op.currents["steer"])
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold"])
+def test_slow_handover_is_the_tie_error(source, name):
+    op = predict.operating_point(HAND, 20e-9, 200e-15, name, None, source)
+    loop = predict.Loop(op)
+    ties = [abs(loop.output((1.65, 1.65, 1.65 + side)) - 1.65) for side in (-0.6, 0.6)]
+    assert predict.handover_error(loop, 20.0) == pytest.approx(max(ties), rel=0.1)
+
+
+# At tt the slew rate Is/CL stays above the sine's steepest slope, so the
+# loop is linear and the error lies between the ramp lag and lag plus tie.
+# At ss_cold the two are within 5 % and slewing adds to the lag.
+def test_handover_between_ramp_lag_and_lag_plus_tie(source):
+    op = predict.operating_point(HAND, 20e-9, 200e-15, "tt", None, source)
+    loop = predict.Loop(op)
+    tie = max(abs(loop.output((1.65, 1.65, 1.65 + side)) - 1.65) for side in (-0.6, 0.6))
+    lag = hand_lag(op)
+    assert lag < predict.handover_error(loop) < lag + tie
+
+
+def test_slewing_handover_exceeds_ramp_lag(source):
+    op = predict.operating_point(HAND, 20e-9, 200e-15, "ss_cold", None, source)
+    assert predict.handover_error(predict.Loop(op)) > 1.3 * hand_lag(op)
+
+
+def test_handover_grows_with_load(source):
+    light = predict.Loop(predict.operating_point(HAND, 20e-9, 100e-15, "tt", None, source))
+    heavy = predict.Loop(predict.operating_point(HAND, 20e-9, 1000e-15, "tt", None, source))
+    assert predict.handover_error(heavy) > predict.handover_error(light) + 0.005

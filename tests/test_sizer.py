@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_sizer.py  specification reader and sizer of median3
 # -----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -46,7 +47,7 @@ def test_bad_spec_fails_naming_the_key(change, message):
 
 def test_refused_spec_writes_nothing(tmp_path, capsys):
     bad = tmp_path / "bad.toml"
-    bad.write_text(DEFAULT.replace("comparator_na     = 40\n", ""))
+    bad.write_text(re.sub(r"^comparator_na.*\n", "", DEFAULT, flags=re.M))
     output, report = tmp_path / "median3.spice", tmp_path / "report.md"
     status = cli.main(["size", str(bad), "-o", str(output), "--report", str(report)])
     assert status == 1
@@ -114,11 +115,37 @@ def test_every_corner_of_the_limits_file_is_evaluated(monkeypatch, spec, source)
 
 
 def test_candidate_near_hand_point(spec, source):
-    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0)
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0, 1.2)
     assert values["w_stail"] == pytest.approx(4.5, abs=0.1)
     assert 5.0 <= values["w_ptail"] <= 7.0
     assert 1.8 <= values["w_pbleed"] <= 2.6
     assert list(values) == list(sizer.ORDER)
+
+
+def test_input_pair_widens_for_headroom(spec, source):
+    narrow = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 5.0, 1.2)
+    cold = sizer.corner_set()["ss_cold"]
+    needed = 4 * sizer.fit.thermal_voltage(-40.0) + sizer.HEADROOM_EXTRA
+    assert sizer.headroom(narrow, spec, source, cold) >= needed
+    tighter = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 5.0, 2.5)
+    assert tighter["w_in"] >= narrow["w_in"] and tighter["w_ptail"] > narrow["w_ptail"]
+
+
+def test_boosted_supply_by_hand(spec, source):
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0, 1.2)
+    op = sizer.predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)
+    charge = op.capacitances["output"] * (0.8 / 3 + 1.6)
+    boost = charge / (op.currents["steer"] * 70e-6)
+    assert boost > 1
+    expected = 20e-9 + (op.currents["supply"] - 20e-9) * boost
+    assert sizer.boosted_supply(op, spec) == pytest.approx(expected, rel=1e-6)
+
+
+def test_boost_is_never_below_one(spec, source):
+    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0, 1.2)
+    op = sizer.predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)
+    op.capacitances["output"] = 1e-15
+    assert sizer.boosted_supply(op, spec) == pytest.approx(op.currents["supply"])
 
 
 def test_headroom_shrinks_with_tail_current(spec, source):

@@ -16,17 +16,17 @@
 .param w_steer   = 4         l_steer   = 1
 
 * ---- tails and bias ---------------------------------------------------------
-.param w_ptail   = 7.65      w_stail   = 4
+.param w_ptail   = 10.15     w_stail   = 5.5
 .param l_tail    = 4         w_nbias   = 10
-.param w_pbleed  = 2.9       w_cstack  = 6
+.param w_pbleed  = 3.35      w_cstack  = 6
 .param l_cstack  = 1         w_csink   = 1
 
 * ---- enable switches --------------------------------------------------------
 .param w_switch  = 1         l_switch  = 0.5
 
 * ---- summing mirrors, self-cascoded -----------------------------------------
-.param w_mirror  = 2         l_mirror  = 20
-.param w_mcas    = 4         l_mcas    = 2
+.param w_mirror  = 1.5       l_mirror  = 20
+.param w_mcas    = 1         l_mcas    = 1
 
 * ---- output compensation (MIM) ----------------------------------------------
-.param w_comp    = 30        l_comp    = 30
+.param w_comp    = 24        l_comp    = 24

@@ -23,15 +23,19 @@ class CheckError(Exception):
 
 # ---- settings ---------------------------------------------------------------
 
-QUANTITIES = ("gm_in", "gm_steer", "settle_us", "startup_us", "sigma_mv")
-UNITS      = {"gm_in": "nS", "gm_steer": "nS", "settle_us": "us", "startup_us": "us", "sigma_mv": "mV"}
-SCALES     = {"gm_in": 1e9, "gm_steer": 1e9, "settle_us": 1.0, "startup_us": 1.0, "sigma_mv": 1.0}
+QUANTITIES = ("gm_in", "gm_steer", "settle_us", "startup_us", "tracking_mv", "sigma_mv")
+UNITS      = {"gm_in": "nS", "gm_steer": "nS", "settle_us": "us", "startup_us": "us", "tracking_mv": "mV",
+              "sigma_mv": "mV"}
+SCALES     = {"gm_in": 1e9, "gm_steer": 1e9, "settle_us": 1.0, "startup_us": 1.0, "tracking_mv": 1.0,
+              "sigma_mv": 1.0}
+PREDICTED  = {"tracking_mv": "tracking_error_mv"}
 
 TOLERANCE = 0.25
 SHARE     = 0.80
 
 RAW       = "build/xschem/median3.spice"
 CASES     = "tests/cases"
+TRACK     = "benches/track.spice"
 
 # static triple on IN1, IN2 and IN3; cell 2 carries the median
 TRIPLE        = (0.8, 1.65, 2.5)
@@ -176,11 +180,12 @@ def size_spec(text: str, source: str, limits=corners.LIMITS) -> tuple:
 def predict_case(case: Case) -> tuple:
     """Predicted quantities of a sized case in display units, or the reason there are none."""
     try:
-        figures = predict.predict(case.values, case.spec, case.corner, tracking=False)
-        missing = [quantity for quantity in QUANTITIES if quantity not in figures]
+        figures = predict.predict(case.values, case.spec, case.corner, tracking=True)
+        names = {quantity: PREDICTED.get(quantity, quantity) for quantity in QUANTITIES}
+        missing = [name for name in names.values() if name not in figures]
         if missing:
             return None, f"the predictor gives no {missing[0]}"
-        return {quantity: float(figures[quantity]) * SCALES[quantity] for quantity in QUANTITIES}, ""
+        return {quantity: float(figures[name]) * SCALES[quantity] for quantity, name in names.items()}, ""
     except Exception as error:
         return None, f"{type(error).__name__}: {error}"
 
@@ -237,7 +242,7 @@ def preamble(case: Case, library: str, title: str, enable: str, bias: str) -> li
     corner = case.corner
     return [
         f"* nevsize check {case.name}  {title}",
-        spice.header(corner.process, corner.temp, library).rstrip(),
+        spice.header(corner.process, corner.temp, library, corner.res, corner.cap).rstrip(),
         ".include median3.spice",
         "",
         dut(),
@@ -306,6 +311,36 @@ def startup_deck(case: Case, library: str, window: float) -> str:
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def bench_deck(case: Case, library: str, bench: str, title: str) -> str:
+    """A bench deck of the project on the case's netlist, corner, supply and load.
+
+    The bench's own copy of the cells and its include of the committed sizes
+    are dropped, and its vdd and cload parameters are set to the case's.
+    """
+    lines, inside = [], False
+    for line in bench.splitlines()[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            if inside:
+                raise CheckError("the bench deck opens a .subckt before the last one ends")
+            inside = True
+        if not inside and word not in (".include", ".lib"):
+            lines.append(line)
+        if word == ".ends":
+            inside = False
+    if inside:
+        raise CheckError("the bench deck has a .subckt without .ends")
+    text = "\n".join(lines)
+    for name, value in (("vdd", f"{case.vdd:g}"), ("cload", f"{case.load:.6g}")):
+        text, count = re.subn(rf"^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, flags=re.M | re.I)
+        if count != 1:
+            raise CheckError(f"the bench deck sets .param {name} {count} times; once is needed")
+    corner = case.corner
+    return "\n".join([f"* nevsize check {case.name}  {title}",
+                      spice.header(corner.process, corner.temp, library, corner.res, corner.cap).rstrip(),
+                      ".include median3.spice", text]) + "\n"
 
 
 def mismatch_circuit(case: Case, library: str, samples: int) -> str:
@@ -427,6 +462,14 @@ def run_startup(case: Case, folder: Path, library: str) -> dict:
     return {"startup_us": 1e6 * startup(waveform(folder / "startup.txt"))}
 
 
+def run_track(case: Case, folder: Path, library: str, bench=TRACK) -> dict:
+    bench = Path(bench)
+    if not bench.is_file():
+        raise CheckError(f"tracking bench not found: {bench}")
+    log = run(bench_deck(case, library, bench.read_text(), "tracking bench"), folder, "track")
+    return {"tracking_mv": printed(log, "peak_error_mv")}
+
+
 def run_mismatch(case: Case, folder: Path, library: str, samples: int = MC_SAMPLES) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "circuit.cir").write_text(mismatch_circuit(case, library, samples))
@@ -455,7 +498,8 @@ def run(deck: str, folder: Path, name: str) -> str:
 
 RUNS = (("mismatch", run_mismatch, ("sigma_mv",)),
         ("step", run_step, ("gm_in", "gm_steer", "settle_us")),
-        ("startup", run_startup, ("startup_us",)))
+        ("startup", run_startup, ("startup_us",)),
+        ("track", run_track, ("tracking_mv",)))
 
 
 # ---- comparison -------------------------------------------------------------

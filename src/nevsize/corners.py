@@ -18,6 +18,7 @@ LIMITS      = "signoff/prefilter.limits.toml"
 NOMINAL_VDD = 3.3
 REQUIRED    = ("name", "process", "vdd", "temp")
 OPTIONAL    = ("res", "cap")
+PASSIVE_CORNERS = ("typical", "high", "low")
 
 
 @dataclass(frozen=True)
@@ -48,8 +49,8 @@ def make(name, process, vdd, temp, res=None, cap=None, source: str = "") -> Corn
     if not low <= temp <= high:
         raise CornerError(f"{where}: {temp:g} degC is outside the tables ({low:g} .. {high:g} degC)")
     for key, value in (("res", res), ("cap", cap)):
-        if value is not None and not isinstance(value, str):
-            raise CornerError(f"{where}: {key} must be a string ({value!r})")
+        if value is not None and value not in PASSIVE_CORNERS:
+            raise CornerError(f"{where}: {key} must be one of {', '.join(PASSIVE_CORNERS)} ({value!r})")
     return Corner(name, process, float(vdd), float(temp), res, cap)
 
 

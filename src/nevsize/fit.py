@@ -371,7 +371,8 @@ def capacitance_fits(folder, corners=kit.PROCESS_CORNERS, devices=DEVICES, libra
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(jobs, pool.map(one, jobs)))
     content = {device: {corner: results[device, corner] for corner in corners} for device in devices}
-    content["mim"] = mim_capacitance("tt", Path(folder) / "capacitance_mim", library)
+    content["mim"] = {cap: mim_capacitance(section, Path(folder) / f"capacitance_mim_{cap}", library)
+                      for cap, section in kit.CAPACITOR_SECTIONS.items()}
     return content
 
 

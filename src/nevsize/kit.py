@@ -30,6 +30,10 @@ DEVICES = {
 }
 
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# Library sections with typical transistors and the resistor and capacitor
+# corners moved together, for the MIM density at each capacitor corner.
+CAPACITOR_SECTIONS = {"typical": "tt", "high": "hh", "low": "ll"}
 KITS = {"sky130A": "sky130"}
 
 

@@ -47,11 +47,13 @@ STARTUP_TO      = 2.4
 STARTUP_BAND    = 0.01
 POWERDOWN_S     = 100e-6
 CROSSING_V_MS   = 6.3
+# stimulus of the tracking bench (benches/track.spice)
 TRACK_FREQUENCY = (950.0, 1000.0, 1050.0)
+TRACK_PHASE     = (150.0, 350.0, 190.0)
 TRACK_AMPLITUDE = 0.5
 TRACK_CENTRE    = 1.65
-TRACK_START     = 0.5e-3
-TRACK_STOP      = 5.5e-3
+TRACK_START     = 0.2e-3
+TRACK_STOP      = 1.1e-3
 STATIC_TRIPLES  = ((0.8, 1.65, 2.5), (0.8, 0.9, 2.5), (0.8, 2.4, 2.5), (1.55, 1.65, 1.75))
 SIGMA_TRIPLE    = (0.8, 1.65, 2.5)
 
@@ -63,8 +65,9 @@ def capacitance_entry(source: "Data", name: str, corner: str = "") -> dict:
         raise PredictError(f"fit.toml holds no capacitance of {name} {corner}".rstrip()) from None
 
 
-def mim(source: "Data", width: float, length: float) -> float:
-    entry = capacitance_entry(source, "mim")
+def mim(source: "Data", width: float, length: float, cap: str | None = None) -> float:
+    """MIM capacitance at a capacitor corner (typical when none is named)."""
+    entry = capacitance_entry(source, "mim", cap or "typical")
     return entry["area_f_um2"] * width * length + entry["perimeter_f_um"] * 2 * (width + length)
 
 
@@ -347,7 +350,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     up, sink = vdd - up_gate, n_gate
     gates_on_output = 3 * gate(input_device, n_table, v["w_in"], count=2)
     drains_on_output = drain(p_table, v["w_mcas"], vdd - level) + drain(n_table, v["w_mcas"], level)
-    compensation = mim(source, v["w_comp"], v["l_comp"])
+    compensation = mim(source, v["w_comp"], v["l_comp"], where.cap)
     output = load + compensation + gates_on_output + drains_on_output
     preamplifier = (gate(load_device, p_table, v["w_load"], sides=1) + drain(p_table, v["w_load"], bias_load)
                     + drain(p_table, v["w_bleed"], bias_load) + drain(n_table, v["w_in"], node, count=2)
@@ -536,6 +539,15 @@ def step_response(loop: Loop, levels, index: int, size: float, duration: float):
 
 # ---- figures ----------------------------------------------------------------
 
+def step_overshoot(loop: Loop) -> float:
+    """Worst overshoot in % of a 20 mV step on the median input and on a triple tie."""
+    overshoot = 0.0
+    for levels, moved in (((0.8, 1.65, 2.5), {1}), ((1.65, 1.65, 1.65), {0, 1, 2})):
+        time, out, final, before = step_response(loop, levels, moved, OVERSHOOT_STEP, 400e-6)
+        overshoot = max(overshoot, 100 * max(0.0, (out.max() - final) / (final - before)))
+    return overshoot
+
+
 def static_errors(loop: Loop, op: Point) -> tuple[float, float]:
     """Worst |OUT - median| of the separated triples, and of the ties."""
     separated = max(abs(loop.output(triple) - sorted(triple)[1]) for triple in STATIC_TRIPLES)
@@ -545,13 +557,46 @@ def static_errors(loop: Loop, op: Point) -> tuple[float, float]:
 
 
 def tracking_error(loop: Loop) -> float:
+    """Peak |OUT - median| of the tracking bench: three sines over its window."""
     def inputs(time):
-        return [TRACK_CENTRE + TRACK_AMPLITUDE * math.sin(2 * math.pi * frequency * time + 2 * math.pi * k / 3)
-                for k, frequency in enumerate(TRACK_FREQUENCY)]
-    time, states = loop.run(inputs, 0.0, TRACK_STOP, step=2e-6)
+        return [TRACK_CENTRE + TRACK_AMPLITUDE * math.sin(2 * math.pi * (frequency * time + phase / 360))
+                for frequency, phase in zip(TRACK_FREQUENCY, TRACK_PHASE)]
+    time, states = loop.run(inputs, 0.0, TRACK_STOP, step=1e-6)
     ideal = np.array([sorted(inputs(t))[1] for t in time])
     kept = time >= TRACK_START
     return float(np.max(np.abs(states[6][kept] - ideal[kept])))
+
+
+HANDOVER_PHASES = (0.0, 15.0, 30.0, 45.0, 60.0)
+
+
+def handover_error(loop: Loop, frequency: float | None = None, phases=HANDOVER_PHASES) -> float:
+    """Peak |OUT - median| where the median passes from a rising sine to a falling one.
+
+    The median input x rises from its trough through the centre, where it moves
+    at 2 pi f times the amplitude, and a falling input y, the mirror image of x
+    about the crossing, takes over at a phase past the centre. The third input
+    stays beyond both, so OUT slews with one cell against two and then has to
+    reverse. Both senses are run (third input below or above, median turning
+    down or up), and the worst crossing phase is kept.
+    """
+    frequency = frequency or max(TRACK_FREQUENCY)
+    omega, amplitude, centre = 2 * math.pi * frequency, TRACK_AMPLITUDE, TRACK_CENTRE
+    quarter = 0.25 / frequency
+    worst = 0.0
+    for sense in (1.0, -1.0):
+        third = centre - sense * 1.2 * amplitude
+        for phase in phases:
+            crossing = math.radians(phase) / omega
+
+            def inputs(time):
+                return [centre + sense * amplitude * math.sin(omega * time),
+                        centre + sense * amplitude * math.sin(omega * (2 * crossing - time)), third]
+
+            time, states = loop.run(inputs, -quarter, crossing + quarter / 2, step=1e-6)
+            ideal = np.array([sorted(inputs(t))[1] for t in time])
+            worst = max(worst, float(np.max(np.abs(states[6] - ideal))))
+    return worst
 
 
 def startup(loop: Loop, op: Point) -> dict:
@@ -609,10 +654,7 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     # step response at separated inputs, and the overshoot there and at a triple tie
     time, out, final, _ = step_response(loop, (0.8, 1.65, 2.5), {1}, STEP_V, 400e-6)
     settle = settling_time(time, out, final, SETTLE_BAND * STEP_V)
-    overshoot = 0.0
-    for levels, moved in (((0.8, 1.65, 2.5), {1}), ((1.65, 1.65, 1.65), {0, 1, 2})):
-        time, out, final, before = step_response(loop, levels, moved, OVERSHOOT_STEP, 400e-6)
-        overshoot = max(overshoot, 100 * max(0.0, (out.max() - final) / (final - before)))
+    overshoot = step_overshoot(loop)
 
     separated, tie = static_errors(loop, op)
     started = startup(loop, op)
@@ -652,6 +694,7 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
         "pre_pole_mrad_s": pole["preamplifier"] * 1e-6,
         "mirror_pole_mrad_s": min(pole["summing_p"], pole["summing_n"]) * 1e-6,
     }
+    result["handover_error_mv"] = handover_error(loop) * 1e3
     if tracking:
         result["tracking_error_mv"] = tracking_error(loop) * 1e3
     return result

@@ -96,7 +96,7 @@ FIXED = {
     "l_tail": 4.0, "w_nbias": 10.0,
     "w_cstack": 6.0, "l_cstack": 1.0, "w_csink": 1.0,
     "w_switch": 1.0, "l_switch": 0.5,
-    "l_mirror": 20.0, "w_mcas": 4.0, "l_mcas": 2.0,
+    "l_mirror": 20.0, "w_mcas": 1.0, "l_mcas": 1.0,
 }
 ORDER = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp", "w_steer", "l_steer",
          "w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack", "w_csink",
@@ -112,20 +112,31 @@ GROUPS = (("preamplifier", ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bl
 # ---- search -----------------------------------------------------------------
 
 INPUT_WIDTHS  = (5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0)
-STEER_NA      = (6.0, 8.0, 9.0, 10.0, 12.0, 14.0, 16.0, 18.0)
-GAINS         = (2.5, 3.0, 3.5)
-MIM_SIDES     = (20.0, 24.0, 27.0, 30.0)
-MIRROR_WIDTHS = (2.0, 3.0)
-PRE_RATIOS    = (4.0 / 3.0, 2.0)
-DYNAMIC_CHECKS = 16
-POLE_MARGIN   = 1.2
+STEER_NA      = (8.0, 9.0, 10.0, 11.0)
+GAINS         = (2.5, 3.0)
+MIM_SIDES     = (20.0, 22.0, 24.0, 27.0)
+MIRROR_WIDTHS = (1.0, 1.5, 2.0)
+POLE_MARGINS  = (1.6, 2.0)
+INPUT_STARTS  = (15.0, 20.0, 30.0)
+PRE_RATIO     = 4.0 / 3.0
+DYNAMIC_CHECKS = 8
+SCREENED       = 60
 WIDTH_STEP    = 0.05
 
-# Design margins: 3 sigma at 70 % of the Monte Carlo limit covers the mean and
-# the spread of a 40-sample estimate, and the tail keeps 4 UT plus 100 mV at
-# the low input at ss_cold.
-SIGMA_SHARE    = 0.7
-HEADROOM_EXTRA = 0.1
+# Design margins: 3 sigma at 80 % of the Monte Carlo limit leaves room for the
+# mean and for the spread of a 40-sample estimate (about 11 % of sigma), the
+# tail keeps 4 UT plus 50 mV at the low input at ss_cold, and the hand-over
+# error is held to 80 % of the tracking limit, because the loop model read
+# 4 % to 12 % below the tracking bench on the first sized point.
+SIGMA_SHARE    = 0.8
+# The boosted slew takes 70 % of the start-up time, leaving the rest for the
+# bias lines and the settling into the band.
+BOOST_SHARE    = 0.7
+TRACK_SHARE    = 0.8
+# Both further poles at 2.5 times the loop bandwidth of a triple tie is a
+# first sieve; the step screen of the loop model decides.
+POLE_RATIO     = 2.5
+HEADROOM_EXTRA = 0.05
 # Rows of the median cell column must fit beside the input quad (layout/median_cell.tcl).
 COLUMN_SPACE   = 21.5
 # Every corner of the limits file is searched and checked. The conditions
@@ -177,12 +188,13 @@ def corner_set(limits=corners.LIMITS) -> dict[str, corners.Corner]:
     return found
 
 
-def headroom(values: dict, spec: Spec, source: predict.Data, cold: corners.Corner | None = None) -> float:
+def headroom(values: dict, spec: Spec, source: predict.Data, cold: corners.Corner | None = None,
+             op: predict.Point | None = None) -> float:
     """Tail VDS left at the low input at ss_cold."""
     where = cold or corner_set()["ss_cold"]
     table = source.table(predict.NFET, where.process)
-    op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, where,
-                                 corners.supply(where, spec.vdd_v), source)
+    op = op or predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, where,
+                                       corners.supply(where, spec.vdd_v), source)
     common = spec.input_low_v - 0.6
     for _ in range(4):
         vgs = predict.gate_voltage(table, op.currents["pre"] / 2, values["w_in"], values["l_in"], 1.0,
@@ -203,13 +215,59 @@ def output_swing(op: predict.Point, values: dict) -> tuple[float, float]:
     return lower_n + 4 * op.thermal, op.vdd - lower_p - 4 * op.thermal
 
 
+def steady(values: dict, spec: Spec, source: predict.Data, where: dict) -> bool:
+    """Step overshoot within its limit at every corner, from the loop model alone."""
+    for corner in where.values():
+        op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, corner,
+                                     corners.supply(corner, spec.vdd_v), source)
+        if predict.step_overshoot(predict.Loop(op)) > spec.overshoot_pct:
+            return False
+    return True
+
+
+def boosted_supply(op: predict.Point, spec: Spec) -> float:
+    """Supply while every tail is scaled by the boost that slews OUT from 0 V within its share of start-up.
+
+    OUT rises to the low input with three cells and on to the median with one
+    cell against two. The tails follow NBIAS, so all but the reference scale
+    with the boost.
+    """
+    low, median = spec.input_low_v, predict.STARTUP_TO
+    charge = op.capacitances["output"] * (low / 3 + (median - low))
+    boost = max(1.0, charge / (op.currents["steer"] * BOOST_SHARE * spec.startup_us * 1e-6))
+    return op.ibias + (op.currents["supply"] - op.ibias) * boost
+
+
 def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side: float, mirror: float,
-              input_width: float, pre_ratio: float = PRE_RATIOS[0]) -> dict | None:
-    """Sizes for one point of the search, from the currents and the gain asked for."""
+              input_width: float, margin: float = POLE_MARGINS[0], cold: corners.Corner | None = None) -> dict | None:
+    """Sizes for one point of the search, from the currents and the gain asked for.
+
+    The input pair starts at input_width and widens along INPUT_WIDTHS while
+    the preamplifier tail that the pole condition asks for leaves the tail
+    too little headroom at the low input.
+    """
+    needed = 4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA
+    widths = [width for width in INPUT_WIDTHS if width >= input_width] or [input_width]
+    for width in widths:
+        values = preamplifier_sizes(spec, source, steer, gain, side, mirror, width, margin)
+        if values is None:
+            return None
+        try:
+            room = headroom(values, spec, source, cold)
+        except (predict.PredictError, tables.TableError):
+            return None
+        if room >= needed:
+            break
+    return values
+
+
+def preamplifier_sizes(spec: Spec, source: predict.Data, steer: float, gain: float, side: float, mirror: float,
+                       input_width: float, margin: float) -> dict | None:
+    """Tails and bleed for the gain asked for, with the preamplifier pole condition met at tt."""
     ibias = spec.ibias_na * 1e-9
     values = dict(FIXED, w_in=input_width, w_mirror=mirror, w_comp=side, l_comp=side)
     values["w_stail"] = rounded_width(values["w_nbias"] * steer / ibias)
-    values["w_ptail"] = rounded_width(values["w_stail"] * pre_ratio)
+    values["w_ptail"] = rounded_width(values["w_stail"] * PRE_RATIO)
     values["w_pbleed"] = rounded_width(values["w_nbias"] * 0.2)
 
     # The bleed is set for the gain at tt, then the pole condition of the
@@ -220,8 +278,8 @@ def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side:
                                          spec.vdd_v, source)
         except (predict.PredictError, tables.TableError):
             return None
-        needed = 6 * gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"] * POLE_MARGIN
-        pre = max(pre_ratio, needed) * op.currents["steer"]
+        needed = 6 * gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"] * margin
+        pre = max(PRE_RATIO, needed) * op.currents["steer"]
         values["w_ptail"] = rounded_width(values["w_ptail"] * pre / op.currents["pre"])
         load_gm = op.gm["in"] * pre / op.currents["pre"] / gain - 2 * op.gm["clamp"]
         load = load_gm * op.slopes["load"] * op.thermal
@@ -256,12 +314,15 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
         Condition("mirror pole, Cm over CL/(3A)",
                   worst(lambda op: op.capacitances["summing_p"] / (op.capacitances["output"] / (3 * op.gain))),
                   1.0, ""),
+        Condition("lowest pole over the loop bandwidth at a triple tie",
+                  min(min(pole["preamplifier"], pole["summing_p"], pole["summing_n"]) / pole["unity"]
+                      for pole in map(predict.poles, points.values())), POLE_RATIO, "", "min"),
         Condition("mismatch, 3 sigma at tt", 3 * predict.sigma(tt) * 1e3,
                   SIGMA_SHARE * spec.static_sigma_mv, "mV"),
         Condition("mirror gain error share of sigma",
                   tt.sigma_terms["summing mirrors"] / predict.sigma(tt), 0.75, ""),
         Condition("tail headroom at the low input, ss_cold",
-                  headroom(values, spec, source, where["ss_cold"]) * 1e3,
+                  headroom(values, spec, source, where["ss_cold"], points["ss_cold"]) * 1e3,
                   (4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA) * 1e3, "mV", "min"),
         Condition("output swing to the high input, ss_cold", output_swing(points["ss_cold"], values)[1],
                   spec.input_high_v, "V", "min"),
@@ -274,22 +335,23 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
     slew = min(op.currents["steer"] / op.capacitances["output"] for op in points.values())
     estimate = (spec.input_high_v - spec.input_low_v) * 0.88 / slew
     conditions.append(Condition("start-up slew estimate (no boost)", estimate * 1e6, spec.startup_us, "us"))
+    conditions.append(Condition("start-up boost supply for a 70 % slew share",
+                                worst(lambda op: boosted_supply(op, spec)) * 1e9, spec.supply_na, "nA"))
     if dynamic:
         for name, corner in where.items():
-            figures = predict.predict(values, spec, corner, source, tracking=(name != "ff_hot"))
+            figures = predict.predict(values, spec, corner, source)
             conditions += [
                 Condition(f"static error, {name}", figures["static_error_mv"], spec.static_error_mv, "mV"),
                 Condition(f"step overshoot, {name}", figures["overshoot_pct"], spec.overshoot_pct, "%"),
                 Condition(f"start-up, {name}", figures["startup_us"], spec.startup_us, "us"),
                 Condition(f"tie error (stretch), {name}", figures["tie_error_mv"], spec.tie_error_mv, "mV"),
             ]
-            if "tracking_error_mv" in figures:
-                conditions.append(Condition(f"tracking error, {name}", figures["tracking_error_mv"],
-                                            spec.tracking_error_mv, "mV"))
+            conditions.append(Condition(f"tracking error at a hand-over, {name}", figures["handover_error_mv"],
+                                        TRACK_SHARE * spec.tracking_error_mv, "mV"))
     return conditions
 
 
-HARD = ("supply", "preamplifier pole", "mirror pole", "mismatch", "tail headroom", "output swing", "tail and")
+HARD = ("supply", "preamplifier pole", "mirror pole", "lowest pole", "mismatch", "tail headroom", "output swing", "tail and")
 
 
 def hard(conditions) -> list[Condition]:
@@ -298,9 +360,9 @@ def hard(conditions) -> list[Condition]:
 
 def score(conditions) -> tuple:
     missed = sum(-condition.margin for condition in hard(conditions) if not condition.met)
-    startup = next(condition for condition in conditions if condition.name.startswith("start-up slew"))
+    boosted = next(condition for condition in conditions if condition.name.startswith("start-up boost"))
     supply = conditions[0].value
-    return (round(missed, 6), startup.value, supply)
+    return (round(missed, 6), boosted.value, supply)
 
 
 @dataclass
@@ -319,26 +381,12 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
         raise SizeError(str(error)) from None
     where = corner_set(limits)
 
-    # input pair from headroom
-    input_width = None
-    for width in INPUT_WIDTHS:
-        trial = dict(FIXED, w_in=width, w_mirror=2.0, w_comp=30.0, l_comp=30.0,
-                     w_ptail=6.0, w_stail=4.5, w_pbleed=2.2)
-        try:
-            room = headroom(trial, spec, source, where["ss_cold"])
-        except (predict.PredictError, tables.TableError):
-            continue
-        if room >= 4 * fit.thermal_voltage(-40.0) + HEADROOM_EXTRA:
-            input_width = width
-            break
-    if input_width is None:
-        input_width = INPUT_WIDTHS[-1]
-
     # closed-form search
     ranked = []
-    for steer, gain, side, mirror, pre_ratio in product(STEER_NA, GAINS, MIM_SIDES, MIRROR_WIDTHS, PRE_RATIOS):
+    for steer, gain, side, mirror, margin, input_width in product(STEER_NA, GAINS, MIM_SIDES, MIRROR_WIDTHS,
+                                                                  POLE_MARGINS, INPUT_STARTS):
         values = candidate(spec, source, steer * 1e-9 * spec.ibias_na / 20.0, gain, side, mirror, input_width,
-                           pre_ratio)
+                           margin, where["ss_cold"])
         if values is None:
             continue
         try:
@@ -351,10 +399,16 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
         raise SizeError("no candidate design could be evaluated; the tables do not cover the specification")
     ranked.sort(key=lambda item: item[0])
 
-    # dynamic check of the best few: the first that misses no binding
-    # condition but start-up wins, otherwise the one that misses least
-    chosen = None
-    for _, values in ranked[:DYNAMIC_CHECKS]:
+    # Dynamic check of the best few that pass a step screen at every corner:
+    # the first that misses no binding condition but start-up wins, otherwise
+    # the one that misses least.
+    chosen, checked = None, 0
+    for _, values in ranked[:SCREENED]:
+        if checked == DYNAMIC_CHECKS:
+            break
+        if chosen is not None and not steady(values, spec, source, where):
+            continue
+        checked += 1
         conditions = evaluate(values, spec, source, dynamic=True, where=where)
         short = shortfall(conditions)
         if log:

@@ -34,12 +34,47 @@ def ngspice() -> str:
     return found
 
 
-def header(corner: str, temperature: float, library: str = "") -> str:
-    """Model library line and temperature for one process corner."""
-    if corner not in kit.PROCESS_CORNERS and not corner.endswith("_mm"):
+def header(corner: str, temperature: float, library: str = "", res: str | None = None,
+           cap: str | None = None) -> str:
+    """Model library and temperature for one process corner, and its resistor and capacitor corner."""
+    known = (*kit.PROCESS_CORNERS, *kit.CAPACITOR_SECTIONS.values())
+    if corner not in known and not corner.endswith("_mm"):
         raise SpiceError(f"unknown process corner '{corner}'")
     library = library or str(kit.kit().model_library)
-    return f".lib {library} {corner}\n.temp {temperature:g}\n"
+    passives = (res or "typical", cap or "typical")
+    if passives == ("typical", "typical"):
+        return f".lib {library} {corner}\n.temp {temperature:g}\n"
+    return passive_corner(corner, *passives, library) + f".temp {temperature:g}\n"
+
+
+# The kit's library holds typical passives for every transistor corner, so a
+# corner with high or low R and C is put together as its sections are.
+PASSIVE_PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
+
+
+def passive_corner(process: str, res: str, cap: str, library: str) -> str:
+    if process not in kit.PROCESS_CORNERS:
+        raise SpiceError(f"resistor and capacitor corners need a plain transistor corner, not '{process}'")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVE_PARAMETERS:
+            raise SpiceError(f"unknown {name} corner '{value}' (typical, high or low)")
+    if "typical" in (res, cap):
+        raise SpiceError(f"the kit has no models for res {res} with cap {cap}; high and low go together, "
+                         "typical only with typical")
+    folder = Path(library).parent
+    rescap = folder / "rescap" / f"res_{res}__cap_{cap}.spice"
+    lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {folder}/continuous/parameters_fet_{process}.spice",
+             f".include {folder}/continuous/parameters_res_{PASSIVE_PARAMETERS[res]}.spice",
+             f".include {folder}/continuous/parameters_cap_{PASSIVE_PARAMETERS[cap]}.spice"]
+    lines += [f".include {folder}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {folder}/corners/{process}.spice",
+              f".include {folder}/corners/{process}/specialized_cells.spice",
+              f".include {rescap}",
+              f".include {rescap.with_name(rescap.stem + '__lin.spice')}"]
+    return "\n".join(lines) + "\n"
 
 
 def run(deck: str, folder: str | Path, name: str = "run", timeout: float = 600) -> str:
