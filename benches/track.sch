@@ -29,7 +29,7 @@ C {devices/lab_wire.sym} -160 -10 0 0 {name=l7 lab=IN3}
 C {devices/gnd.sym} -380 50 0 0 {name=l8 lab=0}
 N -100 30 -140 30 {lab=VDD}
 C {devices/lab_pin.sym} -140 30 0 0 {name=l9 lab=VDD}
-C {devices/isource.sym} -260 110 2 0 {name=IREF value="20n"}
+C {devices/isource.sym} -260 110 2 0 {name=IREF value="\{ibias\}"}
 N -260 80 -260 50 {lab=IBIAS}
 N -260 50 -100 50 {lab=IBIAS}
 C {devices/lab_wire.sym} -210 50 0 0 {name=l10 lab=IBIAS}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 360 150 0 1 {name=l17 lab=MEDIAN}
 C {devices/gnd.sym} 300 230 0 0 {name=l18 lab=0}
 C {devices/code_shown.sym} -1000 220 0 0 {name=STIMULUS only_toplevel=true place=header
 value=".param vdd=3.3
-.param cload=200f
+.param cload=200f ibias=20n
 
 * sines in Hz and degrees
 .param f1=950 f2=1000 f3=1050

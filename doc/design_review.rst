@@ -15,7 +15,8 @@ its flag when the pixel exceeds it by more than REFP − REFN. Both blocks run
 from a 20 nA bias and are powered down between frames.
 
 Two reviews worked concrete cases through the plan for these blocks (nevsize
-architecture), and a third through the built sizer and its check. Every row
+architecture), and a third through the built sizer and its check. Section 5
+records how the tracking case of the first review was closed. Every row
 below is a case in which the plan or the tool, as it then stood, misses a row
 of the specification, fails in function or claims more than was run. Where
 the covering test does not exist yet, the row gives the delivery step that
@@ -56,9 +57,9 @@ fixed in the plan without easing a limit of the specification.
      - high
      - Clamp across the two preamplifier outputs. Predictions use the 6.3 V/ms
        crossing slope (sections 2.2 and 2.5).
-     - Clamp in median_cell (section 3). The track bench at every corner (step
-       5, ``unbuilt:bench:track``). Tracking prediction at a crossing (step 3,
-       ``unbuilt:cases``).
+     - Covered on the schematic (section 5): the track bench at every corner
+       and with a second stimulus, the hand-over condition of the sizer and
+       the tracking quantity of the case check. Not yet after extraction.
    * - R3
      - With all three inputs equal at tt, the preamplifier pole (0.48 Mrad/s to
        0.73 Mrad/s) lies below ωu (2.1 Mrad/s to 3.5 Mrad/s). Phase margin is
@@ -363,3 +364,85 @@ names the test or sign-off item that covers it.
        removed, also when a run raises.
      - tests/test_check.py: test_no_empty_run_folder_is_left. No test reads
        the fixture's banner.
+
+
+----------------------------------------------------------------------------
+5  Tracking point
+----------------------------------------------------------------------------
+
+The first sized point tracked three 1 Vpp sines with up to 82.4 mV of error at
+ss_cold, the case R2 of the first review. median3 has moved to a point whose
+slew rate stays well above the steepest input slope at every corner, and the
+items below cover R2 on the schematic. The figures come from runs on commit
+e2b8b2f, as named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - item
+     - content and result
+     - bears on
+   * - tracking bench (benches/track.spice)
+     - Three sines about 1.65 V at 950 Hz, 1000 Hz and 1050 Hz, phases 150°,
+       350° and 190°, every ordering and six hand-overs from 0.2 ms to
+       1.1 ms, peak |OUT − median| against a behavioural median. ``signoff
+       sim signoff/prefilter.toml track --schematic`` read 21.6 mV (ss_cold)
+       to 24.0 mV (fs), against 50 mV. A second set (1030 Hz, 970 Hz and
+       1090 Hz at 0°, 120° and 240°, window 0.2 ms to 3.2 ms, given by
+       ``--at``) read 20.1 mV to 23.5 mV (ff_hot). The second set is run
+       outside CI.
+     - R2
+   * - hand-over condition of the sizer
+     - The loop model runs a sine that rises through the centre and hands
+       the median to its mirror image 0° to 60° past the centre, with the
+       third input 0.6 V beyond, in both senses, at every corner and with the
+       corner's MIM density. The sized point is predicted at 20.2 mV to
+       22.0 mV, held to 80 % of the limit.
+     - R2
+   * - tracking in the case check
+     - ``nevsize check`` runs the tracking bench itself on each case's
+       netlist, corner, supply, bias and load. In the prediction check
+       report of the committed cases all 17 cases agreed within 25 %, with
+       ratios of 0.89 to 1.09, including the two 10 nA cases at ss_cold that
+       slew (134 mV predicted against 124 mV).
+     - R2
+   * - MIM at its capacitor corner
+     - ss_cold and ff_hot carry high and low R and C. The fit now measures the
+       MIM at the kit's typical, high and low capacitor sections (2.00,
+       2.23 and 1.78 fF/µm²), and the case check simulates those corners with
+       the kit's parameter files. Without it the first point was predicted
+       at 52.7 mV at ss_cold while the bench read 82.4 mV.
+     - R2
+
+The specification's start-up row asks the next step for a boost that fits
+the supply row, and the plan asks for CL near 1 pF. This point stops at
+1.57 pF at tt. Three sizing runs on the way, each with the five corners of
+the limits file, are recorded below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - run
+     - result
+   * - 2/20 mirrors under 4/2, pole margin 1.2, MIM 16 µm to 27 µm
+     - Every one of the best eight candidates missed the step overshoot at
+       the triple tie (21 % to 28 % at ff_hot). The loop model agreed with
+       ngspice on one of them (27.4 % against 27.9 % at ff_hot and 21.6 %
+       against 23.1 % at tt).
+   * - the same with the pole margin searched (1.6, 2.0, 2.5) and a sieve of
+       2.5 and 3 on the lowest further pole over ωu
+     - No candidate reached a pole ratio of 3, and the best came to 2.2,
+       because the summing-node capacitance with 4/2 upper devices kept the
+       mirror poles low.
+   * - upper mirror devices 1/1, input width searched
+     - With a 20 × 20 µm MIM (CL near 1.2 pF) no candidate kept the
+       overshoot within 20 % at ff_hot, sf and tt with the Monte Carlo target
+       met. The chosen point has a 24 × 24 µm MIM, 18.3 % at ff_hot and a
+       3σ of 20.0 mV predicted (22.1 mV mean + 3σ measured).
+
+At this point a boost that scales every tail would draw about 600 nA to slew
+OUT from 0 V to 2.4 V within 70 µs, so the start-up step has to find a boost
+that does not scale the preamplifier tails with the rest, or a smaller
+summing-node capacitance.

@@ -18,9 +18,9 @@ n-type, 20 mV·µm p-type).
 design/params/median3.spice is written by ``nevsize size``. At commit 6172423
 its default design differed from the hand point only in the bleed reference
 (2.25 µm instead of 2.2 µm). The sizer has since moved to tables with a width
-axis, which changes the sized design. The present sizes and predictions are in
-the sizing report doc/results/size.md, and the rows that are not met yet stand
-in signoff/pending.
+axis and to the tracking point of section 7, which change the sized design.
+The present sizes and predictions are in the median3 sizing report, and the
+rows that are not met yet stand in the pending list of the sign-off.
 
 
 ----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ The slew rate is Is/CL = 9 nA/2.1 pF = 4.3 V/ms. It covers the 3.14 V/ms of a
 1 Vpp sine at 1 kHz, but not the 6.3 V/ms at which two inputs part at a
 crossing, and a 1.5 V start-up slew takes about 350 µs against the 100 µs of
 the specification. The start-up boost that closes this is not built yet
-(signoff/pending, unbuilt:part:slew_boost).
+(pending list of the sign-off, unbuilt:part:slew_boost).
 
 The self-cascode mirrors have a 2/20 lower device, whose ratio σ is about
 4.4 % at 13.5 nA (architecture, section 2.1). The resulting offset,
@@ -190,3 +190,162 @@ The hand point gives 0.93 mV of static error at tt. The tie error is the
 the stretch row. Both designs are older than the sizer's width tables, and
 neither column describes the present sized design. The layout of median3 is
 not drawn yet, so none of these rows is signed off after extraction.
+
+
+----------------------------------------------------------------------------
+7  Tracking point
+----------------------------------------------------------------------------
+
+The first sized point slewed at Is/CL = 7.8 nA/2.2 pF, about 3.5 V/ms at tt
+and 3.0 V/ms at ss_cold with that corner's high MIM density, against the
+3.30 V/ms of a 1 Vpp sine at 1050 Hz. The tracking bench read 82.4 mV at
+ss_cold and 43.0 mV at tt on it (``signoff sim signoff/prefilter.toml track
+--schematic`` on the tree of commit 5545039 with the bench added), against
+50 mV. The present point raises the steering tail to about 11 nA and lowers
+the MIM to 24 × 24 µm. Its figures from ``nevsize predict`` at commit e2b8b2f
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs
+   * - Is, Ipre
+     - 10.9 nA, 20.5 nA
+     - 10.5 nA, 20.3 nA
+     - 11.1 nA, 20.6 nA
+     - 10.6 nA, 20.5 nA
+   * - A, a
+     - 2.48, 99 mV
+     - 2.36, 80 mV
+     - 2.58, 116 mV
+     - 2.31, 99 mV
+   * - CL, Cm
+     - 1.57 pF, 106 fF
+     - 1.73 pF, 105 fF
+     - 1.42 pF, 106 fF
+     - 1.57 pF, 106 fF
+   * - Is/CL
+     - 6.9 V/ms
+     - 6.0 V/ms
+     - 7.8 V/ms
+     - 6.8 V/ms
+   * - supply of median3
+     - 155 nA
+     - 151 nA
+     - 157 nA
+     - 153 nA
+
+With one cell balanced the loop follows a ramp of slope s with a lag of
+s/ωu = s·a·CL/(A·Is). At tt and 3.30 V/ms this is
+3.30 V/ms · 99 mV · 1.57 pF/(2.48 · 10.9 nA) = 19.0 mV. Where two inputs
+cross, the two cells are momentarily tied and OUT stands off by the tie error
+as well (20 mV at tt), so a hand-over should read between 19 mV and 39 mV.
+The bench reads 22.5 mV at tt, inside that range, and the loop model's
+hand-over figure is 20.7 mV. The slew rate now stays at least 1.8 times above
+the steepest input slope at every corner, so no corner slews.
+
+7.1  Tracking bench
+-------------------
+
+The tracking bench was run at the five corners with its own stimulus and with
+a second set of frequencies and phases (1030 Hz, 970 Hz and 1090 Hz at 0°,
+120° and 240°, window 0.2 ms to 3.2 ms), by ``signoff sim
+signoff/prefilter.toml track --schematic`` on commit e2b8b2f, the second set
+with ``--at f1=1030 --at f2=970 --at f3=1090 --at ph1=0 --at ph2=120 --at
+ph3=240 --at window_start=0.2m --at window_stop=3.2m``. The figures are
+listed below with the loop model's prediction for the bench's own stimulus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - bench stimulus
+     - second set
+     - predicted
+     - limit
+   * - tt
+     - 22.5 mV
+     - 21.3 mV
+     - 20.5 mV
+     - 50 mV
+   * - ss_cold
+     - 21.6 mV
+     - 20.1 mV
+     - 19.9 mV
+     - 50 mV
+   * - ff_hot
+     - 23.4 mV
+     - 23.5 mV
+     - 22.1 mV
+     - 50 mV
+   * - sf
+     - 22.0 mV
+     - 20.9 mV
+     - 20.0 mV
+     - 50 mV
+   * - fs
+     - 24.0 mV
+     - 22.5 mV
+     - 21.6 mV
+     - 50 mV
+
+7.2  Static rows at the tracking point
+--------------------------------------
+
+The static bench was run again on commit e2b8b2f by ``signoff sim
+signoff/prefilter.toml static --schematic``. Every binding row that held on
+the first sized point still holds, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 16 24
+
+   * - figure
+     - tracking point
+     - limit
+     - where
+   * - error_mv
+     - 1.49 mV
+     - 10 mV
+     - worst corner, fs
+   * - error_mv, mean + 3σ
+     - 22.1 mV
+     - 25 mV
+     - tt, 40 samples
+   * - offset_mv, mean ± 3σ
+     - −20.5 mV to 20.1 mV
+     - ±25 mV
+     - tt, 40 samples
+   * - tie_error_mv
+     - 24.6 mV
+     - 10 mV (stretch)
+     - worst corner, ff_hot
+
+The offset σ over the 40 samples is 6.78 mV against the predicted 6.65 mV.
+The Monte Carlo rows have less margin than before (22.1 mV against 19.3 mV)
+because the lower mirror devices shrank from 2/20 to 1.5/20 to keep the
+mirror poles above the loop bandwidth at the smaller CL. The tie error grew
+with the lower gain A and stays a missed stretch row.
+
+7.3  Load and the start-up boost
+--------------------------------
+
+The start-up boost of the next step asks for CL near 1 pF. This point stops
+at 1.57 pF because a smaller MIM moves the loop bandwidth at a triple tie up
+to the mirror poles. With a 20 × 20 µm MIM (CL near 1.2 pF) none of the 576
+candidates of the search kept the loop model's triple-tie step overshoot
+within 20 % at ff_hot, sf and tt with the Monte Carlo target of 20 mV met.
+At 22 × 22 µm two candidates came to 15 % and 16.9 % of overshoot, but
+needed more supply for the same boosted slew. The three runs that led here
+(the sizer with 2/20 and 4/2 mirrors and a 1.2 pole margin, the same with
+the margin searched, and the sizer with 1/1 upper mirror devices) are
+recorded in Prefilter Design Review, section 5. A boost that scales every tail
+to slew OUT from 0 V to 2.4 V within 70 µs would draw about 600 nA at this
+point, against the 250 nA of the supply row, so the boost cannot simply scale
+every current of median3.

@@ -183,10 +183,16 @@ biases of 0 V to 3 V. Each drain is fed 1 A of AC current, so its voltage is
 the node impedance. A device without junction gives the overlap per µm of
 width, and devices with junction area only and perimeter only give the
 junction per µm² and per µm. The MIM capacitor is measured the same way at
-10 µm and 20 µm sides, which gives its area and edge densities. The predictor
-gives every drawn drain AD = 0.29·W and PD = 2(W + 0.29), as the schematics
-do. No test compares these capacitances with a separate simulation, and the
-case check sees them only through settling and start-up.
+10 µm and 20 µm sides, which gives its area and edge densities, at the
+typical, high and low capacitor corners (the kit's tt, hh and ll sections,
+which hold typical transistors). A corner of the limits file with cap = "high"
+or "low" takes the MIM of that corner, and the case check simulates it with
+the kit's parameter files for that resistor and capacitor corner. The
+predictor gives every drawn drain AD = 0.29·W and PD = 2(W + 0.29), as the
+schematics do. tests/test_spice.py compares the MIM of a 25 × 15 µm capacitor
+at all three capacitor corners with an AC run within 0.5 %. No test compares
+the transistor capacitances with a separate simulation, and the case check
+sees them only through settling, start-up and tracking.
 
 
 ----------------------------------------------------------------------------
@@ -216,7 +222,7 @@ spec.vdd_v                             3.3        nominal supply, scales every
 spec.ibias_na                          20         bias current into IBIAS
 spec.load_ff                           200        external load on OUT
 spec.input_low_v, input_high_v         0.8, 2.5   input range
-limits.supply_na, comparator_na        250, 40    median3 is held within
+limits.supply_na, comparator_na        250, 60    median3 is held within
                                                   supply_na − comparator_na
 limits.static_error_mv                 10         static error, every corner
 limits.static_sigma_mv                 25         bound on mean + 3σ
@@ -235,33 +241,45 @@ and a corner outside the temperature range of the tables is refused.
 -----------
 
 The sizer is a chain of closed-form steps with a small search. Devices outside
-the search keep the hand sizes of median3 Hand Sizing. The search moves the
-steering current Is, the preamplifier gain A, the MIM side, the width of the
-lower mirror devices and the ratio of preamplifier to steering tail (4/3 or 2)
-over 384 candidates.
+the search keep the hand sizes of median3 Hand Sizing, except the upper
+devices of the self-cascoded mirrors, which are 1/1 so that the summing nodes
+carry less capacitance. The search moves the steering current Is (8 nA to
+11 nA at 20 nA of bias, scaled with the bias), the preamplifier gain A (2.5
+or 3), the MIM side (20 µm to 27 µm), the width of the lower mirror devices
+(1 µm to 2 µm), the margin on the preamplifier pole condition (1.6 or 2) and
+the first input width tried (15 µm, 20 µm or 30 µm), over 576 candidates.
 
-1. The input half width is the smallest of 5 µm to 50 µm at L = 0.5 µm that
-   leaves the preamplifier tail 4UT plus 100 mV of VDS at the low input at
-   ss_cold.
-2. For each Is the steering tail is w_nbias·Is/IBIAS wide at L = 4 µm, and
-   the preamplifier tail carries the tail ratio times Is or the current of the
-   preamplifier pole condition of the nevsize architecture (section 2.4) with
-   a margin of 1.2, whichever is larger.
-3. The bleed is set for the gain asked for. With A = gm,in/(gm,load +
+1. For each Is the steering tail is w_nbias·Is/IBIAS wide at L = 4 µm, and
+   the preamplifier tail carries 4/3 of Is or the current of the preamplifier
+   pole condition of the nevsize architecture (section 2.4) times its margin,
+   whichever is larger.
+2. The bleed is set for the gain asked for. With A = gm,in/(gm,load +
    2gclamp), the load carries (gm,in/A − 2gclamp)·n·UT and the bleed the rest
    of the half tail. The operating point is solved again after each change,
    three times.
+3. The input half width steps up from the first width tried through 5 µm to
+   50 µm until the preamplifier tail keeps 4UT plus 50 mV of VDS at the low
+   input at ss_cold, and steps 1 and 2 are repeated at each width.
 4. Each candidate is evaluated at every corner of the limits file and ranked
-   by the summed shortfall of the hard conditions, then by the start-up slew
-   estimate, then by supply current.
-5. The best sixteen in turn get the full predictions of section 5 at every
-   corner. The first that misses no binding condition but start-up is taken,
-   otherwise the one with the least summed shortfall over those conditions.
+   by the summed shortfall of the hard conditions, then by the supply that a
+   start-up boost would draw (below), then by supply current.
+5. In that order, candidates pass a step screen (the loop model's step
+   overshoot within its limit at every corner) and get the full predictions of
+   section 5 at every corner, eight at most out of the first sixty. The first
+   that misses no binding condition but start-up is taken, otherwise the one
+   with the least summed shortfall over those conditions.
 
-The conditions are listed below. The first seven rows are hard and steer the
+The boost supply is the supply of median3 with every tail scaled by the boost
+b that slews OUT from 0 V to 2.4 V with (0.8, 2.4, 2.5) at its inputs within
+70 % of startup_us, three cells to 0.8 V and one against two beyond, so
+b·Is = CL·(0.8 V/3 + 1.6 V)/(0.7·startup_us). It ranks the candidates towards
+a small CL, for the start-up boost that is not built yet, and is reported
+against supply_na but does not decide the exit status on its own, because
+start-up is missed anyway until the boost exists.
+
+The conditions are listed below. The first eight rows are hard and steer the
 search. Every row but the tie error, which is a stretch row, counts as a miss
-for the exit status. Start-up is set by Is/CL and cannot be met before the
-start-up boost is built.
+for the exit status.
 
 ================================================  ============================
 condition                                         limit
@@ -269,26 +287,33 @@ condition                                         limit
 supply of median3 with IBIAS, worst corner        supply_na − comparator_na
 preamplifier pole, Ipre/Is over 6A²Cpre/CL        at least 1
 mirror pole, Cm over CL/(3A)                      at most 1
-3σ of the static error at tt                      70 % of static_sigma_mv
-tail headroom at the low input, ss_cold           4UT + 100 mV
+lowest further pole over ωu at k = 3, every       at least 2.5
+corner
+3σ of the static error at tt                      80 % of static_sigma_mv
+tail headroom at the low input, ss_cold           4UT + 50 mV
 output swing of the self-cascoded legs, ss_cold   both ends of the input range
 tail, switch and steering column                  21.5 µm and w_in − 3.5 µm
 share of the summing mirrors in σ                 at most 0.75
-start-up, slew estimate and prediction            startup_us
+start-up, slew estimate, boost supply and         startup_us, supply_na
+prediction
 static error, step overshoot, tie error           their limits, every corner
-tracking error                                    its limit, every corner but
-                                                  ff_hot
+tracking error at a hand-over                     80 % of its limit, every
+                                                  corner
 ================================================  ============================
 
-The 70 % of the Monte Carlo limit leaves room for the mean and for the spread
-of a 40-sample estimate.
+The 80 % of the Monte Carlo limit leaves room for the mean and for the spread
+of a 40-sample estimate (about 11 % of σ). The hand-over error is held to 80 %
+of the tracking limit because the loop model read 4 % to 12 % below the
+tracking bench on the earlier sized point (design review, section 5). The
+tail keeps 4UT plus 50 mV, about 6.5UT at −40 °C, because the tail current
+is within 2 % of its saturated value from 4UT.
 
 4.3  Outputs and exit status
 ----------------------------
 
 The command writes the parameter file and the report whenever it finds a
 design. The report lists the missed conditions, the tightest met ones, every
-condition with its margin, the sizes and the predictions at tt and ss_cold.
+condition with its margin, the sizes and the predictions at every corner.
 The exit status is given below.
 
 ======  ======================================================================
@@ -364,7 +389,11 @@ startup_us          OUT from 0.9 V into 10 mV of 2.4 V with (0.8, 2.4, 2.5)
                     after 100 µs of power-down, or the recovery of a bias
                     line where that is longer
 tracking_error_mv   peak error of the loop model on the stimulus of the track
-                    bench
+                    bench (section 6.2)
+handover_error_mv   peak error where the median passes from a sine rising
+                    through the centre to its mirror image falling, crossing
+                    0° to 60° past the centre, the third input 0.6 V beyond,
+                    both senses, at the highest bench frequency
 sigma_mv            σ of OUT − median at (0.8, 1.65, 2.5), root sum of
                     squares of the input pair, loads, bleeds, steering pair,
                     steering tails and the mirror gain error 1.5·ε·a/A, each
@@ -400,7 +429,9 @@ tests/test_predict.py compares each kind of figure at one point with a hand
 calculation (gm = I/(n·UT), slew = Is/CL, the tie error from the saturation
 balance with the diode loads and the clamp conductance, settling against the
 single-pole 4.6/ωu within a factor of 2, start-up against 1.5 V of slew, the
-MIM against 2 fF/µm² and the σ terms), and the input pair gm with the table
+MIM against 2 fF/µm² and the σ terms, the hand-over error against the tie
+error at 20 Hz and, at tt, between the ramp lag s·a·CL/(A·Is) and lag plus
+tie), and the input pair gm with the table
 gm within 3 %. Narrow
 devices are compared with runs of the device alone, never of median3. The gm
 of 0.42 µm devices must lie within 5 % of an ngspice sweep
@@ -416,7 +447,7 @@ within 25 % of a 40-pair Monte Carlo
 The predictions are held against ngspice on the median3 schematic over a set
 of sized cases. For every case ``nevsize check`` runs the sizer, builds the
 numeric netlist from build/xschem/median3.spice with the sizes found,
-simulates it at the case's corner and compares five quantities with the
+simulates it at the case's corner and compares six quantities with the
 predictor. After ``make netlists`` it is run by
 
 .. code-block:: sh
@@ -454,7 +485,7 @@ own (ss, 3.0 V, −40 °C)    15 nA 300 fF
 -----------------
 
 Every run uses the combined model library of the kit at the case's process,
-temperature and supply, drives IBIAS with the case's bias current from VDD and
+resistor and capacitor corner, temperature and supply, drives IBIAS with the case's bias current from VDD and
 loads OUT with the case's capacitance. The quantities are measured as listed
 below.
 
@@ -470,6 +501,11 @@ settle_us    IN2 steps from 1.65 V to 1.70 V at 10 µs with a 10 ns edge, time
 startup_us   from (0.8, 0.9, 2.5), EN and the bias source fall at 10 µs and
              rise at 110 µs, IN2 ramps to 2.4 V in 1 µs at 20 µs, time from EN
              rising until OUT stays within 10 mV of 2.4 V
+tracking_mv  the project's tracking bench (benches/track.spice) with its
+             own cells and sizes left out, the case's netlist, corner,
+             supply and load set in, peak_error_mv as printed: three 1 Vpp
+             sines about 1.65 V at 950 Hz, 1000 Hz and 1050 Hz, phases 150°,
+             350° and 190°, peak |OUT − median| from 0.2 ms to 1.1 ms
 sigma_mv     40 copies of median3, each with its own bias source and load, in
              the mismatch section of the case's process (for example ss_mm)
              at (0.8, 1.65, 2.5), σ (n − 1 weighting) of OUT − 1.65 V
@@ -510,6 +546,16 @@ and at a corner of its own, the committed cases must cover every corner,
 file, limits file and netlist fails. On the hand sizes at tt, 20 nA and
 200 fF the simulated gm_in must lie within 10 % and gm_steer within 15 % of
 the half tail current over n·UT, and the start-up slew within 15 % of Is/CL.
+The tracking deck of a case must drop the bench's cells and its include of
+the committed sizes and set vdd and cload exactly once, and a bench with an
+unclosed or nested .subckt, a missing .param line or no bench file fails.
+The predictor's tracking stimulus must equal the parameters of the committed
+bench. tests/test_track_bench.py runs the bench on a behavioural median3 whose
+OUT is the median plus a known offset (30 mV either sign, a pulse inside or
+before the window, two pulses in both orders), holds an empty or cut-short
+window to a failed run, and compares the printed peak of the real median3 at
+tt with the peak computed in Python from the wrdata file of the same run,
+within 2 %.
 
 The fault gm_drops_n (tests/faults/gm_drops_n.patch) removes the slope factor
 from the predictor's transconductance. The sign-off runs test_gm_matches_table

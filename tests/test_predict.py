@@ -255,3 +255,12 @@ def test_handover_grows_with_load(source):
     light = predict.Loop(predict.operating_point(HAND, 20e-9, 100e-15, "tt", None, source))
     heavy = predict.Loop(predict.operating_point(HAND, 20e-9, 1000e-15, "tt", None, source))
     assert predict.handover_error(heavy) > predict.handover_error(light) + 0.005
+
+
+def test_hold_is_monotonic_over_the_transfer(point):
+    loop = predict.Loop(point)
+    assert np.all(np.diff(loop.outputs) >= 0)
+    sizes = np.linspace(0.0, 1.5 * loop.outputs[-1], 301)
+    shares = [loop.hold(size) for size in sizes]
+    assert np.all(np.diff(shares) >= 0) and shares[0] == 0.0
+    assert loop.hold(-0.1) == -loop.hold(0.1)

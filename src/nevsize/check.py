@@ -317,7 +317,7 @@ def bench_deck(case: Case, library: str, bench: str, title: str) -> str:
     """A bench deck of the project on the case's netlist, corner, supply and load.
 
     The bench's own copy of the cells and its include of the committed sizes
-    are dropped, and its vdd and cload parameters are set to the case's.
+    are dropped, and its vdd, cload and ibias parameters are set to the case's.
     """
     lines, inside = [], False
     for line in bench.splitlines()[1:]:
@@ -333,8 +333,9 @@ def bench_deck(case: Case, library: str, bench: str, title: str) -> str:
     if inside:
         raise CheckError("the bench deck has a .subckt without .ends")
     text = "\n".join(lines)
-    for name, value in (("vdd", f"{case.vdd:g}"), ("cload", f"{case.load:.6g}")):
-        text, count = re.subn(rf"^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, flags=re.M | re.I)
+    for name, value in (("vdd", f"{case.vdd:g}"), ("cload", f"{case.load:.6g}"), ("ibias", f"{case.bias:.6g}")):
+        text, count = re.subn(rf"^(\.param\b.*?\s{name}\s*=\s*)\S+", rf"\g<1>{value}", text,
+                              flags=re.M | re.I)
         if count != 1:
             raise CheckError(f"the bench deck sets .param {name} {count} times; once is needed")
     corner = case.corner

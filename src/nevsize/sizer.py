@@ -419,7 +419,7 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
         if short == 0:
             break
     values, conditions, _ = chosen
-    figures = {name: predict.predict(values, spec, where[name], source) for name in NAMED_CORNERS}
+    figures = {name: predict.predict(values, spec, corner, source) for name, corner in where.items()}
     return Result(values, conditions, figures, spec, len(ranked))
 
 
