@@ -66,6 +66,7 @@ compose order3 values 2 1 2 0 1 0
 let error_mv = 0
 let offset_mv = 0
 let tie_error_mv = 0
+let supply_na = 0
 let triple = vector(3)
 
 foreach case 0 1 2 3 4 5 6 7
@@ -96,7 +97,9 @@ foreach case 0 1 2 3 4 5 6 7
     unset delta
     op
     let error = (v(out) - $median) * 1000
+    let drawn = -i(vsup) * 1e9
     set delta = $&error
+    set current = $&drawn
     setplot $table
 
 * a failed op leaves no v(out) and delta unset, and must end the run
@@ -105,7 +108,10 @@ foreach case 0 1 2 3 4 5 6 7
       quit 1
     end
     let error = $delta
-    echo in $v1 $v2 $v3 error $delta mV
+    echo in $v1 $v2 $v3 error $delta mV supply $current nA
+    if $current gt supply_na
+      let supply_na = $current
+    end
 
     if $case lt 4
       if abs(error) gt error_mv
@@ -127,4 +133,5 @@ end
 print error_mv
 print offset_mv
 print tie_error_mv
+print supply_na
 .endc"}

@@ -326,7 +326,16 @@ the first sized point still holds, as listed below.
      - 24.6 mV
      - 10 mV (stretch)
      - worst corner, ff_hot
+   * - supply_na, median3 with IBIAS
+     - 158.7 nA
+     - 190 nA (250 nA less 60 nA for defect_cmp)
+     - worst corner, ff_hot
 
+The supply figure is the largest current from VDD over the static triples,
+IBIAS included. It was added to the static bench after commit e2b8b2f and
+read 152.4 nA (ss_cold) to 158.7 nA (ff_hot) in ``signoff sim
+signoff/prefilter.toml static --schematic --samples 0`` on the working tree
+that became the following commit. The predictor gives 151 nA to 157 nA.
 The offset σ over the 40 samples is 6.78 mV against the predicted 6.65 mV.
 The Monte Carlo rows have less margin than before (22.1 mV against 19.3 mV)
 because the lower mirror devices shrank from 2/20 to 1.5/20 to keep the

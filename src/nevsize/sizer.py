@@ -351,7 +351,8 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
     return conditions
 
 
-HARD = ("supply", "preamplifier pole", "mirror pole", "lowest pole", "mismatch", "tail headroom", "output swing", "tail and")
+HARD = ("supply", "preamplifier pole", "mirror pole", "lowest pole", "mismatch", "tail headroom", "output swing",
+        "tail and")
 
 
 def hard(conditions) -> list[Condition]:
