@@ -1,6 +1,6 @@
 # median3 sizing report
 
-Written by `nevsize size` from spec/default.toml on commit dc5a5b1a82ae with uncommitted changes.
+Written by `nevsize size` from spec/default.toml on commit ef0d24fae46e.
 
 ## Binding conditions
 
