@@ -374,7 +374,7 @@ The first sized point tracked three 1 Vpp sines with up to 82.4 mV of error at
 ss_cold, the case R2 of the first review. median3 has moved to a point whose
 slew rate stays well above the steepest input slope at every corner, and the
 items below cover R2 on the schematic. The figures come from runs on commit
-e2b8b2f, as named in each row.
+ef0d24f, as named in each row.
 
 .. list-table::
    :header-rows: 1

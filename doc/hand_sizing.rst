@@ -202,7 +202,7 @@ and 3.0 V/ms at ss_cold with that corner's high MIM density, against the
 ss_cold and 43.0 mV at tt on it (``signoff sim signoff/prefilter.toml track
 --schematic`` on the tree of commit 5545039 with the bench added), against
 50 mV. The present point raises the steering tail to about 11 nA and lowers
-the MIM to 24 × 24 µm. Its figures from ``nevsize predict`` at commit e2b8b2f
+the MIM to 24 × 24 µm. Its figures from ``nevsize predict`` at commit ef0d24f
 are listed below.
 
 .. list-table::
@@ -255,7 +255,7 @@ the steepest input slope at every corner, so no corner slews.
 The tracking bench was run at the five corners with its own stimulus and with
 a second set of frequencies and phases (1030 Hz, 970 Hz and 1090 Hz at 0°,
 120° and 240°, window 0.2 ms to 3.2 ms), by ``signoff sim
-signoff/prefilter.toml track --schematic`` on commit e2b8b2f, the second set
+signoff/prefilter.toml track --schematic`` on commit ef0d24f, the second set
 with ``--at f1=1030 --at f2=970 --at f3=1090 --at ph1=0 --at ph2=120 --at
 ph3=240 --at window_start=0.2m --at window_stop=3.2m``. The figures are
 listed below with the loop model's prediction for the bench's own stimulus.
@@ -298,7 +298,7 @@ listed below with the loop model's prediction for the bench's own stimulus.
 7.2  Static rows at the tracking point
 --------------------------------------
 
-The static bench was run again on commit e2b8b2f by ``signoff sim
+The static bench was run again on commit ef0d24f by ``signoff sim
 signoff/prefilter.toml static --schematic``. Every binding row that held on
 the first sized point still holds, as listed below.
 
@@ -332,10 +332,10 @@ the first sized point still holds, as listed below.
      - worst corner, ff_hot
 
 The supply figure is the largest current from VDD over the static triples,
-IBIAS included. It was added to the static bench after commit e2b8b2f and
-read 152.4 nA (ss_cold) to 158.7 nA (ff_hot) in ``signoff sim
-signoff/prefilter.toml static --schematic --samples 0`` on the working tree
-that became the following commit. The predictor gives 151 nA to 157 nA.
+IBIAS included. The same run read 152.4 nA (ss_cold) to 158.7 nA (ff_hot) at
+the corners and at most 165.1 nA over the 40 mismatch samples at tt. The
+predictor gives 151 nA to 157 nA at the corners.
+
 The offset σ over the 40 samples is 6.78 mV against the predicted 6.65 mV.
 The Monte Carlo rows have less margin than before (22.1 mV against 19.3 mV)
 because the lower mirror devices shrank from 2/20 to 1.5/20 to keep the

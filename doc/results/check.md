@@ -1,6 +1,6 @@
 # Prediction check of median3
 
-Written by `nevsize check` from 17 case files on commit dc5a5b1a82ae with uncommitted changes. Each predicted quantity passes when at least 80 % of its cases agree with ngspice within 25 %, and the check passes when every quantity passes and every row could be checked.
+Written by `nevsize check` from 17 case files on commit 3ef7bf584112. Each predicted quantity passes when at least 80 % of its cases agree with ngspice within 25 %, and the check passes when every quantity passes and every row could be checked.
 
 ## Shares
 
