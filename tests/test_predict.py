@@ -264,3 +264,7 @@ def test_hold_is_monotonic_over_the_transfer(point):
     shares = [loop.hold(size) for size in sizes]
     assert np.all(np.diff(shares) >= 0) and shares[0] == 0.0
     assert loop.hold(-0.1) == -loop.hold(0.1)
+
+
+def test_hold_of_a_state_that_is_not_a_number(point):
+    assert math.isnan(predict.Loop(point).hold(float("nan")))

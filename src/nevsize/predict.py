@@ -457,11 +457,7 @@ class Loop:
         self.tau_p = op.capacitances["summing_p"] / op.gm["mirror_p"]
         self.tau_n = op.capacitances["summing_n"] / op.gm["mirror_n"]
         self.load = op.capacitances["output"]
-        # Rounding in the clamp solution can leave the last points of the
-        # transfer a hair below their neighbours, and the look-up needs it
-        # non-decreasing.
-        self.outputs = np.maximum.accumulate(self.outputs)
-        self.steepest = (self.fractions[-1] - self.fractions[-2]) / max(self.outputs[-1] - self.outputs[-2], 1e-12)
+        self.steepest = (self.fractions[-1] - self.fractions[-2]) / (self.outputs[-1] - self.outputs[-2])
         self.output_list, self.fraction_list = self.outputs.tolist(), self.fractions.tolist()
 
     def derivative(self, time, state, inputs):
@@ -489,6 +485,8 @@ class Loop:
         if size >= outputs[-1]:
             share = fractions[-1] + (size - outputs[-1]) * self.steepest
         else:
+            # A trial state of the integrator can be not a number, for which
+            # bisect returns the end of the list, so the index is held inside.
             k = min(max(bisect.bisect_right(outputs, size), 1), len(outputs) - 1)
             share = fractions[k - 1] + (size - outputs[k - 1]) * (fractions[k] - fractions[k - 1]) / (
                 outputs[k] - outputs[k - 1])
