@@ -2,6 +2,7 @@
 # test_sizer.py  specification reader and sizer of median3
 # -----------------------------------------------------------------------------
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -181,3 +182,25 @@ def test_spice_writer_round_trips():
     text = params.spice(values, "x.spice", "sizes", ["a note"], (("pair", ("w_in", "l_in")),))
     assert params.parse(text) == values
     assert text.splitlines()[1] == "* x.spice  sizes"
+
+
+def test_step_screen_just_inside_and_past_the_limit(spec, source):
+    values = params.read(ROOT / "design" / "params" / "median3.spice")
+    where = sizer.corner_set()
+    worst = 0.0
+    for corner in where.values():
+        op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, corner,
+                                     sizer.corners.supply(corner, spec.vdd_v), source)
+        worst = max(worst, predict.step_overshoot(predict.Loop(op)))
+    assert sizer.steady(values, replace(spec, overshoot_pct=worst * 1.001), source, where)
+    assert not sizer.steady(values, replace(spec, overshoot_pct=worst * 0.999), source, where)
+
+
+def test_handover_is_held_at_every_corner(spec, source):
+    values = params.read(ROOT / "design" / "params" / "median3.spice")
+    conditions = sizer.evaluate(values, spec, source, dynamic=True)
+    held = {condition.name.split(", ")[-1]: condition for condition in conditions
+            if condition.name.startswith("tracking error at a hand-over")}
+    assert set(held) == set(sizer.corner_set())
+    assert all(condition.limit == pytest.approx(0.8 * spec.tracking_error_mv) for condition in held.values())
+    assert all(condition.kind == "max" for condition in held.values())
