@@ -427,20 +427,26 @@ the limits file, are recorded below.
    * - run
      - result
    * - 2/20 mirrors under 4/2, pole margin 1.2, MIM 16 µm to 27 µm
-     - Every one of the best eight candidates missed the step overshoot at
-       the triple tie (21 % to 28 % at ff_hot). The loop model agreed with
-       ngspice on one of them (27.4 % against 27.9 % at ff_hot and 21.6 %
-       against 23.1 % at tt).
-   * - the same with the pole margin searched (1.6, 2.0, 2.5) and a sieve of
-       2.5 and 3 on the lowest further pole over ωu
-     - No candidate reached a pole ratio of 3, and the best came to 2.2,
-       because the summing-node capacitance with 4/2 upper devices kept the
-       mirror poles low.
-   * - upper mirror devices 1/1, input width searched
-     - With a 20 × 20 µm MIM (CL near 1.2 pF) no candidate kept the
-       overshoot within 20 % at ff_hot, sf and tt with the Monte Carlo target
-       met. The chosen point has a 24 × 24 µm MIM, 18.3 % at ff_hot and a
-       3σ of 20.0 mV predicted (22.1 mV mean + 3σ measured).
+     - None of the eight candidates given the full predictions met every
+       binding condition. The one with the least shortfall overshot by
+       27.4 % at ff_hot, 24.2 % at sf and 21.6 % at tt at the triple tie in
+       the loop model, and ngspice gave 27.9 % at ff_hot and 23.1 % at tt
+       for it.
+   * - the same with the pole margin searched (1.2 to 2.5) and the step
+       screen, then with a sieve of 3 on the lowest further pole over ωu
+     - The best candidate of the first run missed the supply by 0.4 % and
+       the tail column by 33 % (a 17 µm preamplifier tail). With the sieve
+       no candidate passed, and the best reached 2.16, because the
+       summing-node capacitance with 4/2 upper devices kept the mirror poles
+       low.
+   * - upper mirror devices 1/1, input width searched, sieve 2.5
+     - The sizer chose a 24 × 24 µm MIM with 18.3 % at ff_hot and a 3σ of
+       20.0 mV predicted (22.1 mV mean + 3σ measured). A sweep of the
+       sizer's candidates and loop model over the same 576 points found none
+       with a 20 × 20 µm MIM (CL near 1.2 pF) that met the hard conditions
+       and stayed within 20 % at ff_hot, sf and tt. At 22 × 22 µm four
+       stayed within 20 % (15 % to 19.2 %), but each needed more supply for
+       the same boosted slew (642 nA to 819 nA against 600 nA).
 
 At this point a boost that scales every tail would draw about 600 nA to slew
 OUT from 0 V to 2.4 V within 70 µs, so the start-up step has to find a boost

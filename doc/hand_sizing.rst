@@ -347,14 +347,11 @@ with the lower gain A and stays a missed stretch row.
 
 The start-up boost of the next step asks for CL near 1 pF. This point stops
 at 1.57 pF because a smaller MIM moves the loop bandwidth at a triple tie up
-to the mirror poles. With a 20 × 20 µm MIM (CL near 1.2 pF) none of the 576
-candidates of the search kept the loop model's triple-tie step overshoot
-within 20 % at ff_hot, sf and tt with the Monte Carlo target of 20 mV met.
-At 22 × 22 µm two candidates came to 15 % and 16.9 % of overshoot, but
-needed more supply for the same boosted slew. The three runs that led here
-(the sizer with 2/20 and 4/2 mirrors and a 1.2 pole margin, the same with
-the margin searched, and the sizer with 1/1 upper mirror devices) are
-recorded in Prefilter Design Review, section 5. A boost that scales every tail
-to slew OUT from 0 V to 2.4 V within 70 µs would draw about 600 nA at this
-point, against the 250 nA of the supply row, so the boost cannot simply scale
-every current of median3.
+to the mirror poles. A sweep of the sizer's 576 candidates found none with a
+20 × 20 µm MIM (CL near 1.2 pF) that kept the loop model's triple-tie step
+overshoot within 20 % at ff_hot, sf and tt with the hard conditions met. At
+22 × 22 µm four did, but each needed more supply for the same boosted slew.
+The runs that led here are recorded in Prefilter Design Review, section 5.
+A boost that scales every tail to slew OUT from 0 V to 2.4 V within 70 µs
+would draw about 600 nA at this point, against the 250 nA of the supply row,
+so the boost cannot simply scale every current of median3.
