@@ -263,11 +263,12 @@ the first input width tried (15 µm, 20 µm or 30 µm), over 576 candidates.
 4. Each candidate is evaluated at every corner of the limits file and ranked
    by the summed shortfall of the hard conditions, then by the supply that a
    start-up boost would draw (below), then by supply current.
-5. In that order, candidates pass a step screen (the loop model's step
-   overshoot within its limit at every corner) and get the full predictions of
-   section 5 at every corner, eight at most out of the first sixty. The first
-   that misses no binding condition but start-up is taken, otherwise the one
-   with the least summed shortfall over those conditions.
+5. The best candidate and then, in rank order, those that pass a step screen
+   (the loop model's step overshoot within its limit at every corner) get the
+   full predictions of section 5 at every corner, eight at most out of the
+   first sixty. The first that misses no binding condition but start-up is
+   taken, otherwise the one with the least summed shortfall over those
+   conditions.
 
 The boost supply is the supply of median3 with every tail scaled by the boost
 b that slews OUT from 0 V to 2.4 V with (0.8, 2.4, 2.5) at its inputs within
