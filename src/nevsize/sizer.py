@@ -339,7 +339,7 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
                                 worst(lambda op: boosted_supply(op, spec)) * 1e9, spec.supply_na, "nA"))
     if dynamic:
         for name, corner in where.items():
-            figures = predict.predict(values, spec, corner, source)
+            figures = predict.predict(values, spec, corner, source, tracking=False)
             conditions += [
                 Condition(f"static error, {name}", figures["static_error_mv"], spec.static_error_mv, "mV"),
                 Condition(f"step overshoot, {name}", figures["overshoot_pct"], spec.overshoot_pct, "%"),
