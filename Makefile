@@ -9,7 +9,7 @@ PYTEST  := $(VENV)/bin/pytest
 
 CELLS   := median_cell median3
 LAYOUTS := median_cell
-BENCHES := static track
+BENCHES := static track startup
 PARAMS  := design/params/median3.spice
 
 # xschem keeps only the last --tcl option, so every setting goes in one string
