@@ -243,11 +243,13 @@ and a corner outside the temperature range of the tables is refused.
 The sizer is a chain of closed-form steps with a small search. Devices outside
 the search keep the hand sizes of median3 Hand Sizing, except the upper
 devices of the self-cascoded mirrors, which are 1/1 so that the summing nodes
-carry less capacitance. The search moves the steering current Is (8 nA to
-11 nA at 20 nA of bias, scaled with the bias), the preamplifier gain A (2.5
-or 3), the MIM side (20 µm to 27 µm), the width of the lower mirror devices
-(1 µm to 2 µm), the margin on the preamplifier pole condition (1.6 or 2) and
-the first input width tried (15 µm, 20 µm or 30 µm), over 576 candidates.
+carry less capacitance. The start-up boost keeps the sizes of its schematic
+but for the feed w_feed, which is sized last (section 5.3). The search moves
+the steering current Is (8 nA to 11 nA at 20 nA of bias, scaled with the
+bias), the preamplifier gain A (2.5 or 3), the MIM side (20 µm to 27 µm), the
+width of the lower mirror devices (1 µm to 2 µm), the margin on the
+preamplifier pole condition (1.6 or 2) and the first input width tried
+(15 µm, 20 µm or 30 µm), over 576 candidates.
 
 1. For each Is the steering tail is w_nbias·Is/IBIAS wide at L = 4 µm, and
    the preamplifier tail carries 4/3 of Is or the current of the preamplifier
@@ -261,22 +263,22 @@ the first input width tried (15 µm, 20 µm or 30 µm), over 576 candidates.
    50 µm until the preamplifier tail keeps 4UT plus 50 mV of VDS at the low
    input at ss_cold, and steps 1 and 2 are repeated at each width.
 4. Each candidate is evaluated at every corner of the limits file and ranked
-   by the summed shortfall of the hard conditions, then by the supply that a
-   start-up boost would draw (below), then by supply current.
+   by the summed shortfall of the hard conditions, then by a slew estimate
+   with the boost (below), then by supply current.
 5. The best candidate and then, in rank order, those that pass a step screen
-   (the loop model's step overshoot within its limit at every corner) get the
-   full predictions of section 5 at every corner, eight at most out of the
-   first sixty. The first that misses no binding condition but start-up is
-   taken, otherwise the one with the least summed shortfall over those
-   conditions.
+   (the loop model's step overshoot within its limit at every corner) get
+   their feed sized and the full predictions of section 5 at every corner,
+   start-up included, eight at most out of the first sixty. The first that
+   misses no binding condition is taken, otherwise the one with the least
+   summed shortfall.
 
-The boost supply is the supply of median3 with every tail scaled by the boost
-b that slews OUT from 0 V to 2.4 V with (0.8, 2.4, 2.5) at its inputs within
-70 % of startup_us, three cells to 0.8 V and one against two beyond, so
-b·Is = CL·(0.8 V/3 + 1.6 V)/(0.7·startup_us). It ranks the candidates towards
-a small CL, for the start-up boost that is not built yet, and is reported
-against supply_na but does not decide the exit status on its own, because
-start-up is missed anyway until the boost exists.
+The slew estimate is the time for OUT to rise from 0 V to the median of
+(0.8, 2.4, 2.5), three cells and the up assist to 0.8 V and one cell against
+two with the assist beyond, at the worst corner. The assist is given 7/8 of
+what supply_na leaves above median3, the sense tails, NU and comparator E
+(3Ia each) and the starved pull-up of TMB, because the feed itself draws the
+other eighth. It orders the candidates only, and the start-up model of
+section 5.3 decides.
 
 The conditions are listed below. The first eight rows are hard and steer the
 search. Every row but the tie error, which is a stretch row, counts as a miss
@@ -295,8 +297,9 @@ tail headroom at the low input, ss_cold           4UT + 50 mV
 output swing of the self-cascoded legs, ss_cold   both ends of the input range
 tail, switch and steering column                  21.5 µm and w_in − 3.5 µm
 share of the summing mirrors in σ                 at most 0.75
-start-up, slew estimate, boost supply and         startup_us, supply_na
-prediction
+start-up, every corner                            startup_us
+largest 1 µs supply average of the boost, worst   supply_na
+corner
 static error, step overshoot, tie error           their limits, every corner
 tracking error at a hand-over                     80 % of its limit, every
                                                   corner
@@ -325,11 +328,11 @@ status  meaning
 1       error, and nothing is written
 ======  ======================================================================
 
-``make size`` accepts status 3, because the default design misses start-up
-until the start-up boost is built (unbuilt:part:slew_boost in
-signoff/pending). In CI the sign-off compares design/params/median3.spice
-with the fresh sizing in build/params, so a committed parameter file that the
-present sizer, tables and fit would not give fails the sign-off. The sizing
+``make size`` accepts status 3, so that both files are written and the
+misses printed when a binding condition is missed. In CI the sign-off
+compares design/params/median3.spice with the fresh sizing in build/params, so
+a committed parameter file that the present sizer, tables and fit would not
+give fails the sign-off. The sizing
 report of the default specification is doc/results/size.md, written by
 ``nevsize size --report doc/results/size.md`` and naming the commit it was
 made at. tests/test_sizer.py and tests/test_size_command.py cover the
@@ -386,9 +389,8 @@ settle_us           1 % settling after a 50 mV step of the median input of
                     (0.8, 1.65, 2.5)
 overshoot_pct       worst of 20 mV steps at separated inputs and at a triple
                     tie
-startup_us          OUT from 0.9 V into 10 mV of 2.4 V with (0.8, 2.4, 2.5)
-                    after 100 µs of power-down, or the recovery of a bias
-                    line where that is longer
+startup_us          settling into 10 mV of the median after EN, worst of the
+                    start-up cases with the boost (section 5.3)
 tracking_error_mv   peak error of the loop model on the stimulus of the track
                     bench (section 6.2)
 handover_error_mv   peak error where the median passes from a sine rising
@@ -417,28 +419,113 @@ one p-type mirror pole to OUT and two poles (p-type, then n-type) on the
 returned path, and OUT integrates their difference on CL. It is integrated
 with scipy (LSODA).
 
-NBIAS is held on its capacitance in power-down, so its wake-up is taken as
-zero, and the time to charge it from 0 V by IBIAS is reported as
-nbias_line_cold_us. The bleed line PB and the clamp gate line VCL drift
-towards VDD while their sinks are off, by n·UT·ln(1 + I·t/(C·n·UT)) per diode
-over the 100 µs of power-down, and recover at C·ΔV/I (bleed_line_us and
-clamp_line_us).
-
 tests/test_median.py compares the sympy balance of the median cell with a
 scipy root finder for separated inputs, crossings and ties in both orders.
 tests/test_predict.py compares each kind of figure at one point with a hand
 calculation (gm = I/(n·UT), slew = Is/CL, the tie error from the saturation
 balance with the diode loads and the clamp conductance, settling against the
-single-pole 4.6/ωu within a factor of 2, start-up against 1.5 V of slew, the
-MIM against 2 fF/µm² and the σ terms, the hand-over error against the tie
-error at 20 Hz and, at tt, between the ramp lag s·a·CL/(A·Is) and lag plus
-tie), and the input pair gm with the table
-gm within 3 %. Narrow
+single-pole 4.6/ωu within a factor of 2, the start-up figures as listed in
+section 5.3, the MIM against 2 fF/µm² and the σ terms, the hand-over error
+against the tie error at 20 Hz and, at tt, between the ramp lag
+s·a·CL/(A·Is) and lag plus tie), and the input pair gm with the table gm
+within 3 %. Narrow
 devices are compared with runs of the device alone, never of median3. The gm
 of 0.42 µm devices must lie within 5 % of an ngspice sweep
 (test_narrow_gm_matches_a_simulation_of_the_device) and the σ of 0.42/4 pairs
 within 25 % of a 40-pair Monte Carlo
 (test_narrow_mismatch_matches_a_monte_carlo_of_the_device).
+
+5.3  Start-up and the boost
+---------------------------
+
+The start-up figures come from the loop model of section 5.2 with the
+start-up boost added, run from the rising edge of EN for 300 µs. Every case
+starts in the drift state, with NBIAS at 0 V, PB at VDD, the summing mirrors
+off and the preamplifier outputs balanced. The cases of the start-up bench
+that the model runs are given below. The power-down of 100 ms with floating
+lines is not modelled, and the cold start is run from the drift state with
+OUT at 0 V, because the p-type lines are pulled to VDD in the 2 µs before EN.
+
+======  ===============  =============
+case    inputs (V)       OUT at EN (V)
+======  ===============  =============
+c2      0.8, 2.4, 2.5    2.4
+c3      0.8, 2.4, 2.5    0
+c4u     0.8, 2.4, 2.5    0.9
+c4d     0.8, 0.9, 2.5    2.4
+c5u     2.4, 2.4, 2.4    0.9
+c5d     0.9, 0.9, 0.9    2.4
+======  ===============  =============
+
+The kick MIMs hand their charge to NBIAS and PB, whose gate charge is the
+table cgg of every gate on the line integrated over VGS from 0 V, and a kick
+that would pass the operating point is held there. IBIAS then charges NBIAS
+into its diode, so every tail, sense tail and assist limit carries the share
+1/(1 + w·exp(−t·IBIAS/(C·n·UT))) of its current, half way at C·ΔV/IBIAS
+(nbias_wake_us). PB follows at C·ΔV over the bleed reference, and until then
+the preamplifiers run with their bleeds off and their loads at Ipre/2. The
+clamp line is taken at its operating point, and its wake-up is only reported.
+
+Each sense pair sends Ia·(1 + tanh((IN − OUT)/a))/2 into UPS and the rest
+into DNS, with a = 2n·UT of the sense device. UPS, DNS, NU and the comparator
+diodes XED and XGD are held as the logarithms of their currents, each node
+charged by what enters less what its diode passes, over C·n·UT. A node thus
+lags by C·n·UT/I and takes about C·V/I to turn on from its rail. Comparator E
+passes I_u − 1.5·I_d and G passes I_d − 1.5·I_u, and every copy is taken from
+the tables at its own VDS. An output over its limit device passes
+A·L/(A + L), where A is the diode current times the output gain from the
+tables at the unit sizes, and L is seven feed units up or XLD down. The
+reversal memories AME and AMG are charged by the copies of E and G against
+their leak, and the boost ends when both reach the gate voltage at which
+XRA and XRB empty TM within 1 µs. Otherwise it ends at the timer,
+C_TM·(VDD − V_trip)/I_tsink after NBIAS is half awake, where V_trip is the
+gate voltage at which XTN carries the current of the starved pull-up.
+
+The supply is IBIAS plus the woken share of the rest of median3, and while
+the boost runs the sense tails, the copy into NU, the branches of E and G,
+the GP copy of G (limited by XRT), the feed, the up assist and the pull-up of
+TMB. The figures are listed below.
+
+==================  ==========================================================
+figure              model
+==================  ==========================================================
+startup_us          worst settling time of the six cases, and startup_case
+startup_c2_us ...   settling time of each case
+boost_supply_na     largest 1 µs average of the supply over the six cases
+boost_us            length of the timer
+nbias_wake_us       C·ΔV/IBIAS of NBIAS after its kick
+pb_wake_us          nbias_wake_us and C·ΔV of PB over the bleed reference
+clamp_wake_us       nbias_wake_us and the clamp line from VDD by its sink
+assist_up_na        seven units at the feed current
+assist_down_na      XLD on NBA
+==================  ==========================================================
+
+The sizer moves only w_feed of the boost. For every candidate it checks, it
+takes the widest w_feed in 0.05 µm steps from 0.45 µm to 20 µm whose
+boost_supply_na stays within supply_na at every corner. The plateau with
+every input above OUT, or every input below, gives a first width in closed
+form, and the start-up model then moves it one step at a time. When even
+0.45 µm misses, that width is kept and the miss reported.
+
+The model was run against ngspice on the drawn median3 at the committed
+sizes, over the six cases at the five corners. 19 of the 30 settling times
+agreed within 25 %, and the worst case agreed at four corners. At ff_hot the
+assist cycles about the median in case c4d until the timer ends (95 µs),
+which the model does not reproduce. The model reads 25 % to 33 % fast in c5u
+at every corner, because it leaves out the turn-on of UPS and DNS from their
+rest, and it misses the disturbance of OUT by 10 mV to 25 mV in c2 while the
+cells wake. The largest 1 µs supply average agreed within 5 %, with 250.4 nA
+simulated at ff_hot (c5d) against 249.4 nA predicted.
+
+tests/test_predict.py holds the wake-up of NBIAS against the gate charge
+summed from table points 20 mV apart (within 5 %), the timer against C·ΔV/I
+of the MIM and the XTS copy of IBIAS, the up-assist limit against seven
+feed units, the largest 1 µs average against pulses of 2 µs and 0.5 µs, the
+boost supply against its plateau summed by hand, the slew of three equal
+inputs against (3Is + assist)/CL, the end of the boost at the timer, and the
+worst case picked in both orders. A parameter file without a boost size, or
+with a garbled one, fails. tests/test_sizer.py holds the feed sizing one step
+either side of the supply limit.
 
 
 ----------------------------------------------------------------------------

@@ -7,14 +7,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nevsize import fit, predict, spice, tables
+from nevsize import fit, params, predict, spice, tables
 
 ROOT = Path(__file__).parents[1]
 
 HAND = {"w_in": 25, "l_in": 0.5, "w_load": 2, "l_load": 2, "w_bleed": 2, "l_bleed": 16, "w_clamp": 0.42,
         "l_clamp": 4, "w_steer": 4, "l_steer": 1, "w_ptail": 6, "w_stail": 4.5, "l_tail": 4, "w_nbias": 10,
         "w_pbleed": 2.2, "w_cstack": 6, "l_cstack": 1, "w_csink": 1, "w_switch": 1, "l_switch": 0.5,
-        "w_mirror": 2, "l_mirror": 20, "w_mcas": 4, "l_mcas": 2, "w_comp": 30, "l_comp": 30}
+        "w_mirror": 2, "l_mirror": 20, "w_mcas": 4, "l_mcas": 2, "w_comp": 30, "l_comp": 30,
+        "w_sense": 4, "l_sense": 2, "w_acas": 4, "l_acas": 1, "w_atail": 4, "l_atail": 8, "w_unit": 1, "l_unit": 4,
+        "w_nu": 2, "w_nug": 3, "l_pe": 1, "l_ng": 4, "l_copy": 1, "l_leak": 20, "l_out": 0.5, "w_ngo": 8,
+        "l_lim": 1, "w_feed": 3, "w_nlim": 20, "l_nlim": 1, "w_timer": 5, "w_tsink": 0.8, "w_kick_n": 8.5,
+        "w_kick_p": 5}
 
 
 @pytest.fixture(scope="module")
@@ -154,11 +158,12 @@ def test_settling_against_single_pole(figures):
     assert single / 2 < tt["settle_us"] < single * 2
 
 
-def test_startup_against_slew(figures):
-    for corner in ("tt", "ss_cold"):
-        result = figures[corner]
-        slew_time = 1.5 / result["slew_v_ms"] * 1e3
-        assert slew_time * 0.8 < result["startup_us"] < slew_time * 1.5
+def test_startup_is_the_worst_case(figures):
+    for result in figures.values():
+        cases = {name: result[f"startup_{name}_us"] for name in predict.STARTUP_CASES}
+        assert result["startup_us"] == max(cases.values())
+        assert result["startup_case"] == max(cases, key=cases.get)
+        assert 0 <= result["nbias_wake_us"] <= result["pb_wake_us"] < result["startup_us"]
 
 
 def test_sigma_terms(point, source):
@@ -268,3 +273,140 @@ def test_hold_is_monotonic_over_the_transfer(point):
 
 def test_hold_of_a_state_that_is_not_a_number(point):
     assert math.isnan(predict.Loop(point).hold(float("nan")))
+
+
+# ---- start-up boost ---------------------------------------------------------
+
+def test_nbias_wake_is_kick_then_ibias_into_the_line(source):
+    # The kick MIM hands its charge to the line gates from 0 V, and IBIAS
+    # then carries the line from the kicked level to NBIAS. The gate charge
+    # is summed here from table points 20 mV apart. The hand sizes with this
+    # smaller kick leave the line short of NBIAS.
+    point = predict.operating_point(dict(HAND, w_kick_n=5), 20e-9, 200e-15, "tt", None, source)
+    line = point.lines["nbias"]
+    table = source.table(predict.NFET, "tt")
+    grid = np.arange(0.0, 1.2, 0.02)
+
+    def charge(level):
+        voltages = grid[grid <= level]
+        voltages = np.append(voltages, level)
+        total = 0.0
+        for width, length, count in line.gates:
+            values = [table.point(vgs, length, 0.5, 0.0, 27.0, width=width)["cgg"] for vgs in voltages]
+            total += count * np.trapezoid(values, voltages)
+        return total + line.fixed * level
+
+    kick = predict.mim(source, 5, 5)
+    vdd, nbias = 3.3, point.voltages["nbias"]
+    low, high = 0.0, nbias
+    for _ in range(30):
+        middle = (low + high) / 2
+        low, high = (middle, high) if charge(middle) < kick * (vdd - middle) else (low, middle)
+    kicked = min(low, nbias)
+    hand = (charge(nbias) - charge(kicked) + kick * (nbias - kicked)) / 20e-9
+    assert line.kicked() == pytest.approx(kicked, abs=0.005)
+    assert line.wake(point.thermal).time == pytest.approx(hand, rel=0.05)
+    assert hand > 0.5e-6
+
+
+def test_timer_is_charge_over_sink(point, source):
+    # TM falls from VDD to the trip of XTN by the XTS copy of IBIAS; the MIM
+    # carries all but the parasitics of a few small devices.
+    sink = 20e-9 * HAND["w_tsink"] / HAND["w_nbias"]
+    capacitance = predict.mim(source, HAND["w_timer"], HAND["w_timer"])
+    assert 0.3 < point.voltages["trip"] < 1.0
+    hand = capacitance * (3.3 - point.voltages["trip"]) / sink
+    assert hand < point.boost["timer"] < 1.3 * hand
+    assert point.boost["timer"] == pytest.approx(
+        point.capacitances["timer"] * (3.3 - point.voltages["trip"]) / point.currents["timer_sink"], rel=1e-9)
+
+
+def test_up_assist_limit_is_seven_feed_units(point):
+    # XBF mirrors IBIAS by w_feed/w_nbias at the same length into one unit
+    # diode, and seven units copy it
+    assert point.currents["assist_up"] == pytest.approx(7 * point.currents["feed"], rel=1e-9)
+    assert point.currents["assist_up"] == pytest.approx(7 * 20e-9 * HAND["w_feed"] / HAND["w_nbias"], rel=0.1)
+
+
+@pytest.mark.parametrize("width, expected", [(2e-6, 150e-9), (0.5e-6, 125e-9)])
+def test_largest_average_of_a_pulse(width, expected):
+    # 100 nA with one pulse of 50 nA: the pulse fills a 1 us window when it is
+    # longer, and half of it when it lasts 0.5 us
+    time = np.linspace(0.0, 10e-6, 10001)
+    current = np.where((time >= 3e-6) & (time < 3e-6 + width), 150e-9, 100e-9)
+    assert predict.largest_average(time, current) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, current", [
+    (np.linspace(0.0, 0.5e-6, 11), np.full(11, 1e-7)),
+    (np.linspace(0.0, 5e-6, 11), np.append(np.full(10, 1e-7), np.nan)),
+])
+def test_short_or_broken_supply_transient_fails(time, current):
+    with pytest.raises(predict.PredictError, match="averaging window"):
+        predict.largest_average(time, current)
+
+
+def test_boost_supply_is_its_plateau_by_hand(point, figures):
+    # With every input above OUT, the three sense tails draw 3 Ia through UPS,
+    # NU copies it, E sinks that copy, and the feed, the up assist at its
+    # limit and the starved pull-up of TMB come on top of median3.
+    currents, boost = point.currents, point.boost
+    sense = 3 * currents["sense"]
+    nu = boost["nu_copy"] * sense
+    push = predict.series(boost["gain_up"] * boost["e_sink"] * nu, currents["assist_up"])
+    hand = currents["supply"] + sense + nu + boost["e_sink"] * nu + currents["feed"] + push + currents["starve"]
+    assert push == pytest.approx(currents["assist_up"], rel=0.1)
+    assert predict.boost_peak(point) == pytest.approx(hand, rel=1e-9)
+    assert figures["tt"]["boost_supply_na"] == pytest.approx(hand * 1e9, rel=0.03)
+
+
+def test_assist_slews_three_equal_inputs(point):
+    # All three cells and the up assist at its limit charge CL together
+    loop = predict.Loop(point)
+    run = predict.start_up(loop, (2.4, 2.4, 2.4), 0.9)
+    time, out = run["time"], run["out"]
+    k = np.searchsorted(out, [1.3, 1.9])
+    slew = (out[k[1]] - out[k[0]]) / (time[k[1]] - time[k[0]])
+    currents = point.currents
+    push = predict.series(point.boost["gain_up"] * 3 * currents["sense"], currents["assist_up"])
+    assert slew == pytest.approx((3 * currents["steer"] + push) / point.capacitances["output"], rel=0.1)
+
+
+def test_boost_ends_at_the_timer_without_a_reversal(point):
+    # OUT starts at the median, so the assist stays in its dead zone
+    run = predict.start_up(predict.Loop(point), (0.8, 2.4, 2.5), 2.4)
+    assist = run["assist"]
+    assert run["end"] == pytest.approx(point.boost["timer"] + assist.wake.time, rel=1e-6)
+    after = run["time"] > run["end"] + 1e-6
+    assert np.max(run["supply"][after]) == pytest.approx(point.currents["supply"], rel=1e-3)
+
+
+@pytest.mark.parametrize("times", [{"c3": 80e-6, "c5u": 60e-6, "c2": 20e-6}, {"c2": 20e-6, "c5u": 60e-6, "c3": 80e-6}])
+def test_worst_case_in_both_orders(times):
+    assert predict.worst_case(times) == ("c3", 80e-6)
+
+
+def test_no_case_fails():
+    with pytest.raises(predict.PredictError, match="no start-up case"):
+        predict.worst_case({})
+
+
+def test_parameter_file_without_a_boost_size_fails(source):
+    text = (ROOT / "design" / "params" / "median3.spice").read_text()
+    values = params.parse(text.replace("w_feed    = ", "w_free    = "))
+    with pytest.raises(predict.PredictError, match="w_feed missing"):
+        predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)
+
+
+@pytest.mark.parametrize("value, error, message", [
+    ("3u3", params.ParamError, "no numeric value"),
+    ("0", tables.TableError, "outside"),
+])
+def test_garbled_boost_size_fails(source, value, error, message):
+    text = (ROOT / "design" / "params" / "median3.spice").read_text()
+    line = next(line for line in text.splitlines() if "w_tsink" in line)
+    start = line.index("w_tsink")
+    changed = line[:start] + "w_tsink   = " + value
+    with pytest.raises(error, match=message):
+        values = params.parse(text.replace(line, changed))
+        predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)

@@ -52,6 +52,7 @@ def test_sizing_that_misses_startup_exits_three(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(sizer, "GAINS", (3.0,))
     monkeypatch.setattr(sizer, "MIM_SIDES", (30.0,))
     monkeypatch.setattr(sizer, "MIRROR_WIDTHS", (2.0,))
+    monkeypatch.setattr(sizer, "DYNAMIC_CHECKS", 1)
     text = DEFAULT.read_text()
     assert "startup_us        = 100\n" in text
     tight = tmp_path / "tight.toml"

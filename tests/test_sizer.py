@@ -88,8 +88,8 @@ def test_worst_corner_taken_in_both_orders(monkeypatch, spec, source, currents):
     where = sizer.corner_set(LIMITS)
     supply = dict(zip(where, currents))
 
-    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65):
-        op = real(values, ibias, load, corner_name, vdd, source, level)
+    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65, boost=True):
+        op = real(values, ibias, load, corner_name, vdd, source, level, boost)
         op.currents["supply"] = supply[op.corner.name]
         return op
 
@@ -103,8 +103,8 @@ def test_every_corner_of_the_limits_file_is_evaluated(monkeypatch, spec, source)
     real = predict.operating_point
     seen = []
 
-    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65):
-        op = real(values, ibias, load, corner_name, vdd, source, level)
+    def faked(values, ibias, load, corner_name="tt", vdd=None, source=None, level=1.65, boost=True):
+        op = real(values, ibias, load, corner_name, vdd, source, level, boost)
         seen.append((op.corner.name, op.vdd))
         return op
 
@@ -132,21 +132,68 @@ def test_input_pair_widens_for_headroom(spec, source):
     assert tighter["w_in"] >= narrow["w_in"] and tighter["w_ptail"] > narrow["w_ptail"]
 
 
-def test_boosted_supply_by_hand(spec, source):
+def test_slew_estimate_by_hand(spec, source):
+    # The up assist gets 7/8 of what supply_na leaves, three cells and the
+    # assist carry OUT from 0 V to 0.8 V, one cell against two and the
+    # assist from 0.8 V to 2.4 V
     values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0, 1.2)
-    op = sizer.predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)
-    charge = op.capacitances["output"] * (0.8 / 3 + 1.6)
-    boost = charge / (op.currents["steer"] * 70e-6)
-    assert boost > 1
-    expected = 20e-9 + (op.currents["supply"] - 20e-9) * boost
-    assert sizer.boosted_supply(op, spec) == pytest.approx(expected, rel=1e-6)
+    op = sizer.predict.operating_point(values, 20e-9, 200e-15, "tt", None, source, boost=False)
+    currents = op.currents
+    assist = 7 / 8 * (250e-9 - currents["supply"] - currents["starve"] - 9 * currents["sense"])
+    assert 20e-9 < assist < 120e-9
+    steer = currents["steer"]
+    hand = op.capacitances["output"] * (0.8 / (3 * steer + assist) + 1.6 / (steer + assist))
+    assert sizer.slew_estimate(op, spec) == pytest.approx(hand, rel=1e-9)
+    # with nothing left for the assist, the cells slew alone
+    alone = op.capacitances["output"] * (0.8 / (3 * steer) + 1.6 / steer)
+    assert sizer.slew_estimate(op, replace(spec, supply_na=150.0)) == pytest.approx(alone, rel=1e-3)
 
 
-def test_boost_is_never_below_one(spec, source):
-    values = sizer.candidate(spec, source, 9e-9, 3.0, 30.0, 2.0, 25.0, 1.2)
-    op = sizer.predict.operating_point(values, 20e-9, 200e-15, "tt", None, source)
-    op.capacitances["output"] = 1e-15
-    assert sizer.boosted_supply(op, spec) == pytest.approx(op.currents["supply"])
+@pytest.fixture(scope="module")
+def committed():
+    return params.read(ROOT / "design" / "params" / "median3.spice")
+
+
+def fake_startup(loop, op):
+    # a boost supply that grows by 8 nA per um of feed, the same at every corner
+    return {"boost_supply": 200e-9 + 8e-9 * op.currents["feed"] / op.currents["feed_unit"]}
+
+
+@pytest.mark.parametrize("width, scale, expected", [(2.0, 1.0, 2.0), (2.0, 0.9999, 1.95), (2.05, 1.0001, 2.05)])
+def test_feed_width_just_past_the_supply_limit(monkeypatch, spec, source, committed, width, scale, expected):
+    real = predict.operating_point
+
+    def faked(values, *arguments, **options):
+        op = real(values, *arguments, **options)
+        op.currents["feed_unit"] = op.currents["feed"] / values["w_feed"]
+        return op
+
+    monkeypatch.setattr(predict, "operating_point", faked)
+    monkeypatch.setattr(predict, "startup", fake_startup)
+    limit = (200e-9 + 8e-9 * width) * 1e9 * scale
+    where = sizer.corner_set(LIMITS)
+    assert sizer.feed_width(committed, replace(spec, supply_na=limit), source, where) == pytest.approx(expected)
+
+
+def test_narrowest_feed_when_the_supply_is_missed(monkeypatch, spec, source, committed):
+    monkeypatch.setattr(predict, "startup", lambda loop, op: {"boost_supply": 300e-9})
+    where = sizer.corner_set(LIMITS)
+    assert sizer.feed_width(committed, spec, source, where) == pytest.approx(0.45)
+
+
+def test_boost_supply_condition_just_past_its_limit(spec):
+    assert sizer.Condition("start-up boost supply", 250.0, spec.supply_na, "nA").met
+    assert not sizer.Condition("start-up boost supply", 250.1, spec.supply_na, "nA").met
+
+
+def test_startup_conditions_at_every_corner(spec, source, committed):
+    conditions = sizer.evaluate(committed, spec, source, dynamic=True)
+    started = {condition.name.split(", ")[-1]: condition for condition in conditions
+               if condition.name.startswith("start-up, ")}
+    assert set(started) == set(sizer.corner_set())
+    assert all(condition.limit == spec.startup_us for condition in started.values())
+    supply = next(condition for condition in conditions if condition.name.startswith("start-up boost supply"))
+    assert supply.limit == spec.supply_na and 200 < supply.value < 300
 
 
 def test_headroom_shrinks_with_tail_current(spec, source):
@@ -173,8 +220,9 @@ def test_size_writes_parameters_and_report(monkeypatch, tmp_path, spec):
     assert params.read(written[0]) == pytest.approx(result.values)
     report = written[1].read_text()
     assert "## Binding conditions" in report
-    assert "start-up boost, which is not built" in report
-    assert any(not condition.met and condition.name.startswith("start-up") for condition in result.conditions)
+    assert "| start-up, ss_cold |" in report and "| start-up boost supply" in report
+    assert 0.42 <= result.values["w_feed"] <= sizer.FEED_WIDEST
+    assert result.figures["tt"]["boost_supply_na"] <= spec.supply_na + 1e-9
 
 
 def test_spice_writer_round_trips():
@@ -196,9 +244,8 @@ def test_step_screen_just_inside_and_past_the_limit(spec, source):
     assert not sizer.steady(values, replace(spec, overshoot_pct=worst * 0.999), source, where)
 
 
-def test_handover_is_held_at_every_corner(spec, source):
-    values = params.read(ROOT / "design" / "params" / "median3.spice")
-    conditions = sizer.evaluate(values, spec, source, dynamic=True)
+def test_handover_is_held_at_every_corner(spec, source, committed):
+    conditions = sizer.evaluate(committed, spec, source, dynamic=True)
     held = {condition.name.split(", ")[-1]: condition for condition in conditions
             if condition.name.startswith("tracking error at a hand-over")}
     assert set(held) == set(sizer.corner_set())

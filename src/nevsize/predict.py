@@ -4,7 +4,7 @@
 import bisect
 import math
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -42,10 +42,20 @@ def corner(which: str | Corner, limits=corners.LIMITS) -> Corner:
 STEP_V          = 0.05
 SETTLE_BAND     = 0.01
 OVERSHOOT_STEP  = 0.02
-STARTUP_FROM    = 0.9
-STARTUP_TO      = 2.4
 STARTUP_BAND    = 0.01
-POWERDOWN_S     = 100e-6
+STARTUP_WINDOW  = 300e-6
+SUPPLY_SPAN     = 1e-6
+# cases of the start-up bench: inputs, and OUT as EN rises
+STARTUP_CASES   = {
+    "c2":  ((0.8, 2.4, 2.5), 2.4),
+    "c3":  ((0.8, 2.4, 2.5), 0.0),
+    "c4u": ((0.8, 2.4, 2.5), 0.9),
+    "c4d": ((0.8, 0.9, 2.5), 2.4),
+    "c5u": ((2.4, 2.4, 2.4), 0.9),
+    "c5d": ((0.9, 0.9, 0.9), 2.4),
+}
+# lowest share of their current at which the mirror poles are integrated
+SMALLEST_SHARE  = 1e-6
 CROSSING_V_MS   = 6.3
 # stimulus of the tracking bench (benches/track.spice)
 TRACK_FREQUENCY = (950.0, 1000.0, 1050.0)
@@ -190,6 +200,65 @@ def pair_offset(source: Data, device: str, width: float, length: float, count: i
     return source.fits["pelgrom"][device]["a_vt_mv_um"] * 1e-3 / math.sqrt(count * width * length)
 
 
+# ---- bias lines -------------------------------------------------------------
+
+@dataclass
+class Line:
+    """A bias line woken from its drift level by a kick and then by its reference current.
+
+    Its gates are listed as (W, L, count) of one device type, and its gate
+    voltage is VGS of those devices (VSG for p-type), 0 V in the drift state.
+    """
+    table: tables.Table
+    gates: list
+    fixed: float
+    level: float
+    kick: float
+    current: float
+    slope: float
+    vdd: float
+    temperature: float
+
+    @cached_property
+    def charge(self) -> tuple[np.ndarray, np.ndarray]:
+        """Charge on the line from 0 V, the table gate capacitance integrated over VGS."""
+        voltages, total = None, None
+        for width, length, count in self.gates:
+            curve = self.table.curve(clip(self.table, "length", length), 0.5, 0.0, self.temperature,
+                                     width=clip(self.table, "width", width))
+            kept = curve.vgs >= -1e-9
+            voltages = curve.vgs[kept]
+            capacitance = count * curve["cgg"][kept]
+            steps = np.concatenate([[0.0], np.cumsum(np.diff(voltages) * (capacitance[1:] + capacitance[:-1]) / 2)])
+            total = steps if total is None else total + steps
+        return voltages, total + self.fixed * voltages
+
+    def capacitance(self) -> float:
+        voltages, charge = self.charge
+        return float(np.interp(self.level, voltages, np.gradient(charge, voltages)))
+
+    def kicked(self) -> float:
+        """Level after the kick, where the kick MIM has handed its charge to the line.
+
+        A kick past the operating point is drained by the line's own diode
+        during the edge of ENB, so the level is held to the operating point.
+        """
+        voltages, charge = self.charge
+        return min(float(np.interp(0.0, charge - self.kick * (self.vdd - voltages), voltages)), self.level)
+
+    def wake_capacitance(self) -> float:
+        """Capacitance that the reference current charges from the kicked level to the operating point."""
+        voltages, charge = self.charge
+        start = self.kicked()
+        if abs(self.level - start) < 1e-6:
+            return self.capacitance() + self.kick
+        rise = np.interp(self.level, voltages, charge) - np.interp(start, voltages, charge)
+        return float(rise / (self.level - start)) + self.kick
+
+    def wake(self, thermal: float) -> "Wake":
+        return Wake(self.wake_capacitance(), self.current, self.level - self.kicked(), self.slope, thermal)
+
+
 # ---- operating point --------------------------------------------------------
 
 @dataclass
@@ -208,6 +277,8 @@ class Point:
     width_pre: float = 0.0
     clamp_limit: float = 0.0
     sigma_terms: dict = field(default_factory=dict)
+    boost: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
 
     @property
     def temperature(self) -> float:
@@ -220,12 +291,33 @@ class Point:
 
 REQUIRED = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp", "w_steer",
             "l_steer", "w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack",
-            "w_csink", "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp")
+            "w_csink", "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp",
+            "w_sense", "l_sense", "w_acas", "l_acas", "w_atail", "l_atail", "w_unit", "l_unit", "w_nu", "w_nug",
+            "l_pe", "l_ng", "l_copy", "l_leak", "l_out", "w_ngo", "l_lim", "w_feed", "w_nlim", "l_nlim",
+            "w_timer", "w_tsink", "w_kick_n", "w_kick_p")
+
+# Devices of the start-up boost drawn at fixed sizes (W, L), which the
+# parameter file does not name.
+PULLUP_DEVICE  = (1.0, 20.0)
+LATCH_DEVICE   = (1.0, 4.0)
+TRIP_DEVICE    = (1.0, 1.0)
+DUMP_DEVICE    = (1.0, 1.0)
+COPY_TAIL      = (1.0, 2.0)
+SWITCH_WIDTH   = 1.0
+NARROW_WIDTH   = 0.42
+# The reversal dumps the timer through two devices in series, and is taken
+# as set when they can empty TM within this time.
+DUMP_TIME      = 1e-6
 
 
 def operating_point(values: dict, ibias: float, load: float, corner_name: str = "tt",
                     vdd: float | None = None, source: Data | None = None,
-                    level: float = 1.65) -> Point:
+                    level: float = 1.65, boost: bool = True) -> Point:
+    """Bias, currents, capacitances and slopes of median3 at one corner.
+
+    The start-up boost takes a third of the time, and boost=False leaves out
+    all of it but its load on OUT and its two assist limits.
+    """
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise PredictError(f"device size {missing[0]} missing from the parameters")
@@ -245,8 +337,8 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     nbias = diode_voltage(n_table, ibias, v["w_nbias"], v["l_tail"], 0.0, temperature)
     reference = point(n_table, nbias, v["w_nbias"], v["l_tail"], nbias, 0.0, temperature)["id"]
 
-    def tail(width, vds):
-        return ibias * point(n_table, nbias, width, v["l_tail"], vds, 0.0, temperature)["id"] / reference
+    def tail(width, vds, length=v["l_tail"]):
+        return ibias * point(n_table, nbias, width, length, vds, 0.0, temperature)["id"] / reference
 
     # preamplifier pair at the middle of the input range; each half is two devices
     side = 2 * v["w_in"]
@@ -360,27 +452,181 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                  + drain(n_table, v["w_steer"], up, count=3) + drain(p_table, v["w_mcas"], vdd - up))
     summing_n = (2 * (gate(mirror_n, n_table, v["w_mirror"]) + gate(cascode_n, n_table, v["w_mcas"]))
                  + drain(n_table, v["w_mcas"], sink) + drain(p_table, v["w_mcas"], vdd - sink))
-    tails = [(v["w_ptail"], 3), (v["w_stail"], 3), (v["w_nbias"], 1), (v["w_pbleed"], 1), (v["w_csink"], 1)]
-    nbias_line = sum(count * gate(point(n_table, nbias, width, v["l_tail"], 0.5, 0.0, temperature), n_table, width)
-                     for width, count in tails)
-    bleed_line = 7 * gate(bleed_device, p_table, v["w_bleed"])
     clamp_line = (3 * gate(clamp_device, p_table, v["w_clamp"]) + gate(cstack_device, p_table, v["w_cstack"])
                   + drain(p_table, v["w_cstack"], vdd - clamp_gate))
+
+    def gate_at(table, vgs, width, length, sides=2, vsb=0.0):
+        return gate(point(table, vgs, width, length, 0.5, vsb, temperature), table, width, sides)
+
+    # ---- start-up boost: sense pairs, OUT and the assist limits ------------
+
+    # sense pairs at balance; each tail is a self-cascode, taken as one device
+    sense_length = v["l_atail"] + v["l_acas"] * v["w_atail"] / v["w_acas"]
+    sense_source = level - 0.6
+    for _ in range(4):
+        sense = tail(v["w_atail"], sense_source, sense_length)
+        sense_source = level - gate_voltage(n_table, sense / 2, v["w_sense"], v["l_sense"], 1.0, sense_source,
+                                            temperature)
+    unit, unit_length = v["w_unit"], v["l_unit"]
+    sense_gates = 3 * gate_at(n_table, level - sense_source, v["w_sense"], v["l_sense"], vsb=sense_source)
+    output += sense_gates + drain(p_table, unit, vdd - level, count=6) + drain(n_table, v["w_ngo"], level)
+
+    # Seven units copy the PBST diode that XBF feeds, and XLD sinks on NBA.
+    # The pull-up of TMB, starved by PB, draws while the boost runs.
+    feed_gate = 0.6
+    for _ in range(3):
+        feed = tail(v["w_feed"], vdd - feed_gate)
+        feed_gate = diode_voltage(p_table, feed, unit, v["l_lim"], 0.0, temperature)
+    starve = point(p_table, bias_bleed, *PULLUP_DEVICE, 1.0, 0.0, temperature)["id"]
 
     result.currents = {"pre": pre, "steer": steer, "bleed": bleed, "bleed_reference": reference_bleed,
                        "load": load_current, "clamp_reference": clamp_current, "clamp_forward": forward,
                        "mirror": mirror_current,
-                       "supply": ibias + 3 * pre + 3 * steer + reference_bleed + clamp_current + 3 * steer}
+                       "supply": ibias + 3 * pre + 3 * steer + reference_bleed + clamp_current + 3 * steer,
+                       "sense": sense, "feed": feed, "assist_up": 7 * feed,
+                       "assist_down": tail(v["w_nlim"], 1.0, v["l_nlim"]), "starve": starve}
     result.voltages = {"nbias": nbias, "pre_source": common, "node": node, "steer_source": steer_source,
                        "clamp_gate": clamp_gate, "bleed_gate": vdd - bias_bleed, "up": vdd - up_gate,
-                       "nm": n_gate, "clamp_high": high, "clamp_low": low}
+                       "nm": n_gate, "clamp_high": high, "clamp_low": low, "sense_source": sense_source}
     result.slopes = {"in": n_in, "steer": n_steer, "load": n_load, "clamp": n_clamp, "mirror_p": n_mirror_p,
                      "mirror_n": n_mirror_n}
     result.gm = {"in": gm_in, "steer": gm_steer, "load": gm_load, "clamp": clamp_conductance,
                  "mirror_p": gm_mirror_p, "mirror_n": gm_mirror_n}
     result.capacitances = {"output": output, "compensation": compensation, "gates_on_output": gates_on_output,
                            "preamplifier": preamplifier, "summing_p": summing_p, "summing_n": summing_n,
-                           "nbias_line": nbias_line, "bleed_line": bleed_line, "clamp_line": clamp_line}
+                           "clamp_line": clamp_line, "sense_gates": sense_gates}
+
+    # ---- start-up boost: comparators, timer and wake-up ----------------------
+
+    def add_boost():
+        n_sense = slope_factor(source, n_table, sense / 2, v["w_sense"], v["l_sense"], 1.0, sense_source,
+                               temperature)
+
+        # Sense mirrors and comparators, at the sense current of a balanced
+        # input through each diode. Every copy is taken at its own VDS.
+        summed = 1.5 * sense
+        sum_gate = diode_voltage(p_table, summed / 2, unit, unit_length, 0.0, temperature)
+        nu_gate = diode_voltage(n_table, summed, v["w_nu"], unit_length, 0.0, temperature)
+        e_gate = diode_voltage(p_table, sense, unit, v["l_pe"], 0.0, temperature)
+        g_gate = diode_voltage(n_table, sense, unit, v["l_ng"], 0.0, temperature)
+
+        def p_copy(vds):
+            return (point(p_table, sum_gate, unit, unit_length, vds, 0.0, temperature)["id"]
+                    / point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)["id"])
+
+        def n_copy(width, vds):
+            return (point(n_table, nu_gate, width, unit_length, vds, 0.0, temperature)["id"]
+                    / point(n_table, nu_gate, v["w_nu"], unit_length, nu_gate, 0.0, temperature)["id"])
+
+        e_diode = point(p_table, e_gate, unit, v["l_pe"], e_gate, 0.0, temperature)
+        g_diode = point(n_table, g_gate, unit, v["l_ng"], g_gate, 0.0, temperature)
+        n_e = slope_factor(source, p_table, sense, unit, v["l_pe"], e_gate, 0.0, temperature)
+        n_g = slope_factor(source, n_table, sense, unit, v["l_ng"], g_gate, 0.0, temperature)
+
+        # timer: XTS empties TM until XTN no longer holds TMB against the starved pull-up
+        timer_sink = tail(v["w_tsink"], vdd / 2)
+        trip = gate_voltage(n_table, starve, *TRIP_DEVICE, vdd / 2, 0.0, temperature)
+        timer = (mim(source, v["w_timer"], v["w_timer"], where.cap) + gate_at(n_table, trip, *TRIP_DEVICE)
+                 + gate_at(n_table, vdd - nbias, SWITCH_WIDTH, 1.0, vsb=nbias) + drain(p_table, SWITCH_WIDTH, 0.5)
+                 + drain(n_table, v["w_tsink"], vdd / 2) + drain(n_table, NARROW_WIDTH, vdd / 2)
+                 + drain(n_table, DUMP_DEVICE[0], vdd / 2))
+
+        # reversal memories AME and AMG, charged by the comparator copies
+        # against a leak on NBA; XRT on NBA limits the copy of G
+        set_level = gate_voltage(n_table, timer * vdd / DUMP_TIME, *DUMP_DEVICE, 1.0, 0.0, temperature)
+        memory = (gate_at(n_table, set_level, *DUMP_DEVICE) + drain(p_table, unit, 1.0)
+                  + drain(n_table, NARROW_WIDTH, 1.0, count=2))
+
+        # sense mirror and comparator nodes
+        sum_unit = point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)
+        sense_drains = drain(n_table, v["w_sense"], vdd - sum_gate - sense_source, count=3)
+        node_nu = (gate_at(n_table, nu_gate, v["w_nu"], unit_length, sides=1)
+                   + gate_at(n_table, nu_gate, v["w_nu"], unit_length)
+                   + gate_at(n_table, nu_gate, v["w_nug"], unit_length)
+                   + drain(n_table, v["w_nu"], nu_gate) + drain(p_table, unit, vdd - nu_gate, count=2))
+        node_e = (6 * gate_at(p_table, e_gate, unit, v["l_out"]) + gate(e_diode, p_table, unit, sides=1)
+                  + gate_at(p_table, e_gate, unit, v["l_copy"]) + drain(p_table, unit, e_gate, count=4)
+                  + drain(n_table, v["w_nu"], vdd - e_gate) + drain(p_table, SWITCH_WIDTH, e_gate, count=2))
+        node_g = (gate_at(n_table, g_gate, v["w_ngo"], v["l_out"]) + gate(g_diode, n_table, unit, sides=1)
+                  + gate_at(n_table, g_gate, unit, v["l_copy"]) + drain(n_table, v["w_nug"], g_gate)
+                  + drain(p_table, unit, vdd - g_gate, count=2) + drain(n_table, unit, g_gate)
+                  + drain(n_table, SWITCH_WIDTH, g_gate) + drain(n_table, NARROW_WIDTH, g_gate))
+
+        # Wake-up: the kicks, then IBIAS into NBIAS and the bleed reference
+        # out of PB. NBIAS carries NBA through XBP while the boost runs.
+        tails = [(v["w_ptail"], 3), (v["w_stail"], 3), (v["w_nbias"], 1), (v["w_pbleed"], 1), (v["w_csink"], 1)]
+        nbias_gates = [(width, v["l_tail"], count) for width, count in tails] + [
+            (v["w_atail"], v["l_atail"], 3), (v["w_acas"], v["l_acas"], 3), (v["w_feed"], v["l_tail"], 1),
+            (v["w_nlim"], v["l_nlim"], 1), (v["w_tsink"], v["l_tail"], 1), (NARROW_WIDTH, v["l_leak"], 2),
+            (COPY_TAIL[0], COPY_TAIL[1], 1)]
+        nbias_fixed = (sum(2 * count * overlap(source, n_table, width) for width, _, count in nbias_gates)
+                       + drain(n_table, SWITCH_WIDTH, nbias, count=4) + drain(n_table, NARROW_WIDTH, nbias))
+        bleed_gates = [(v["w_bleed"], v["l_bleed"], 7), (*PULLUP_DEVICE, 1), (*LATCH_DEVICE, 1)]
+        bleed_fixed = (sum(2 * count * overlap(source, p_table, width) for width, _, count in bleed_gates)
+                       + drain(p_table, SWITCH_WIDTH, bias_bleed) + drain(p_table, v["w_bleed"], bias_bleed)
+                       + drain(n_table, v["w_pbleed"], vdd - bias_bleed))
+        kick_n = mim(source, v["w_kick_n"], v["w_kick_n"], where.cap)
+        kick_p = mim(source, v["w_kick_p"], v["w_kick_p"], where.cap)
+        n_nbias = slope_factor(source, n_table, ibias, v["w_nbias"], v["l_tail"], nbias, 0.0, temperature)
+        n_pb = slope_factor(source, p_table, reference_bleed, v["w_bleed"], v["l_bleed"], bias_bleed, 0.0,
+                            temperature)
+
+        # preamplifier with its bleeds off, while PB is still near VDD
+        unbled_bias = diode_voltage(p_table, pre / 2, v["w_load"], v["l_load"], 0.0, temperature)
+        unbled_forward = point(p_table, vdd - unbled_bias - clamp_gate, v["w_clamp"], v["l_clamp"], 1.0,
+                               unbled_bias, temperature)["id"]
+
+        result.currents.update({
+            "timer_sink": timer_sink, "leak": tail(NARROW_WIDTH, 1.0, v["l_leak"]),
+            "copy_limit": tail(COPY_TAIL[0], 1.0, COPY_TAIL[1])})
+        result.voltages.update({"trip": trip, "set": set_level})
+        result.slopes.update({
+            "sense": n_sense, "node_e": n_e, "node_g": n_g, "nbias": n_nbias, "bleed_line": n_pb,
+            "node_sum": slope_factor(source, p_table, summed / 2, unit, unit_length, sum_gate, 0.0, temperature),
+            "node_nu": slope_factor(source, n_table, summed, v["w_nu"], unit_length, nu_gate, 0.0, temperature)})
+        result.capacitances.update({
+            "nbias_line": nbias_fixed + sum(count * point(n_table, nbias, width, length, 0.5, 0.0, temperature)["cgg"]
+                                            for width, length, count in nbias_gates),
+            "bleed_line": bleed_fixed + sum(count * point(p_table, bias_bleed, width, length, 0.5, 0.0,
+                                                          temperature)["cgg"]
+                                            for width, length, count in bleed_gates),
+            "node_ups": (2 * gate(sum_unit, p_table, unit, sides=1) + 2 * gate(sum_unit, p_table, unit)
+                         + sense_drains + drain(p_table, unit, sum_gate, count=2)),
+            "node_dns": (2 * gate(sum_unit, p_table, unit, sides=1) + 5 * gate(sum_unit, p_table, unit)
+                         + sense_drains + drain(p_table, unit, sum_gate, count=2)),
+            "node_nu": node_nu, "node_e": node_e, "node_g": node_g, "timer": timer, "memory": memory,
+            "kick_n": kick_n, "kick_p": kick_p})
+        result.lines = {
+            "nbias": Line(n_table, nbias_gates, nbias_fixed, nbias, kick_n, ibias, n_nbias, vdd, temperature),
+            "pb": Line(p_table, bleed_gates, bleed_fixed, bias_bleed, kick_p, reference_bleed, n_pb, vdd,
+                       temperature)}
+        result.boost = {
+            "width":       2 * n_sense * thermal,
+            "nu_copy":     p_copy(vdd - nu_gate),
+            "e_sink":      n_copy(v["w_nu"], vdd - e_gate),
+            "e_source":    1.5 * p_copy(e_gate),
+            "g_source":    p_copy(vdd - g_gate),
+            "down_ratio":  n_copy(v["w_nug"], g_gate),
+            "gain_up":     6 * point(p_table, e_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
+            "gain_down":   (point(n_table, g_gate, v["w_ngo"], v["l_out"], 1.0, 0.0, temperature)["id"]
+                            / g_diode["id"]),
+            "copy_up":     point(p_table, e_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
+            "copy_down":   point(n_table, g_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
+            "floor_sum":   p_table.floor(unit_length, 2 * unit),
+            "floor_nu":    n_table.floor(unit_length, v["w_nu"]),
+            "floor_e":     sense * math.exp(-e_gate / (n_e * thermal)),
+            "floor_g":     sense * math.exp(-g_gate / (n_g * thermal)),
+            "timer":       timer * (vdd - trip) / timer_sink,
+            "clamp_wake":  clamp_line * (upper + lower) / clamp_current,
+            "unbled":      {"balance": pre / 2, "forward": unbled_forward,
+                            "n_load": slope_factor(source, p_table, pre / 2, v["w_load"], v["l_load"], unbled_bias,
+                                                   0.0, temperature),
+                            "n_clamp": slope_factor(source, p_table, unbled_forward, v["w_clamp"], v["l_clamp"], 1.0,
+                                                    unbled_bias, temperature)},
+        }
+
+    if boost:
+        add_boost()
     result.gain = gain
     result.width_steer = 2 * n_steer * thermal
     result.width_pre = 2 * n_in * thermal
@@ -409,19 +655,21 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
 
 # ---- behavioural model ------------------------------------------------------
 
-def preamplifier_transfer(op: Point, points: int = 201) -> tuple[np.ndarray, np.ndarray]:
+def preamplifier_transfer(op: Point, points: int = 201, balance: float | None = None, forward: float | None = None,
+                          n_load: float | None = None, n_clamp: float | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Static output difference of a preamplifier against tanh of its input over its width.
 
     The tail splits as Ipre (1 +- t)/2, the bleeds take their share, and the
     diode loads carry the rest; the clamp passes its forward current times
     1 - exp(-x/UT), and that forward current grows with the higher node.
     Without the clamp the output would grow as artanh, so it is solved here
-    rather than drawn as a tanh.
+    rather than drawn as a tanh. The loads, clamp and their slopes can be
+    given for another state of the bias lines.
     """
     thermal = op.thermal
-    balance = op.currents["load"]
-    forward = op.currents["clamp_forward"]
-    n_load, n_clamp = op.slopes["load"], op.slopes["clamp"]
+    balance = balance or op.currents["load"]
+    forward = forward or op.currents["clamp_forward"]
+    n_load, n_clamp = n_load or op.slopes["load"], n_clamp or op.slopes["clamp"]
     fractions = np.linspace(0.0, 1.0, points)
     outputs = np.zeros(points)
     for k, fraction in enumerate(fractions[1:], start=1):
@@ -442,10 +690,10 @@ def preamplifier_transfer(op: Point, points: int = 201) -> tuple[np.ndarray, np.
 class Loop:
     """Three cells, the clamped preamplifier and steering pair each, two mirror poles and OUT."""
 
-    def __init__(self, op: Point, boost: float = 1.0):
+    def __init__(self, op: Point):
         self.op = op
-        self.pre = op.currents["pre"] * boost
-        self.steer = op.currents["steer"] * boost
+        self.pre = op.currents["pre"]
+        self.steer = op.currents["steer"]
         self.gain = op.gain
         self.width_pre = op.width_pre
         self.width = op.width_steer
@@ -459,6 +707,7 @@ class Loop:
         self.load = op.capacitances["output"]
         self.steepest = (self.fractions[-1] - self.fractions[-2]) / (self.outputs[-1] - self.outputs[-2])
         self.output_list, self.fraction_list = self.outputs.tolist(), self.fractions.tolist()
+        self.shape = (self.output_list, self.fraction_list, self.steepest)
 
     def derivative(self, time, state, inputs):
         # Plain floats over the three cells, because the integrator calls this
@@ -474,16 +723,16 @@ class Loop:
         return rates + [(into_up - up) / self.tau_p, (into_down - down) / self.tau_p,
                         (down - sink) / self.tau_n, (up - sink) / self.load]
 
-    def hold(self, x: float) -> float:
+    def hold(self, x: float, shape: tuple | None = None) -> float:
         """Share of the tail current that holds the preamplifier output at x.
 
         Past the end of the transfer the share grows along its last segment,
-        which the clamp makes steep.
+        which the clamp makes steep. Another transfer can be given as shape.
         """
         size = abs(x)
-        outputs, fractions = self.output_list, self.fraction_list
+        outputs, fractions, steepest = shape or self.shape
         if size >= outputs[-1]:
-            share = fractions[-1] + (size - outputs[-1]) * self.steepest
+            share = fractions[-1] + (size - outputs[-1]) * steepest
         else:
             # A trial state of the integrator can be not a number, for which
             # bisect returns the end of the list, so the index is held inside.
@@ -491,6 +740,48 @@ class Loop:
             share = fractions[k - 1] + (size - outputs[k - 1]) * (fractions[k] - fractions[k - 1]) / (
                 outputs[k] - outputs[k - 1])
         return share if x >= 0 else -share
+
+    def boosted(self, time, state, levels, assist: "Assist", bled: bool, running: bool):
+        """Rates of the loop while the bias lines wake, with the assist of the start-up boost.
+
+        The state holds the loop, then the logarithms of the currents in the
+        diodes UPS, DNS, NU, XED and XGD, then the reversal memories AME and AMG.
+        """
+        scale = assist.wake.share(time)
+        pre, steer = self.pre * scale, self.steer * scale
+        shape = self.shape if bled else assist.shape
+        up, down, sink, out = state[3], state[4], state[5], state[6]
+        rates, balance = [], 0.0
+        for level, x in zip(levels, state[0:3]):
+            drive = pre * (math.tanh((level - out) / self.width_pre) - self.hold(x, shape))
+            rates.append(min(max(drive, -pre), pre) / self.node)
+            balance += math.tanh(x / self.width)
+
+        # mirror poles slow down with their current
+        pole = max(scale, SMALLEST_SHARE)
+        rates += [pole * (0.5 * steer * (3 + balance) - up) / self.tau_p,
+                  pole * (0.5 * steer * (3 - balance) - down) / self.tau_p, pole * (down - sink) / self.tau_n]
+
+        if not running:
+            return rates + [(up - sink) / self.load] + [0.0] * 7
+        rising, falling = assist.senses(levels, out, scale)
+        ups, dns, nu, e_current, g_current = (math.exp(min(level, 0.0)) for level in state[7:12])
+
+        # Every diode node stops at its rail, and the memories between the
+        # rails as their devices lose VDS. Each is eased into its rail rather
+        # than clipped, which the integrator would chatter on.
+        drives = (rising - ups, falling - dns, assist.nu_copy * ups - nu,
+                  assist.e_sink * nu - assist.e_source * dns - e_current,
+                  assist.g_source * dns - assist.down_ratio * nu - g_current)
+        nodes = [assist.eased(drive, level - floor) / charge
+                 for drive, level, floor, charge in zip(drives, state[7:12], assist.floors, assist.charges)]
+        push = series(assist.gain_up * e_current, assist.limit_up * scale)
+        pull = series(assist.gain_down * g_current, assist.limit_down * scale)
+        leak = assist.leak * scale
+        copies = (assist.copy_up * e_current, min(assist.copy_down * g_current, assist.copy_limit * scale))
+        memories = [(current * assist.headroom(assist.vdd - level) - leak * assist.headroom(level)) / assist.memory
+                    for level, current in zip(state[12:14], copies)]
+        return rates + [(up - sink + push - pull) / self.load] + nodes + memories
 
     def static(self, difference: np.ndarray) -> np.ndarray:
         fraction = np.tanh(difference / self.width_pre)
@@ -601,32 +892,206 @@ def handover_error(loop: Loop, frequency: float | None = None, phases=HANDOVER_P
     return worst
 
 
+# ---- start-up ---------------------------------------------------------------
+
+class Wake:
+    """Share of its operating current that a bias line carries after the kick.
+
+    The line is charged by its reference current I into its diode, which
+    takes I exp((V - Vop)/(n UT)), so the share rises as a logistic that is
+    half way at C (Vop - Vkick)/I. A kick past the operating point starts
+    the share above one.
+    """
+
+    def __init__(self, capacitance: float, current: float, swing: float, slope: float, thermal: float):
+        self.time = capacitance * swing / current
+        self.rate = current / (capacitance * slope * thermal)
+        start = swing / (slope * thermal)
+        self.ahead = start > 0
+        self.offset = math.log(math.expm1(start)) if self.ahead else math.expm1(start)
+
+    def share(self, time: float) -> float:
+        if self.ahead:
+            exponent = self.offset - self.rate * time
+            return 0.0 if exponent > 700 else 1.0 / (1.0 + math.exp(exponent))
+        return 1.0 / (1.0 + self.offset * math.exp(-self.rate * time))
+
+    def shares(self, time: np.ndarray) -> np.ndarray:
+        if self.ahead:
+            return 1.0 / (1.0 + np.exp(np.minimum(self.offset - self.rate * time, 700.0)))
+        return 1.0 / (1.0 + self.offset * np.exp(-self.rate * time))
+
+
+class Assist:
+    """The start-up boost of one operating point: wake-up, sense pairs, comparators, limits and timer."""
+
+    def __init__(self, op: Point, loop: Loop):
+        boost, currents, capacitances = op.boost, op.currents, op.capacitances
+        thermal = op.thermal
+        self.op = op
+        self.vdd = op.vdd
+        self.thermal = thermal
+        self.wake = op.lines["nbias"].wake(thermal)
+        self.pb_wake = op.lines["pb"].wake(thermal)
+        self.bled_at = max(self.wake.time, 0.0) + max(self.pb_wake.time, 0.0)
+        self.timer_end = max(boost["timer"] + self.wake.time, 0.0)
+        fractions, outputs = preamplifier_transfer(op, **boost["unbled"])
+        fractions, outputs = fractions.tolist(), outputs.tolist()
+        self.shape = (outputs, fractions, (fractions[-1] - fractions[-2]) / (outputs[-1] - outputs[-2]))
+        self.sense = currents["sense"]
+        self.width = boost["width"]
+        self.down_ratio = boost["down_ratio"]
+        self.gain_up, self.gain_down = boost["gain_up"], boost["gain_down"]
+        self.copy_up, self.copy_down = boost["copy_up"], boost["copy_down"]
+        self.limit_up, self.limit_down = currents["assist_up"], currents["assist_down"]
+        self.leak = currents["leak"]
+        self.copy_limit = currents["copy_limit"]
+        self.nu_copy, self.e_sink, self.e_source = boost["nu_copy"], boost["e_sink"], boost["e_source"]
+        self.g_source = boost["g_source"]
+        self.floors = [math.log(boost[name]) for name in ("floor_sum", "floor_sum", "floor_nu", "floor_e", "floor_g")]
+        self.charges = [capacitances[node] * op.slopes[slope] * thermal
+                        for node, slope in (("node_ups", "node_sum"), ("node_dns", "node_sum"), ("node_nu", "node_nu"),
+                                            ("node_e", "node_e"), ("node_g", "node_g"))]
+        self.memory = capacitances["memory"]
+        self.set_level = op.voltages["set"]
+        self.fastest = min(loop.tau_pre, loop.tau_p, loop.tau_n, min(self.charges) / self.sense)
+
+    def senses(self, levels, out: float, scale: float) -> tuple[float, float]:
+        """Currents into UPS and DNS from the three sense pairs."""
+        current = self.sense * scale
+        rising = sum(0.5 * current * (1 + math.tanh((level - out) / self.width)) for level in levels)
+        return rising, 3 * current - rising
+
+    def eased(self, drive: float, above: float) -> float:
+        """Drive of a comparator diode, fading as its node reaches the rail."""
+        return drive if drive >= 0 else drive * -math.expm1(-max(above, 0.0))
+
+    def headroom(self, vds: float) -> float:
+        """Saturation of a weak-inversion drain current, 1 - exp(-VDS/UT)."""
+        return -math.expm1(-max(vds, 0.0) / self.thermal)
+
+    def first(self, levels, out: float) -> list[float]:
+        """Drift state at EN: the sense mirrors carry what the kicked NBA gives, E and G are at their rails."""
+        rising, falling = self.senses(levels, out, self.wake.share(0.0))
+        senses = [math.log(max(current, math.exp(floor)))
+                  for current, floor in zip((rising, falling, self.nu_copy * rising), self.floors)]
+        return [0.0] * 6 + [out] + senses + self.floors[3:] + [0.0, 0.0]
+
+    def supply(self, time: np.ndarray, states: np.ndarray, levels, running: np.ndarray) -> np.ndarray:
+        """Supply current of median3 with the boost over a transient."""
+        op = self.op
+        scale = self.wake.shares(time)
+        ups, dns, nu, e_current, g_current = np.exp(np.minimum(states[7:12], 0.0))
+        push = series(self.gain_up * e_current, self.limit_up * scale)
+        starve = np.where(time >= self.bled_at, op.currents["starve"], 0.0)
+        copy = np.minimum(self.copy_down * g_current, self.copy_limit * scale)
+        boost = boost_supply(op, scale, self.nu_copy * ups, self.e_sink * nu, self.g_source * dns, copy, push, starve)
+        return op.ibias + scale * (op.currents["supply"] - op.ibias) + np.where(running, boost, 0.0)
+
+
+def series(drive, limit):
+    """Current of an output device over its limit device, both in weak inversion.
+
+    The limit device loses VDS as the output asks for more, which leaves
+    drive times limit over their sum rather than the lesser of the two.
+    """
+    return drive * limit / (drive + limit)
+
+
+def boost_supply(op: Point, scale, nu, e_branch, g_branch, copy, push, starve):
+    """Supply of the boost while it runs.
+
+    The sense tails draw through UPS and DNS, and the copy into NU, the
+    branches of comparators E and G, the GP copy of G, the feed, the up
+    assist and the starved pull-up of TMB come on top. The down assist
+    empties OUT and draws nothing.
+    """
+    return (3 * op.currents["sense"] + op.currents["feed"]) * scale + nu + e_branch + g_branch + copy + push + starve
+
+
+def boost_peak(op: Point) -> float:
+    """Supply on the plateau of a boost with every input above OUT, or every input below."""
+    sense, boost, starve = 3 * op.currents["sense"], op.boost, op.currents["starve"]
+    nu = boost["nu_copy"] * sense
+    deficit = boost["e_sink"] * nu
+    up = boost_supply(op, 1.0, nu, deficit, 0.0, 0.0, series(boost["gain_up"] * deficit, op.currents["assist_up"]),
+                      starve)
+    excess = boost["g_source"] * sense
+    copy = min(boost["copy_down"] * excess, op.currents["copy_limit"])
+    down = boost_supply(op, 1.0, 0.0, 0.0, excess, copy, 0.0, starve)
+    return op.currents["supply"] + max(up, down)
+
+
+def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, assist: Assist | None = None) -> dict:
+    """OUT and the supply after EN rises, with every bias line in its drift state.
+
+    The run is cut where PB wakes and the bleeds come on, and where the boost
+    ends, at the timer or when both reversal memories have set.
+    """
+    assist = assist or Assist(loop.op, loop)
+    levels = tuple(levels)
+
+    def reversal(time, state, *arguments):
+        return min(state[12], state[13]) - assist.set_level
+    reversal.terminal, reversal.direction = True, 1
+
+    state = np.array(assist.first(levels, out))
+    time, running, pieces, end = 0.0, True, [], None
+    marks = sorted({mark for mark in (assist.bled_at, assist.timer_end) if 0 < mark < window} | {window})
+    step = max(assist.fastest, window / 20000)
+    while time < window * (1 - 1e-12):
+        stop = next(mark for mark in marks if mark > time * (1 + 1e-12))
+        bled = time >= assist.bled_at * (1 - 1e-12)
+        solution = solve_ivp(loop.boosted, (time, stop), state, args=(levels, assist, bled, running),
+                             method="LSODA", max_step=step, rtol=1e-6,
+                             atol=[1e-6] * 3 + [1e-14] * 3 + [1e-7] + [1e-3] * 5 + [1e-4] * 2,
+                             events=reversal if running else None)
+        if solution.status < 0:
+            raise PredictError(f"the start-up model did not integrate: {solution.message}")
+        pieces.append((solution.t, solution.y, running))
+        time, state = float(solution.t[-1]), solution.y[:, -1].copy()
+        if running and (solution.status == 1 or time >= assist.timer_end * (1 - 1e-12)):
+            running, end = False, time
+            state[7:12] = assist.floors
+    times = np.concatenate([piece[0] for piece in pieces])
+    states = np.concatenate([piece[1] for piece in pieces], axis=1)
+    active = np.concatenate([np.full(piece[0].size, piece[2]) for piece in pieces])
+    return {"time": times, "out": states[6], "supply": assist.supply(times, states, levels, active),
+            "end": end if end is not None else window, "assist": assist}
+
+
+def largest_average(time: np.ndarray, current: np.ndarray, span: float = SUPPLY_SPAN) -> float:
+    """Largest average of a current over any window of the given span."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size < 2 or time[-1] - time[0] < span or not np.all(np.isfinite(current)):
+        raise PredictError("the supply transient is shorter than its averaging window or not a number")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    grid = np.linspace(time[0], time[-1] - span, max(2, int(round((time[-1] - time[0]) / span * 20)) + 1))
+    return float(np.max((np.interp(grid + span, time, charge) - np.interp(grid, time, charge)) / span))
+
+
+def worst_case(times: dict) -> tuple[str, float]:
+    """The case with the longest settling time."""
+    if not times:
+        raise PredictError("no start-up case was run")
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]
+
+
 def startup(loop: Loop, op: Point) -> dict:
-    """Bias lines, slew and settling after EN rises with OUT held at the old median."""
-    thermal = op.thermal
-    lines = {}
-
-    # p-type diode lines drift towards VDD while their sink is off
-    for name, capacitance, current, stack in (
-            ("bleed_line", op.capacitances["bleed_line"], op.currents["bleed_reference"], 1),
-            ("clamp_line", op.capacitances["clamp_line"], op.currents["clamp_reference"], 2)):
-        slope = stack * op.slopes["load"] * thermal
-        drift = slope * math.log(1 + current * POWERDOWN_S / (capacitance * slope))
-        lines[name] = capacitance * drift / current
-    lines["nbias_line"] = 0.0
-    lines["nbias_line_cold"] = op.capacitances["nbias_line"] * op.voltages["nbias"] / op.ibias
-
-    levels = (0.8, STARTUP_TO, 2.5)
-    first = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, STARTUP_FROM])
-    final = loop.output(levels)
-    slew = op.currents["steer"] / op.capacitances["output"]
-    duration = 3 * (STARTUP_TO - STARTUP_FROM) / slew + 40 * loop.tau_pre + 2e-4
-    time, states = loop.run(lambda t: levels, 0.0, duration, first=first)
-    out = states[6]
-    moving = settling_time(time, out, STARTUP_TO, STARTUP_BAND)
-    wake = lines["nbias_line"]
-    total = max(wake + moving, max(lines["bleed_line"], lines["clamp_line"]))
-    return {"startup": total, "slew_part": moving, "lines": lines, "final": final}
+    """Settling of OUT into the band about the median after EN rises, for every start-up case."""
+    times, supply, ends = {}, 0.0, {}
+    assist = Assist(op, loop)
+    for name, (levels, out) in STARTUP_CASES.items():
+        run = start_up(loop, levels, out, assist=assist)
+        times[name] = settling_time(run["time"], run["out"], sorted(levels)[1], STARTUP_BAND)
+        supply = max(supply, largest_average(run["time"], run["supply"]))
+        ends[name] = run["end"]
+    worst, longest = worst_case(times)
+    return {"startup": longest, "worst": worst, "cases": times, "boost_supply": supply, "ends": ends,
+            "boost": op.boost["timer"], "nbias_wake": max(assist.wake.time, 0.0), "pb_wake": assist.bled_at,
+            "clamp_wake": max(assist.wake.time, 0.0) + op.boost["clamp_wake"],
+            "assist_up": op.currents["assist_up"], "assist_down": op.currents["assist_down"]}
 
 
 def sigma(op: Point) -> float:
@@ -644,8 +1109,11 @@ def poles(op: Point, balanced: int = 3) -> dict:
 
 
 def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | None = None,
-            tracking: bool = True) -> dict:
-    """Every predicted figure of median3 at one corner, as plain numbers."""
+            tracking: bool = True, starting: bool = True) -> dict:
+    """Every predicted figure of median3 at one corner, as plain numbers.
+
+    The start-up cases take most of the time, and starting=False leaves them out.
+    """
     ibias = spec.ibias_na * 1e-9 if spec is not None else 20e-9
     load = spec.load_ff * 1e-15 if spec is not None else 200e-15
     where = corner(corner_name)
@@ -659,7 +1127,6 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     overshoot = step_overshoot(loop)
 
     separated, tie = static_errors(loop, op)
-    started = startup(loop, op)
     pole = poles(op)
     slew = op.currents["steer"] / op.capacitances["output"]
     result = {
@@ -684,11 +1151,6 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
         "slew_v_ms": slew * 1e-3,
         "slew_outside_v_ms": 3 * slew * 1e-3,
         "settle_us": settle * 1e6,
-        "startup_us": started["startup"] * 1e6,
-        "startup_slew_us": started["slew_part"] * 1e6,
-        "bleed_line_us": started["lines"]["bleed_line"] * 1e6,
-        "clamp_line_us": started["lines"]["clamp_line"] * 1e6,
-        "nbias_line_cold_us": started["lines"]["nbias_line_cold"] * 1e6,
         "sigma_mv": sigma(op) * 1e3,
         "mirror_error_pct": op.sigma_terms["mirror gain error"] * 100,
         "overshoot_pct": overshoot,
@@ -699,4 +1161,19 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     result["handover_error_mv"] = handover_error(loop) * 1e3
     if tracking:
         result["tracking_error_mv"] = tracking_error(loop) * 1e3
+    if starting:
+        started = startup(loop, op)
+        result.update({
+            "startup_us":      started["startup"] * 1e6,
+            "startup_case":    started["worst"],
+            "boost_supply_na": started["boost_supply"] * 1e9,
+            "boost_us":        started["boost"] * 1e6,
+            "nbias_wake_us":   started["nbias_wake"] * 1e6,
+            "pb_wake_us":      started["pb_wake"] * 1e6,
+            "clamp_wake_us":   started["clamp_wake"] * 1e6,
+            "assist_up_na":    started["assist_up"] * 1e9,
+            "assist_down_na":  started["assist_down"] * 1e9,
+        })
+        for name, value in started["cases"].items():
+            result[f"startup_{name}_us"] = value * 1e6
     return result

@@ -86,7 +86,8 @@ def read_spec(path: str | Path) -> Spec:
 # ---- fixed sizes ------------------------------------------------------------
 
 # Devices the search does not move. They keep the hand sizes, so that the
-# median cell layout is drawn as before.
+# median cell layout is drawn as before. The start-up boost keeps the sizes
+# of its schematic, but for the feed, which is sized last.
 FIXED = {
     "l_in": 0.5,
     "w_load": 2.0, "l_load": 2.0,
@@ -97,17 +98,29 @@ FIXED = {
     "w_cstack": 6.0, "l_cstack": 1.0, "w_csink": 1.0,
     "w_switch": 1.0, "l_switch": 0.5,
     "l_mirror": 20.0, "w_mcas": 1.0, "l_mcas": 1.0,
+    "w_sense": 4.0, "l_sense": 2.0, "w_acas": 4.0, "l_acas": 1.0, "w_atail": 4.0, "l_atail": 8.0,
+    "w_unit": 1.0, "l_unit": 4.0, "w_nu": 2.0, "w_nug": 3.0, "l_pe": 1.0, "l_ng": 4.0,
+    "l_copy": 1.0, "l_leak": 20.0,
+    "l_out": 0.5, "w_ngo": 8.0, "l_lim": 1.0, "w_feed": 3.0, "w_nlim": 20.0, "l_nlim": 1.0,
+    "w_timer": 5.0, "w_tsink": 0.8, "w_kick_n": 8.5, "w_kick_p": 5.0,
 }
+BOOST = (("start-up boost: sense pairs and tails", ("w_sense", "l_sense", "w_acas", "l_acas", "w_atail", "l_atail")),
+         ("start-up boost: sense mirrors and comparators", ("w_unit", "l_unit", "w_nu", "w_nug", "l_pe", "l_ng",
+                                                            "l_copy", "l_leak")),
+         ("start-up boost: assist outputs and limits", ("l_out", "w_ngo", "l_lim", "w_feed", "w_nlim", "l_nlim")),
+         ("start-up boost: timer and wake-up kicks (MIM sides)", ("w_timer", "w_tsink", "w_kick_n", "w_kick_p")))
 ORDER = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp", "w_steer", "l_steer",
          "w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack", "w_csink",
-         "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp")
+         "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp",
+         *(name for _, names in BOOST for name in names))
 GROUPS = (("preamplifier", ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp")),
           ("current-steering pair", ("w_steer", "l_steer")),
           ("tails and bias", ("w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack",
                               "w_csink")),
           ("enable switches", ("w_switch", "l_switch")),
           ("summing mirrors, self-cascoded", ("w_mirror", "l_mirror", "w_mcas", "l_mcas")),
-          ("output compensation (MIM)", ("w_comp", "l_comp")))
+          ("output compensation (MIM)", ("w_comp", "l_comp"))) + BOOST
+MIM_PARAMETERS = ("w_comp", "l_comp", "w_timer", "w_kick_n", "w_kick_p")
 
 # ---- search -----------------------------------------------------------------
 
@@ -129,10 +142,9 @@ WIDTH_STEP    = 0.05
 # error is held to 80 % of the tracking limit, because the loop model read
 # 4 % to 12 % below the tracking bench on the first sized point.
 SIGMA_SHARE    = 0.8
-# The boosted slew takes 70 % of the start-up time, leaving the rest for the
-# bias lines and the settling into the band.
-BOOST_SHARE    = 0.7
 TRACK_SHARE    = 0.8
+# widest feed of the up-assist limit tried
+FEED_WIDEST    = 20.0
 # Both further poles at 2.5 times the loop bandwidth of a triple tie is a
 # first sieve; the step screen of the loop model decides.
 POLE_RATIO     = 2.5
@@ -171,7 +183,7 @@ def rounded_width(value: float) -> float:
 def check_kit(values: dict) -> None:
     """Every width and length inside the kit's model range."""
     for name, value in values.items():
-        if name in ("w_comp", "l_comp"):
+        if name in MIM_PARAMETERS:
             device = kit.device("sky130_fd_pr__cap_mim_m3_1")
         else:
             device = kit.device("sky130_fd_pr__nfet_g5v0d10v5")
@@ -194,7 +206,7 @@ def headroom(values: dict, spec: Spec, source: predict.Data, cold: corners.Corne
     where = cold or corner_set()["ss_cold"]
     table = source.table(predict.NFET, where.process)
     op = op or predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, where,
-                                       corners.supply(where, spec.vdd_v), source)
+                                       corners.supply(where, spec.vdd_v), source, boost=False)
     common = spec.input_low_v - 0.6
     for _ in range(4):
         vgs = predict.gate_voltage(table, op.currents["pre"] / 2, values["w_in"], values["l_in"], 1.0,
@@ -219,23 +231,71 @@ def steady(values: dict, spec: Spec, source: predict.Data, where: dict) -> bool:
     """Step overshoot within its limit at every corner, from the loop model alone."""
     for corner in where.values():
         op = predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, corner,
-                                     corners.supply(corner, spec.vdd_v), source)
+                                     corners.supply(corner, spec.vdd_v), source, boost=False)
         if predict.step_overshoot(predict.Loop(op)) > spec.overshoot_pct:
             return False
     return True
 
 
-def boosted_supply(op: predict.Point, spec: Spec) -> float:
-    """Supply while every tail is scaled by the boost that slews OUT from 0 V within its share of start-up.
+def slew_estimate(op: predict.Point, spec: Spec) -> float:
+    """Time for the boost to slew OUT from 0 V to the median of the cold start-up case.
 
-    OUT rises to the low input with three cells and on to the median with one
-    cell against two. The tails follow NBIAS, so all but the reference scale
-    with the boost.
+    The up assist is given seven eighths of what supply_na leaves above
+    median3, the sense tails, NU and E on the plateau (copies taken one to
+    one) and the starved pull-up, because the feed draws the eighth. Three
+    cells and the assist carry OUT to the low input, and one cell against
+    two with the assist carry it on to the median. It ranks the candidates,
+    and the start-up model decides.
     """
-    low, median = spec.input_low_v, predict.STARTUP_TO
-    charge = op.capacitances["output"] * (low / 3 + (median - low))
-    boost = max(1.0, charge / (op.currents["steer"] * BOOST_SHARE * spec.startup_us * 1e-6))
-    return op.ibias + (op.currents["supply"] - op.ibias) * boost
+    levels, out = predict.STARTUP_CASES["c3"]
+    low, median = min(levels), sorted(levels)[1]
+    plateau = op.currents["supply"] + op.currents["starve"] + 9 * op.currents["sense"]
+    assist = max(7 / 8 * (spec.supply_na * 1e-9 - plateau), 1e-12)
+    steer = op.currents["steer"]
+    return op.capacitances["output"] * ((low - out) / (3 * steer + assist) + (median - low) / (steer + assist))
+
+
+def points_of(values: dict, spec: Spec, source: predict.Data, where: dict, boost: bool = False) -> dict:
+    """Operating points at every corner, without the start-up boost unless asked."""
+    return {name: predict.operating_point(values, spec.ibias_na * 1e-9, spec.load_ff * 1e-15, corner,
+                                          corners.supply(corner, spec.vdd_v), source, boost=boost)
+            for name, corner in where.items()}
+
+
+def feed_width(values: dict, spec: Spec, source: predict.Data, where: dict) -> float:
+    """Widest feed of the up-assist limit, in width steps, whose boost supply stays within supply_na.
+
+    The plateau of the boost in closed form gives the first width, and the
+    start-up model at every corner then moves it a step at a time, so the
+    width returned is the widest that the start-up model passes. When even
+    the narrowest misses, the narrowest is returned and the miss reported.
+    """
+    limit = spec.supply_na * 1e-9 * (1 + 1e-9)
+
+    def plateau(step):
+        return max(map(predict.boost_peak, points_of(dict(values, w_feed=step * WIDTH_STEP), spec, source,
+                                                     where, boost=True).values()))
+
+    def transient(step):
+        return max(predict.startup(predict.Loop(op), op)["boost_supply"]
+                   for op in points_of(dict(values, w_feed=step * WIDTH_STEP), spec, source, where,
+                                       boost=True).values())
+
+    narrowest = math.ceil(kit.device("sky130_fd_pr__nfet_g5v0d10v5").w_min / WIDTH_STEP - 1e-9)
+    widest = round(FEED_WIDEST / WIDTH_STEP)
+    low, high = narrowest, widest
+    while low < high:
+        middle = (low + high + 1) // 2
+        if plateau(middle) <= limit:
+            low = middle
+        else:
+            high = middle - 1
+    step = low
+    while step > narrowest and transient(step) > limit:
+        step -= 1
+    while step < widest and transient(step + 1) <= limit:
+        step += 1
+    return round(step * WIDTH_STEP, 6)
 
 
 def candidate(spec: Spec, source: predict.Data, steer: float, gain: float, side: float, mirror: float,
@@ -275,7 +335,7 @@ def preamplifier_sizes(spec: Spec, source: predict.Data, steer: float, gain: flo
     for _ in range(3):
         try:
             op = predict.operating_point(values, ibias, spec.load_ff * 1e-15, "tt",
-                                         spec.vdd_v, source)
+                                         spec.vdd_v, source, boost=False)
         except (predict.PredictError, tables.TableError):
             return None
         needed = 6 * gain ** 2 * op.capacitances["preamplifier"] / op.capacitances["output"] * margin
@@ -291,14 +351,14 @@ def preamplifier_sizes(spec: Spec, source: predict.Data, steer: float, gain: flo
 
 
 def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = False,
-             where: dict | None = None) -> list[Condition]:
-    """Conditions of the design at its worst corner, in the order of the report."""
-    ibias, load = spec.ibias_na * 1e-9, spec.load_ff * 1e-15
+             where: dict | None = None, points: dict | None = None) -> list[Condition]:
+    """Conditions of the design at its worst corner, in the order of the report.
+
+    The dynamic conditions, start-up with its boost supply among them, come
+    from the full predictions at every corner.
+    """
     where = where or corner_set()
-    points = {}
-    for name, corner in where.items():
-        points[name] = predict.operating_point(values, ibias, load, corner,
-                                               corners.supply(corner, spec.vdd_v), source)
+    points = points or points_of(values, spec, source, where)
     tt = points["tt"]
 
     def worst(function):
@@ -332,14 +392,13 @@ def evaluate(values: dict, spec: Spec, source: predict.Data, dynamic: bool = Fal
                   values["w_switch"] + max(values["w_ptail"], values["w_stail"]) + values["w_steer"],
                   min(COLUMN_SPACE, values["w_in"] - 3.5), "um"),
     ]
-    slew = min(op.currents["steer"] / op.capacitances["output"] for op in points.values())
-    estimate = (spec.input_high_v - spec.input_low_v) * 0.88 / slew
-    conditions.append(Condition("start-up slew estimate (no boost)", estimate * 1e6, spec.startup_us, "us"))
-    conditions.append(Condition("start-up boost supply for a 70 % slew share",
-                                worst(lambda op: boosted_supply(op, spec)) * 1e9, spec.supply_na, "nA"))
     if dynamic:
-        for name, corner in where.items():
-            figures = predict.predict(values, spec, corner, source, tracking=False)
+        predicted = {name: predict.predict(values, spec, corner, source, tracking=False)
+                     for name, corner in where.items()}
+        conditions.append(Condition("start-up boost supply, largest 1 us average, worst corner",
+                                    max(figures["boost_supply_na"] for figures in predicted.values()),
+                                    spec.supply_na, "nA"))
+        for name, figures in predicted.items():
             conditions += [
                 Condition(f"static error, {name}", figures["static_error_mv"], spec.static_error_mv, "mV"),
                 Condition(f"step overshoot, {name}", figures["overshoot_pct"], spec.overshoot_pct, "%"),
@@ -359,11 +418,10 @@ def hard(conditions) -> list[Condition]:
     return [condition for condition in conditions if condition.name.startswith(HARD)]
 
 
-def score(conditions) -> tuple:
+def score(conditions, estimate: float) -> tuple:
     missed = sum(-condition.margin for condition in hard(conditions) if not condition.met)
-    boosted = next(condition for condition in conditions if condition.name.startswith("start-up boost"))
     supply = conditions[0].value
-    return (round(missed, 6), boosted.value, supply)
+    return (round(missed, 6), estimate, supply)
 
 
 @dataclass
@@ -392,17 +450,18 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
             continue
         try:
             check_kit(values)
-            conditions = evaluate(values, spec, source, where=where)
+            points = points_of(values, spec, source, where)
+            conditions = evaluate(values, spec, source, where=where, points=points)
         except (SizeError, predict.PredictError, tables.TableError):
             continue
-        ranked.append((score(conditions), values))
+        ranked.append((score(conditions, max(slew_estimate(op, spec) for op in points.values())), values))
     if not ranked:
         raise SizeError("no candidate design could be evaluated; the tables do not cover the specification")
     ranked.sort(key=lambda item: item[0])
 
-    # Dynamic check of the best few that pass a step screen at every corner:
-    # the first that misses no binding condition but start-up wins, otherwise
-    # the one that misses least.
+    # Dynamic check of the best few that pass a step screen at every corner,
+    # each with its feed sized first: the first that misses no binding
+    # condition wins, otherwise the one that misses least.
     chosen, checked = None, 0
     for _, values in ranked[:SCREENED]:
         if checked == DYNAMIC_CHECKS:
@@ -410,15 +469,24 @@ def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limit
         if chosen is not None and not steady(values, spec, source, where):
             continue
         checked += 1
-        conditions = evaluate(values, spec, source, dynamic=True, where=where)
+        try:
+            values = dict(values, w_feed=feed_width(values, spec, source, where))
+            conditions = evaluate(values, spec, source, dynamic=True, where=where)
+        except (predict.PredictError, tables.TableError) as error:
+            if log:
+                log(f"checked steering tail {values['w_stail']:g} um: not predicted ({error})")
+            continue
         short = shortfall(conditions)
         if log:
             log(f"checked steering tail {values['w_stail']:g} um, preamplifier tail {values['w_ptail']:g} um, "
-                f"MIM {values['w_comp']:g} um, mirror {values['w_mirror']:g} um: binding misses {short:.3g}")
+                f"MIM {values['w_comp']:g} um, mirror {values['w_mirror']:g} um, feed {values['w_feed']:g} um: "
+                f"binding misses {short:.3g}")
         if chosen is None or short < chosen[2]:
             chosen = (values, conditions, short)
         if short == 0:
             break
+    if chosen is None:
+        raise SizeError("no checked candidate design could be predicted at every corner")
     values, conditions, _ = chosen
     figures = {name: predict.predict(values, spec, corner, source) for name, corner in where.items()}
     return Result(values, conditions, figures, spec, len(ranked))
@@ -432,8 +500,8 @@ def missed(conditions) -> list[Condition]:
 
 
 def shortfall(conditions) -> float:
-    """Summed shortfall of the binding conditions but start-up, which waits for the start-up boost."""
-    return sum(-condition.margin for condition in missed(conditions) if not condition.name.startswith("start-up"))
+    """Summed shortfall of the binding conditions."""
+    return sum(-condition.margin for condition in missed(conditions))
 
 
 def binding(conditions, count: int = 4) -> list[Condition]:
@@ -454,9 +522,6 @@ def report(result: Result, command: str) -> str:
         for condition in missed:
             lines.append(f"- {condition.name}: {condition.value:.4g} {condition.unit} against "
                          f"{condition.limit:.4g} {condition.unit} ({-100 * condition.margin:.0f} % over)")
-        if any(condition.name.startswith("start-up") for condition in missed):
-            lines += ["", "Start-up will not be met without the start-up boost, which is not built; "
-                      "the slew of Is/CL over the 1.5 V frame change sets it."]
         lines.append("")
     lines.append("The tightest conditions that are met:")
     lines.append("")
