@@ -55,9 +55,8 @@ fit: $(VENV)/.installed | tools
 # ---- sizing -------------------------------------------------------------------
 # Sizes median3 for spec/default.toml and rewrites design/params/median3.spice
 # and its Tcl copy. Status 3 of 'nevsize size' (a binding limit missed) does not
-# stop make, because the default design misses start-up until the start-up boost
-# is built. The files are written and the misses printed all the same, and an
-# error (status 1 or 2) still stops make.
+# stop make, so that a specification the model cannot meet still gets its files
+# and its printed misses. An error (status 1 or 2) still stops make.
 
 size: $(VENV)/.installed
 	$(NEVSIZE) size || test $$? -eq 3

@@ -452,3 +452,296 @@ At this point a boost that scales every tail would draw about 600 nA to slew
 OUT from 0 V to 2.4 V within 70 µs, so the start-up step has to find a boost
 that does not scale the preamplifier tails with the rest, or a smaller
 summing-node capacitance.
+
+
+----------------------------------------------------------------------------
+6  Start-up boost
+----------------------------------------------------------------------------
+
+The start-up row closes on the schematic with a class-AB slew assist that runs
+for a timed interval after EN. The plan's timed boost, which scales the
+currents of median3, cannot close it within the supply row at the tracking
+point, and a first class-AB assist with a dead zone alone limit-cycled. The
+three attempts, the design that was built and the review of the changed plan
+are recorded below.
+
+6.1  Attempts
+-------------
+
+Each attempt below was worked for the tracking point of section 5 (CL of
+1.57 pF at tt and 1.73 pF at ss_cold with high C, Is about 11 nA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 20
+
+   * - attempt
+     - result
+     - how it was worked
+   * - timed boost of every tail (nevsize architecture, section 2.5, as
+       first written)
+     - One cell against two returns Is to OUT for about 6 Is of supply. A
+       boost that slews OUT from 0 V to 2.4 V within 70 µs draws about
+       600 nA, and one that keeps the preamplifier tails and scales only the
+       steering tails and mirrors reaches b·Is of about 27 nA within 250 nA,
+       which still takes about 120 µs for the 1.6 V of one cell against two
+       at ss_cold.
+     - hand calculation with the sizer's boosted-supply estimate (section 5)
+   * - class-AB assist with a dead zone, sensing the preamplifier outputs of
+       each cell
+     - With three equal inputs at ff_hot the assist acted as a relay and
+       limit-cycled about the median with about 80 mV of amplitude until its
+       timer ran out, so start-up read the boost length plus about 20 µs.
+       Moving the sense pairs to IN and OUT and adding the wake-up kicks gave
+       39 µs to 87 µs for cases 2 to 5 at three corners, with the largest
+       1 µs supply average at 540 nA to 630 nA, most of it the kick driver
+       charging its MIM from VDD within the enable edge.
+     - prototype decks outside the project on the schematic netlist, cases 2
+       to 5 of the start-up bench, five corners
+   * - the built design at the tracking point of section 5
+     - settle_us of 75.9 µs to 99.6 µs over the five corners, with the
+       largest 1 µs supply average at 233 nA to 242 nA and 272 nA at
+       ff_hot
+     - ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
+       c702309
+   * - the same boost, with median3 resized by the sizer once the boost was
+       in its model (section 6.2)
+     - settle_us of 53.0 µs to 96.1 µs, with the largest 1 µs supply
+       average at 234 nA to 249 nA
+     - the same command on commit e363f28
+
+The class-A boost is out of reach because of its efficiency, not its length:
+the charge of CL × 2.4 V (about 4.2 pC at ss_cold) fits the 90 nA that the
+supply row leaves above the enabled supply only if it is delivered with
+little waste, as a class-AB output does.
+
+6.2  The built boost
+--------------------
+
+One small n-type pair per input (IN against OUT, W/L = 4/2, a self-cascoded
+tail of about 3.7 nA) senses where OUT stands. The pairs' drains are summed
+into two p-type diodes, UPS for the inputs above OUT and DNS for those below.
+An up comparator supplies the deficit of the UPS sum over 1.5 times the DNS
+sum and drives six p-type output units that source into OUT through seven
+limit units (about 45 nA in all). A down comparator does the same the other
+way and drives an n-type output that discharges OUT. Each comparator is idle
+while the ratio of the two sums stays within 1.5. One cell against two gives
+2, and at rest the ratio is near 1. Every p-type ratio is built from repeated
+unit devices, because p-type g5v0d10v5 devices of different widths do not
+scale with width in weak inversion in this kit (a 10/4 device carried 2.2
+times, not ten times, the current of a 1/4 device at the same gate voltage in
+a single-device deck).
+
+A MIM of 5 × 5 µm held at VDD in power-down is discharged by a gated 1.6 nA
+after EN. When it falls below the threshold of an n-type device, the boost
+ends: the gated line NBA that feeds every boost current is disconnected from
+NBIAS and grounded, and both outputs are held off. Two small latches record
+that each side of the assist has run. When both have, the assist has
+reversed once and the timer is dumped, so the boost ends at the first
+overshoot. In power-down NBIAS is grounded and the bleed line PB is held at
+VDD. At enable a MIM of 8.5 × 8.5 µm charged from EN kicks NBIAS part of the
+way up, and a MIM of 5 × 5 µm from the inverted EN kicks PB part of the way
+down.
+
+With the boost in its loop model the sizer moved median3 to a point with a
+lower enabled supply, which leaves more of the row to the up assist: input
+devices 20/0.5, steering tails of about 8 nA, 1/20 lower mirror devices, a
+22 × 22 µm MIM and a feed of 5.15/4, so the up limit is about 70 nA. The
+start-up bench (benches/startup.spice) reads the figures below at this point,
+by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
+e363f28 (short list: cases 3, 4u, 4d, 5u, 5d and 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 16 18 18
+
+   * - corner
+     - settle_us
+     - worst case
+     - supply_max_na
+     - charge_100us_pc
+     - boost_overshoot_pct
+   * - tt
+     - 54.9
+     - 5u
+     - 240.7
+     - 19.3
+     - 16.2
+   * - ss_cold
+     - 67.8
+     - 3
+     - 234.5
+     - 18.2
+     - 52.7
+   * - ff_hot
+     - 96.1
+     - 4d
+     - 248.9
+     - 19.9
+     - 51.0
+   * - sf
+     - 53.0
+     - 5u
+     - 241.7
+     - 19.3
+     - 15.5
+   * - fs
+     - 57.9
+     - 5u
+     - 234.6
+     - 18.7
+     - 15.4
+
+The start-up row holds at every corner, and the largest 1 µs supply average
+of median3 stays within 250 nA, by 1.1 nA at ff_hot. At ff_hot, case 4d is
+the worst because the assist cycles about the median 0.9 V (neighbour 0.8 V)
+without tripping the reversal latches, and the boost then ends on its timer
+after about 93 µs. The rows of the static and tracking benches hold at this
+point (``signoff sim`` of static and track on commit e363f28): static error
+1.04 mV at most (ff_hot), mean + 3σ 20.9 mV and offset −18.8 mV to 18.8 mV
+over 40 samples at tt, tracking error 21.5 mV to 23.8 mV (20.2 mV to
+23.2 mV with the second set of frequencies and phases of section 5), and the enabled
+supply 128.1 nA to 134.7 nA (139.2 nA at most over the samples). The tie
+error (stretch) reads 16.7 mV to 20.3 mV.
+
+The full list (``--at full=1``, same commit) read 25.1 µs to 48.3 µs for
+case 1 (100 ms of power-down, worst at ff_hot) and 22.8 µs to 35.8 µs for
+case 2, below the worst case of the short list at every corner, so the short
+list that ``signoff run`` uses holds the worst case of each corner (case 3 at
+ss_cold, case 4d at ff_hot and case 5u at tt, sf and fs).
+
+The case check runs the start-up bench on each case's netlist, corner,
+supply, bias and load and compares settle_us with the loop model's start-up
+prediction. 14 of 17 cases agree within 25 % (prediction check report on
+commit e363f28). The three misses are ff_hot cases in which case 4d is the
+worst: the assist cycles about the median, the boost ends on its timer, and
+the model, which ends the boost at the first reversal, reads 36 % to 47 % of
+the bench.
+
+6.3  Cases of the review of the changed slew plan
+-------------------------------------------------
+
+The cases S1 and S2 of the second review and T1 to T5 of the review of the
+changed slew plan are covered as below. The figures are those of section 6.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - id
+     - how it is covered
+     - figure and run
+   * - S1, T3
+     - Every enable starts from NBIAS at 0 V and PB at VDD, which the
+       power-down holds set. Cases 2 to 6 of the start-up bench also start
+       every n-type line at 0 V and every p-type line (PB, the clamp line,
+       the summing mirrors and the boost's own lines) at VDD, and case 1
+       enables after 100 ms of power-down with the lines floating.
+     - settle_us at most 96.1 µs over cases 1 to 5 at every corner (full
+       list, commit e363f28), case 1 at most 48.3 µs and case 2 at most
+       35.8 µs.
+   * - S2, T5
+     - The assist is keyed on the ratio of the sense sums and is gated in
+       time. It can act on a 20 mV step at a triple tie during the boost,
+       which case 6 of the bench reports, and it is off after the boost.
+     - boost_overshoot_pct 15.4 % to 52.7 % (ss_cold).
+   * - T1
+     - The bench prints the largest 1 µs average of the supply over cases 3
+       to 5 from EN to the end of its 300 µs window, boost included.
+     - 234.5 nA to 248.9 nA (ff_hot), within 250 nA for median3 alone. The
+       supply row itself waits for the supply bench with defect_cmp
+       (signoff/pending).
+   * - T2
+     - The boost does not change the currents of the median cells or the
+       mirrors, so the poles of nevsize architecture, section 2.4 are those
+       of the enabled loop. The assist itself is a relay outside the loop's
+       small-signal range, and case 6 reports its overshoot.
+     - as for S2
+   * - T4
+     - The preamplifier tails and bleeds are not boosted, so the gain does
+       not change when the boost ends. The bench window runs 300 µs past EN,
+       more than twice the longest boost.
+     - The timer ends the boost within about 150 µs at every corner, so a
+       glitch at its end falls inside the window and is counted.
+
+6.4  Review of the changed start-up plan
+----------------------------------------
+
+The changed plan (nevsize architecture, section 2.5, as the boost of section
+6.2 with its sizes) was given to one fresh reviewer together with the user's
+request and nothing else. The reviewer worked the cases below by hand and
+with small decks of the kit's models, and found the items listed at the end
+plausible (the dead zone is wider than the 10 mV band at rest at every
+temperature, and the held-off outputs leak under 0.1 nA after the boost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - failing case
+     - severity
+     - disposition
+   * - B1
+     - Logic fed from nA-slewing nodes draws crowbar current: a plain 1/0.5
+       inverter on the timer node averaged 22 µA to 64 µA over 1 µs in the
+       reviewer's deck.
+     - high
+     - Built without plain inverters on slow nodes: the timer detector is
+       an n-type device against a PB-starved pull-up and latches, its
+       inverse is PB-starved, and the enable inverter is 0.42/20. Every
+       logic node is held at a rail in power-down and after the boost. The
+       bench's supply figure covers the end of the boost (section 6.2).
+   * - B2
+     - At ss_cold the kick leaves NBIAS 0.33 V short, NBIAS then needs
+       about 24 µs, and wake-up, slew and finish add up to about 95 µs.
+     - high
+     - Confirmed at the first point: 99.6 µs at ss_cold. At the resized
+       point ss_cold reads 67.8 µs (section 6.2).
+   * - B3
+     - The dead-zone ratio of 1.5 sits close to the ratio of 2 of one cell
+       against two. With 1/4 units (σ of the ratio 15 % to 19 %) a
+       comparator misses the one-against-two case in 1.4 % to 4 % of
+       samples, and OUT then slews at Is alone.
+     - high
+     - Open. A 10-sample Monte Carlo of the start-up bench at tt
+       (``--samples 10 --corner tt``, commit e363f28) read case 5u at
+       50.0 µs to 103.0 µs, case 5d at 45.2 µs to 50.9 µs and the largest
+       1 µs supply average at 229.7 nA to 262.1 nA. Cases 3, 4u and 4d read
+       the full window in some samples because the static offset of those
+       samples exceeds the 10 mV band of the bench, so the run does not
+       separate a missed assist from the offset. Listed in signoff/pending.
+   * - B4
+     - The boost adds 81 nA to 93 nA to 152 nA to 159 nA, so the supply
+       during the up slew reaches 233 nA to 252 nA with no margin.
+     - medium
+     - Confirmed at the first point: 272 nA at ff_hot. The resized point
+       reads 248.9 nA at ff_hot, 1.1 nA of margin (section 6.2).
+   * - B5
+     - The NBIAS kick takes 0.38 pC to 0.47 pC from EN at each rising edge,
+       which a driver on VDD would add to the first microsecond.
+     - medium
+     - Open. The bench counts the current of VDD only. The EN input charge
+       is stated in the port table of the datasheet step.
+   * - B6
+     - The kick is partly lost if NBIAS is released by the inverted EN after
+       the kick: 0.35 V or 0.27 V instead of 0.45 V at ss_cold.
+     - medium
+     - Built so: the kick MIM is driven from a node that follows EN only
+       after the inverted EN has fallen, so NBIAS is released first.
+   * - B7
+     - The down limit (20/1 on NBA, 97 nA to 289 nA) is far larger than the
+       up limit, so the relay overshoots further downwards.
+     - low
+     - Kept. A 6/1 limit made case 4d longer at four corners in prototype
+       decks. Case 6 reports the overshoot.
+   * - B8
+     - Without a reversal the boost ends after 116 µs to 165 µs, past the
+       100 µs of the row, and C(VDD − VTn)/I understates the length.
+     - low
+     - The bench window runs 300 µs past EN and counts a glitch at the end.
+       The model uses the detector's trip level.
+
+The reviewer did not check the limit-cycle amplitude, spurious latch sets
+during the NBIAS rise, the case-6 step, charge injection at the end of the
+boost, the PB kick or any Monte Carlo run.

@@ -355,3 +355,126 @@ The runs that led here are recorded in Prefilter Design Review, section 5.
 A boost that scales every tail to slew OUT from 0 V to 2.4 V within 70 µs
 would draw about 600 nA at this point, against the 250 nA of the supply row,
 so the boost cannot simply scale every current of median3.
+
+
+----------------------------------------------------------------------------
+8  Start-up boost
+----------------------------------------------------------------------------
+
+The boost is a class-AB slew assist at the median3 level, described in
+Prefilter Design Review, section 6.2. Its sizes were set by hand on the
+schematic with prototype decks at the tracking point of section 7 and are the
+fixed values of the sizer's boost groups, except the feed, which the sizer
+sets. The table below gives the reasoning for each group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - group
+     - size
+     - reason
+   * - sense pairs
+     - 4/2, tail 4/8 under 4/1
+     - A tail near 3.7 nA (IBIAS × 0.19) makes the deficit of one cell
+       against two about 1.8 nA, which moves the comparator nodes within a
+       few microseconds. The self-cascode keeps the tails equal although the
+       tail node of a pair at a 0.8 V input sits near 0.4 V and that of a
+       pair at 2.5 V near 2 V.
+   * - sense mirrors
+     - units 1/4, ratio 3 : 2
+     - The dead-zone ratio of 1.5 lies between 1 at rest and 2 for one cell
+       against two. Units keep the p-type ratios exact.
+   * - up output and limit
+     - six 1/0.5 units, seven 1/1 limit units, feed sized
+     - The limit is what the supply row leaves above the enabled supply and
+       the boost's own branches at the worst corner. It was about 45 nA
+       (feed 3/4) at the tracking point and is about 70 nA (feed 5.15/4) at
+       the resized point below.
+   * - down output and limit
+     - 8/0.5 over 20/1
+     - The down assist draws no supply, so its limit is set well above the
+       up limit.
+   * - timer
+     - MIM 5 × 5 µm, sink 0.8/4
+     - About 90 µs to 150 µs over the corners, longer than the slowest slew
+       at ss_cold, ended earlier at the first reversal.
+   * - kicks
+     - MIM 8.5 × 8.5 µm (NBIAS), 5 × 5 µm (PB)
+     - The NBIAS kick reaches its operating point at ff_hot with 3.6 V
+       (0.494 V against 0.493 V) without passing it, and PB does not pass
+       its operating point at any corner, in prototype decks outside the
+       project on the schematic netlist.
+
+8.1  Resized point
+------------------
+
+With the boost in its loop model the sizer ranks candidates by the cold-start
+slew that the supply left for the up assist allows, and it moved median3 from
+the tracking point of section 7 to the point below. The lower enabled supply
+leaves more of the 250 nA to the assist during start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - size
+     - tracking point
+     - resized point
+   * - input devices
+     - 30/0.5
+     - 20/0.5
+   * - preamplifier and steering tails
+     - 10.15/4 and 5.5/4
+     - 9.2/4 and 4/4
+   * - bleed reference
+     - 3.35/4
+     - 3.4/4
+   * - lower mirror devices
+     - 1.5/20
+     - 1/20
+   * - MIM on OUT
+     - 24 × 24 µm
+     - 22 × 22 µm
+   * - boost feed
+     - 3/4
+     - 5.15/4
+
+The benches read the figures below at the resized point, by ``signoff sim
+signoff/prefilter.toml`` with static, track and startup and ``--schematic``
+on commit e363f28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - resized point
+     - limit
+   * - static error
+     - 1.04 mV (ff_hot)
+     - 10 mV
+   * - static error, mean + 3σ, 40 samples at tt
+     - 20.9 mV
+     - 25 mV
+   * - static offset, mean ± 3σ, 40 samples at tt
+     - −18.8 mV to 18.8 mV
+     - ±25 mV
+   * - tracking error
+     - 21.5 mV to 23.8 mV (fs), 20.2 mV to 23.2 mV with the second set
+     - 50 mV
+   * - start-up, cases 1 to 5
+     - 53.0 µs to 96.1 µs (ff_hot)
+     - 100 µs
+   * - largest 1 µs supply average during start-up
+     - 234.5 nA to 248.9 nA (ff_hot)
+     - 250 nA
+   * - enabled supply with IBIAS
+     - 128.1 nA to 134.7 nA, 139.2 nA over the samples
+     - 190 nA (250 nA less 60 nA for defect_cmp)
+   * - tie error (stretch)
+     - 16.7 mV to 20.3 mV (ff_hot)
+     - 10 mV
+
+The sizer predicts 19.65 % of step overshoot at ff_hot against 20 %, which
+the step bench of a later step has to confirm.

@@ -586,9 +586,11 @@ gm_steer     same operating point, gm of the steering device XS1 of XC2
 settle_us    IN2 steps from 1.65 V to 1.70 V at 10 µs with a 10 ns edge, time
              until OUT stays within 0.5 mV of the operating point at
              (0.8, 1.70, 2.5)
-startup_us   from (0.8, 0.9, 2.5), EN and the bias source fall at 10 µs and
-             rise at 110 µs, IN2 ramps to 2.4 V in 1 µs at 20 µs, time from EN
-             rising until OUT stays within 10 mV of 2.4 V
+startup_us   the project's start-up bench (benches/startup.spice) with its
+             own cells and sizes left out and the case's netlist, corner,
+             supply, load and bias set in, settle_us as printed: the worst of
+             its short list of cases (3, 4u, 4d, 5u and 5d), each the time
+             from EN until OUT stays within 10 mV of the median
 tracking_mv  the project's tracking bench (benches/track.spice) with its
              own cells and sizes left out, the case's netlist, corner,
              supply and load set in, peak_error_mv as printed: three 1 Vpp
@@ -600,9 +602,13 @@ sigma_mv     40 copies of median3, each with its own bias source and load, in
 ===========  =================================================================
 
 The mismatch circuit is read after ``setseed`` with the case's seed, as in
-section 3.2. The transients run for 400 µs (settling) or 3 ms (start-up) after
-the stimulus, or five times the prediction where that is longer. The time at
-which OUT enters its band for the last time is interpolated between samples.
+section 3.2. The settling transient runs for 400 µs after the stimulus, or
+five times the prediction where that is longer, and the time at which OUT
+enters its band for the last time is interpolated between samples. The
+start-up bench runs its window of 300 µs, or three times the prediction where
+that is longer, and a case that reads the whole window has not settled and
+fails its row. The bench's short list has no case 2, so a prediction whose
+worst case is case 2 would be compared with another case's figure.
 
 6.3  Agreement
 --------------
@@ -633,7 +639,10 @@ and at a corner of its own, the committed cases must cover every corner,
 10 nA to 40 nA and 100 fF to 1 pF, and each broken log, wrdata file, case
 file, limits file and netlist fails. On the hand sizes at tt, 20 nA and
 200 fF the simulated gm_in must lie within 10 % and gm_steer within 15 % of
-the half tail current over n·UT, and the start-up slew within 15 % of Is/CL.
+the half tail current over n·UT. The start-up deck of a case must set vdd,
+cload, ibias and the window exactly once, and a log without settle_us, with a
+garbled or repeated figure, without its per-case lines or with a case at the
+window fails.
 The tracking deck of a case must drop the bench's cells and its include of
 the committed sizes and set vdd and cload exactly once, and a bench with an
 unclosed or nested .subckt, a missing .param line or no bench file fails.

@@ -218,21 +218,6 @@ def test_settling_without_an_exit_fails():
         check.settling(data, 1.70)
 
 
-def test_startup_from_en_rising():
-    rise = check.DISABLE_AT + check.DISABLED_FOR
-    time = np.linspace(0, rise + 600e-6, 60001)
-    value = np.where(time < rise, 0.9, np.minimum(2.4 + 0.005, 0.9 + 5.0 * (time - rise) * 1e3))
-    # 5 V/ms to within 10 mV of 2.4 V
-    expected = (2.4 - 0.010 - 0.9) / 5.0 * 1e-3
-    assert check.startup(np.column_stack([time, value])) == pytest.approx(expected, rel=1e-3)
-
-
-def test_startup_that_never_arrives_fails():
-    time = np.linspace(0, 1e-3, 101)
-    with pytest.raises(check.CheckError, match="outside"):
-        check.startup(np.column_stack([time, np.full(101, 2.0)]))
-
-
 def test_sigma_of_known_samples():
     values = 1.65 + 1e-3 * np.array([-2.0, 0.0, 2.0, 4.0])
     assert check.sigma(values, 1.65) == pytest.approx(np.std([-2, 0, 2, 4], ddof=1))
@@ -320,6 +305,145 @@ def test_predictor_uses_the_bench_stimulus():
     assert tuple(float(found[name]) for name in ("ph1", "ph2", "ph3")) == check.predict.TRACK_PHASE
     assert float(found["window_start"].rstrip("m")) * 1e-3 == pytest.approx(check.predict.TRACK_START)
     assert float(found["window_stop"].rstrip("m")) * 1e-3 == pytest.approx(check.predict.TRACK_STOP)
+
+
+# ---- start-up bench ---------------------------------------------------------
+
+STARTUP_BENCH = ROOT / "benches" / "startup.spice"
+SETTLED       = {"c3": 77.27, "c4u": 65.37, "c4d": 35.70, "c5u": 63.03, "c5d": 49.13}
+
+
+def startup_log(cases: dict = SETTLED, worst: str | None = None) -> str:
+    """Figure lines as the start-up bench prints them, worst last."""
+    lines = [f"settle_{name}_us = {value:g}" for name, value in cases.items()]
+    lines.append(f"settle_us = {worst or f'{max(cases.values()):e}'}")
+    return "\n".join(["Circuit: * nevsize check one  start-up bench", *lines, "supply_max_na = 1.8e+02", ""])
+
+
+def startup_run(monkeypatch, tmp_path, log: str, predicted: float | None = None, **case):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return log
+
+    monkeypatch.setattr(check, "run", run)
+    extra = {"predicted": {"startup_us": predicted}} if predicted is not None else {}
+    return check.run_startup(make_case(**case, **extra), tmp_path, "models.lib", STARTUP_BENCH), decks[0]
+
+
+def window_of(deck: str) -> float:
+    found = re.findall(r"^\.param\b.*?\swindow_us=(\S+)", deck, re.M)
+    assert len(found) == 1
+    return float(found[0])
+
+
+def test_startup_deck_takes_the_case(monkeypatch, tmp_path):
+    measured, deck = startup_run(monkeypatch, tmp_path, startup_log(), 50.0, corner="ss_cold", bias=40e-9,
+                                 load=500e-15)
+    assert deck.startswith("* nevsize check one  start-up bench\n")
+    assert "parameters_cap_high.spice" in deck and ".temp -40" in deck
+    assert ".include median3.spice" in deck and "../design/params" not in deck
+    assert not re.search(r"^\.(subckt|ends)", deck, re.M | re.I) and "print settle_us" in deck
+    assert ".param vdd=3\n" in deck and ".param cload=5e-13 ibias=4e-08" in deck
+    assert window_of(deck) == 300
+    assert measured["startup_us"] == pytest.approx(77.27)
+    assert measured[check.STARTUP_CASES] == pytest.approx(SETTLED)
+
+
+@pytest.mark.parametrize("predicted, window", [(None, 300), (99.9, 300), (100.0, 300), (100.1, 301),
+                                               (250.0, 750)])
+def test_startup_window_is_three_times_the_prediction_past_300us(monkeypatch, tmp_path, predicted, window):
+    _, deck = startup_run(monkeypatch, tmp_path, startup_log(), predicted)
+    assert window_of(deck) == window
+    assert window_of(deck) >= 3 * (predicted or 0)
+
+
+@pytest.mark.parametrize("predicted", [0.0, -5.0, math.nan, math.inf])
+def test_startup_window_without_a_usable_prediction_is_the_bench_window(predicted):
+    assert check.startup_window(300.0, predicted) == 300.0
+
+
+@pytest.mark.parametrize("log, message", [
+    (startup_log().replace("settle_us = ", "supply_us = "), "no settle_us"),
+    ("No. of Data Rows : 1\n", "no settle_us"),
+    (startup_log(worst="2.5e+0x"), "garbled"),
+    (startup_log(worst="nan"), "garbled"),
+    (startup_log(worst="-1"), "negative"),
+    (startup_log() + "settle_us = 7.7e+01\n", "twice"),
+    (startup_log().replace("settle_c3_us", "settle_c3_us = 1\nsettle_c3_us"), "twice"),
+    (startup_log({"c3": 30.0, "c4u": -1.0}, worst="30"), "negative"),
+    ("settle_us = 7.7e+01\n", "no settle line"),
+])
+def test_broken_startup_log_fails(monkeypatch, tmp_path, log, message):
+    with pytest.raises(check.CheckError, match=message):
+        startup_run(monkeypatch, tmp_path, log)
+
+
+@pytest.mark.parametrize("predicted, settled, window", [(None, 299.9, 300), (110.0, 329.9, 330)])
+def test_startup_just_inside_the_window_passes(monkeypatch, tmp_path, predicted, settled, window):
+    measured, deck = startup_run(monkeypatch, tmp_path, startup_log({"c3": settled, "c5d": 20.0}), predicted)
+    assert window_of(deck) == window and measured["startup_us"] == pytest.approx(settled)
+
+
+@pytest.mark.parametrize("predicted, window", [(None, 300), (110.0, 330)])
+@pytest.mark.parametrize("order", [("c3", "c5d"), ("c5d", "c3")])
+def test_startup_reading_the_window_fails(monkeypatch, tmp_path, predicted, window, order):
+    cases = dict(zip(order, (float(window), 20.0)))
+    with pytest.raises(check.CheckError, match=f"not settled within the {window} us window \\({order[0]}\\)"):
+        startup_run(monkeypatch, tmp_path, startup_log({"c3": 0, "c5d": 0} | cases), predicted)
+
+
+def test_startup_worst_at_the_window_fails(monkeypatch, tmp_path):
+    with pytest.raises(check.CheckError, match="not settled"):
+        startup_run(monkeypatch, tmp_path, startup_log(worst="3.000000e+02"))
+
+
+def test_startup_log_reporting_an_unsettled_case_fails(monkeypatch, tmp_path):
+    log = startup_log().replace("settle_c4u_us", f"startup: c4u {check.NEVER_SETTLED}\nsettle_c4u_us")
+    with pytest.raises(check.CheckError, match="not settled"):
+        startup_run(monkeypatch, tmp_path, log)
+
+
+def test_missing_startup_bench_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="start-up bench not found"):
+        check.run_startup(make_case(), tmp_path, "models.lib", tmp_path / "startup.spice")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("window_us=300 ", ""), "window_us 0 times"),
+    (lambda text: text.replace("window_us=300 ", "window_us=long "), "not a plain number"),
+    (lambda text: text.replace(" ibias=20n", " ibias_nominal=20n"), "ibias 0 times"),
+])
+def test_garbled_startup_bench_fails(tmp_path, change, message):
+    bench = tmp_path / "startup.spice"
+    bench.write_text(change(STARTUP_BENCH.read_text()))
+    with pytest.raises(check.CheckError, match=message):
+        check.run_startup(make_case(), tmp_path, "models.lib", bench)
+
+
+def test_startup_cases_reach_the_report():
+    case = make_case(predicted={**{quantity: 1.0 for quantity in check.QUANTITIES}, "startup_us": 80.0,
+                                "startup_c3_us": 80.0, "startup_c2_us": 10.0})
+    simulated = {"gm_in": 1e-9, "gm_steer": 1e-9, "settle_us": 1.0, "startup_us": 77.27, "tracking_mv": 1.0,
+                 "sigma_mv": 1.0, check.STARTUP_CASES: SETTLED}
+    compared = check.compare(case, simulated, {})
+    row = next(row for row in compared if row.quantity == "startup_us")
+    assert row.within and row.detail["c3"] == (80.0, 77.27) and row.detail["c4u"] == (None, 65.37)
+    assert "c2" not in row.detail
+    text = check.markdown(compared, 1)
+    assert "| case | c3 | c4u | c4d | c5u | c5d |" in text
+    assert "| one | 80 / 77.27 | - / 65.37 | - / 35.7 | - / 63.03 | - / 49.13 |" in text
+
+
+def test_predicted_startup_cases_are_kept(monkeypatch):
+    figures = {"gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 80.0, "startup_case": "c3",
+               "startup_c3_us": 80.0, "startup_c4u_us": 60.0, "tracking_error_mv": 30.0, "sigma_mv": 6.0}
+    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking: figures)
+    predicted, failure = check.predict_case(make_case())
+    assert not failure and predicted["startup_us"] == 80.0
+    assert (predicted["startup_c3_us"], predicted["startup_c4u_us"]) == (80.0, 60.0)
+    assert "startup_case" not in predicted
 
 
 # ---- case files -------------------------------------------------------------
@@ -474,16 +598,6 @@ def test_mismatch_deck_seeds_before_reading():
     assert circuit.count("VDD 0 median3") == 40 and " m=" not in circuit
 
 
-def test_startup_deck_switches_bias_with_en():
-    case = make_case("ff_hot", bias=40e-9, load=500e-15)
-    deck = check.startup_deck(case, "models.lib", 1e-3)
-    en = next(line for line in deck.splitlines() if line.startswith("ven"))
-    bias = next(line for line in deck.splitlines() if line.startswith("iref"))
-    times = lambda line: line.split("PWL(")[1].split()[0::2]
-    assert times(en) == times(bias)
-    assert "4e-08" in bias and "3.6" in en and "cload OUT  0 5e-13" in deck
-
-
 # ---- against a hand calculation ---------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -519,37 +633,6 @@ def test_steering_gm_matches_weak_inversion_law(hand_point):
                          values["w_steer"])
     hand = half_tail / (n * fit.thermal_voltage(27.0))
     assert measured["gm_steer"] == pytest.approx(hand, rel=0.15)
-
-
-def rising(time, value, level):
-    k = int(np.argmax(value >= level))
-    assert k > 0, f"OUT never rises through {level} V"
-    return np.interp(level, value[k - 1:k + 1], time[k - 1:k + 1])
-
-
-@pytest.fixture(scope="module")
-def hand_startup(tmp_path_factory):
-    case = check.read_case(CASES / "tt_20na_200ff.toml")
-    case.values = params.read(HAND)
-    folder = tmp_path_factory.mktemp("hand_startup")
-    (folder / "median3.spice").write_text(netlist.numeric(RAW.read_text(), case.values, str(RAW)))
-    measured = check.run_startup(case, folder, str(kit.kit().model_library))
-    return case, measured, check.waveform(folder / "startup.txt")
-
-
-def test_startup_slew_matches_steering_current_over_load(hand_startup):
-    # One cell pulls against two on the way up, so OUT slews at Is/CL. CL is
-    # the 2 fF/um2 MIM, the load and about 45 fF of input gate per cell.
-    case, measured, data = hand_startup
-    values = case.values
-    steering = case.bias * values["w_stail"] / values["w_nbias"]
-    load = 2e-15 * values["w_comp"] * values["l_comp"] + case.load + 3 * 45e-15
-    after = data[:, 0] > check.DISABLE_AT + check.DISABLED_FOR
-    time, out = data[after, 0], data[after, 1]
-    low, high = 1.3, 2.0
-    slew = (high - low) / (rising(time, out, high) - rising(time, out, low))
-    assert slew == pytest.approx(steering / load, rel=0.15)
-    assert measured["startup_us"] > 1e6 * (check.START_TO[1] - check.START_FROM[1]) / slew
 
 
 # ---- sizing -----------------------------------------------------------------

@@ -36,6 +36,7 @@ SHARE     = 0.80
 RAW       = "build/xschem/median3.spice"
 CASES     = "tests/cases"
 TRACK     = "benches/track.spice"
+STARTUP   = "benches/startup.spice"
 
 # static triple on IN1, IN2 and IN3; cell 2 carries the median
 TRIPLE        = (0.8, 1.65, 2.5)
@@ -50,19 +51,15 @@ STEP_AT     = 10e-6
 SETTLE_BAND = 0.01
 STEP_WINDOW = 400e-6
 
-# start-up from median 0.9 V to 2.4 V
-START_FROM    = (0.8, 0.9, 2.5)
-START_TO      = (0.8, 2.4, 2.5)
-DISABLE_AT    = 10e-6
-MOVE_AT       = 20e-6
-MOVE_TIME     = 1e-6
-DISABLED_FOR  = 100e-6
-START_BAND    = 0.010
-START_WINDOW  = 3e-3
-
 EDGE         = 10e-9
 POINTS       = 4000
 WINDOW_RATIO = 5.0
+
+# start-up bench
+STARTUP_RATIO   = 3.0
+STARTUP_CASES   = "startup_cases"
+PREDICTED_CASE  = re.compile(r"startup_(\w+)_us")
+NEVER_SETTLED   = "OUT is outside the band at the end of the window"
 
 # mismatch, in the mismatch section of the case's own process (tt_mm, ss_mm, ff_mm)
 MC_SAMPLES = 40
@@ -185,7 +182,10 @@ def predict_case(case: Case) -> tuple:
         missing = [name for name in names.values() if name not in figures]
         if missing:
             return None, f"the predictor gives no {missing[0]}"
-        return {quantity: float(figures[name]) * SCALES[quantity] for quantity, name in names.items()}, ""
+        predicted = {quantity: float(figures[name]) * SCALES[quantity] for quantity, name in names.items()}
+        predicted.update({name: float(value) for name, value in figures.items()
+                          if PREDICTED_CASE.fullmatch(name)})
+        return predicted, ""
     except Exception as error:
         return None, f"{type(error).__name__}: {error}"
 
@@ -282,42 +282,12 @@ def step_deck(case: Case, library: str, window: float) -> str:
     ]) + "\n"
 
 
-def pulse(high: float, low: float) -> str:
-    """EN and the bias source: high, low for DISABLED_FOR, high again."""
-    rise = DISABLE_AT + DISABLED_FOR
-    return (f"PWL(0 {high:.6g} {DISABLE_AT:.6g} {high:.6g} {DISABLE_AT + EDGE:.6g} {low:.6g} "
-            f"{rise:.6g} {low:.6g} {rise + EDGE:.6g} {high:.6g})")
-
-
-def startup_deck(case: Case, library: str, window: float) -> str:
-    stop = DISABLE_AT + DISABLED_FOR + window
-    tmax = stop / POINTS
-    sources = []
-    for k, (before, after) in enumerate(zip(START_FROM, START_TO), start=1):
-        if before == after:
-            sources.append(f"vin{k}  IN{k} 0 {before:g}")
-        else:
-            sources.append(f"vin{k}  IN{k} 0 PWL(0 {before:g} {MOVE_AT:.6g} {before:g} "
-                           f"{MOVE_AT + MOVE_TIME:.6g} {after:g})")
-    return "\n".join([
-        *preamble(case, library, f"start-up from {START_FROM[1]:g} V to {START_TO[1]:g} V",
-                  pulse(case.vdd, 0.0), pulse(case.bias, 0.0)),
-        *sources,
-        f"cload OUT  0 {case.load:.6g}",
-        "",
-        ".control",
-        f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}",
-        "wrdata startup.txt v(out)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def bench_deck(case: Case, library: str, bench: str, title: str) -> str:
+def bench_deck(case: Case, library: str, bench: str, title: str, parameters: dict | None = None) -> str:
     """A bench deck of the project on the case's netlist, corner, supply and load.
 
     The bench's own copy of the cells and its include of the committed sizes
-    are dropped, and its vdd, cload and ibias parameters are set to the case's.
+    are dropped, and its vdd, cload and ibias parameters are set to the case's,
+    as is any further bench parameter given.
     """
     lines, inside = [], False
     for line in bench.splitlines()[1:]:
@@ -333,15 +303,31 @@ def bench_deck(case: Case, library: str, bench: str, title: str) -> str:
     if inside:
         raise CheckError("the bench deck has a .subckt without .ends")
     text = "\n".join(lines)
-    for name, value in (("vdd", f"{case.vdd:g}"), ("cload", f"{case.load:.6g}"), ("ibias", f"{case.bias:.6g}")):
-        text, count = re.subn(rf"^(\.param\b.*?\s{name}\s*=\s*)\S+", rf"\g<1>{value}", text,
-                              flags=re.M | re.I)
+    values = {"vdd": f"{case.vdd:g}", "cload": f"{case.load:.6g}", "ibias": f"{case.bias:.6g}",
+              **(parameters or {})}
+    for name, value in values.items():
+        text, count = re.subn(parameter_line(name), rf"\g<1>{value}", text, flags=re.M | re.I)
         if count != 1:
             raise CheckError(f"the bench deck sets .param {name} {count} times; once is needed")
     corner = case.corner
     return "\n".join([f"* nevsize check {case.name}  {title}",
                       spice.header(corner.process, corner.temp, library, corner.res, corner.cap).rstrip(),
                       ".include median3.spice", text]) + "\n"
+
+
+def parameter_line(name: str) -> str:
+    return rf"^(\.param\b.*?\s{name}\s*=\s*)(\S+)"
+
+
+def bench_parameter(bench: str, name: str) -> float:
+    """A plain number that a bench deck sets with .param."""
+    found = re.findall(parameter_line(name), bench, re.M | re.I)
+    if len(found) != 1:
+        raise CheckError(f"the bench deck sets .param {name} {len(found)} times; once is needed")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise CheckError(f"the bench deck sets .param {name} to {found[0][1]!r}, not a plain number") from None
 
 
 def mismatch_circuit(case: Case, library: str, samples: int) -> str:
@@ -430,10 +416,6 @@ def settling(data: np.ndarray, final: float) -> float:
     return last_exit(data[:, 0], data[:, 1], final, SETTLE_BAND * STEP_V, STEP_AT, "settling")
 
 
-def startup(data: np.ndarray) -> float:
-    return last_exit(data[:, 0], data[:, 1], START_TO[1], START_BAND, DISABLE_AT + DISABLED_FOR, "start-up")
-
-
 def sigma(values, median: float) -> float:
     values = np.asarray(values, dtype=float).ravel()
     if values.size < 2:
@@ -457,10 +439,53 @@ def run_step(case: Case, folder: Path, library: str) -> dict:
             "settle_us": 1e6 * settling(waveform(folder / "step.txt"), final)}
 
 
-def run_startup(case: Case, folder: Path, library: str) -> dict:
-    deck = startup_deck(case, library, window(START_WINDOW, case.predicted.get("startup_us", 0) * 1e-6))
-    run(deck, folder, "startup")
-    return {"startup_us": 1e6 * startup(waveform(folder / "startup.txt"))}
+def startup_window(bench_us: float, predicted_us: float | None) -> float:
+    """The bench's window, or three times the prediction where that is longer, in whole us."""
+    if predicted_us is None or not math.isfinite(predicted_us) or predicted_us <= 0:
+        return bench_us
+    return max(bench_us, float(math.ceil(STARTUP_RATIO * predicted_us)))
+
+
+def startup_figures(log: str, window_us: float) -> tuple[float, dict]:
+    """Worst settling time printed by the start-up bench and that of each case, in us.
+
+    A case that reads the window has not settled, and fails the run.
+    """
+    found = {}
+    for line in log.splitlines():
+        if not line.lstrip().startswith("settle_"):
+            continue
+        match = re.fullmatch(rf"\s*settle_(?:(\w+)_)?us\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise CheckError(f"garbled start-up figure: {line.strip()!r}")
+        name, value = match.group(1) or "", float(match.group(2))
+        if name in found:
+            raise CheckError(f"the log holds settle_{name + '_' if name else ''}us twice")
+        if value < 0:
+            raise CheckError(f"negative start-up figure: {line.strip()!r}")
+        found[name] = value
+
+    if "" not in found:
+        raise CheckError("the log holds no settle_us")
+    worst = found.pop("")
+    if not found:
+        raise CheckError("the log holds settle_us but no settle line of any case")
+    unsettled = [name for name, value in found.items() if value >= window_us * (1 - 1e-6)]
+    if worst >= window_us * (1 - 1e-6) or unsettled or NEVER_SETTLED in log:
+        raise CheckError(f"OUT has not settled within the {window_us:g} us window"
+                         + (f" ({', '.join(unsettled)})" if unsettled else ""))
+    return worst, found
+
+
+def run_startup(case: Case, folder: Path, library: str, bench=STARTUP) -> dict:
+    bench = Path(bench)
+    if not bench.is_file():
+        raise CheckError(f"start-up bench not found: {bench}")
+    text = bench.read_text()
+    window_us = startup_window(bench_parameter(text, "window_us"), case.predicted.get("startup_us"))
+    deck = bench_deck(case, library, text, "start-up bench", {"window_us": f"{window_us:.6g}"})
+    worst, cases = startup_figures(run(deck, folder, "startup"), window_us)
+    return {"startup_us": worst, STARTUP_CASES: cases}
 
 
 def run_track(case: Case, folder: Path, library: str, bench=TRACK) -> dict:
@@ -512,6 +537,7 @@ class Row:
     predicted: float | None = None
     simulated: float | None = None
     failure: str = ""
+    detail: dict = field(default_factory=dict)
 
     @property
     def ratio(self) -> float | None:
@@ -575,6 +601,9 @@ def compare(case: Case, simulated: dict, failures: dict) -> list[Row]:
             row.failure = "no simulated value"
         else:
             row.simulated = simulated[quantity] * SCALES[quantity]
+            if quantity == "startup_us":
+                row.detail = {name: (case.predicted.get(f"startup_{name}_us"), value)
+                              for name, value in simulated.get(STARTUP_CASES, {}).items()}
             try:
                 row.ratio
             except CheckError as error:
@@ -667,6 +696,8 @@ def markdown(rows: list[Row], cases: int, limit: float = SHARE) -> str:
             lines.append(f"| {row.case} | {row.quantity} | {predicted} | {simulated} | {UNITS[row.quantity]} "
                          f"| {row.ratio:.3f} | {'yes' if row.within else 'no'} |")
 
+    lines += startup_table(rows)
+
     missed, failed = miss_lines(rows), failure_lines(rows)
     lines += ["", "## Misses", ""]
     lines += [f"- `{line}`" for line in missed] if missed else ["No case is outside the tolerance."]
@@ -675,6 +706,23 @@ def markdown(rows: list[Row], cases: int, limit: float = SHARE) -> str:
         lines += [f"- `{line}`" for line in failed]
     lines += ["", "## Verdict", "", "PASS" if passes(rows, limit) else "FAIL", ""]
     return "\n".join(lines)
+
+
+def startup_table(rows: list[Row]) -> list[str]:
+    """Settling of each case of the start-up bench, predicted over simulated."""
+    detailed = [row for row in rows if row.quantity == "startup_us" and row.detail]
+    if not detailed:
+        return []
+    names = list(dict.fromkeys(name for row in detailed for name in row.detail))
+    lines = ["", "## Start-up cases", "",
+             "The settling time of each case of the start-up bench is given in us as predicted / simulated. "
+             "The startup_us row compares the worst predicted case with the worst simulated case.",
+             "", "| case | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    shown = lambda value: f"{value:.4g}" if value is not None else "-"
+    for row in detailed:
+        cells = [" / ".join(map(shown, row.detail.get(name, (None, None)))) for name in names]
+        lines.append(f"| {row.case} | " + " | ".join(cells) + " |")
+    return lines
 
 
 # ---- nevsize check ----------------------------------------------------------

@@ -1,6 +1,6 @@
 # Prediction check of median3
 
-Written by `nevsize check` from 17 case files on commit 3ef7bf584112. Each predicted quantity passes when at least 80 % of its cases agree with ngspice within 25 %, and the check passes when every quantity passes and every row could be checked.
+Written by `nevsize check` from 17 case files on commit e363f283d072 with uncommitted changes. Each predicted quantity passes when at least 80 % of its cases agree with ngspice within 25 %, and the check passes when every quantity passes and every row could be checked.
 
 ## Shares
 
@@ -11,9 +11,9 @@ The share of each quantity is counted over its own cases.
 | gm_in | 17 | 17 | 100.0 % | pass |
 | gm_steer | 17 | 17 | 100.0 % | pass |
 | settle_us | 17 | 17 | 100.0 % | pass |
-| startup_us | 17 | 17 | 100.0 % | pass |
+| startup_us | 14 | 17 | 82.4 % | pass |
 | tracking_mv | 17 | 17 | 100.0 % | pass |
-| sigma_mv | 15 | 17 | 88.2 % | pass |
+| sigma_mv | 16 | 17 | 94.1 % | pass |
 
 ## Comparison
 
@@ -21,113 +21,139 @@ Predicted and simulated values are given in the unit of each quantity, and the r
 
 | case | quantity | predicted | simulated | unit | ratio | within |
 |---|---|---|---|---|---|---|
-| ff_hot_10na_300ff | gm_in | 138 | 138.4 | nS | 0.996 | yes |
-| ff_hot_10na_300ff | gm_steer | 43.47 | 43.49 | nS | 1.000 | yes |
-| ff_hot_10na_300ff | settle_us | 25.96 | 30.16 | us | 0.861 | yes |
-| ff_hot_10na_300ff | startup_us | 356.8 | 344.1 | us | 1.037 | yes |
-| ff_hot_10na_300ff | tracking_mv | 28.64 | 31.45 | mV | 0.911 | yes |
-| ff_hot_10na_300ff | sigma_mv | 6.373 | 4.414 | mV | 1.444 | no |
-| ff_hot_15na_500ff | gm_in | 146.2 | 146.9 | nS | 0.995 | yes |
-| ff_hot_15na_500ff | gm_steer | 64.97 | 65.01 | nS | 0.999 | yes |
-| ff_hot_15na_500ff | settle_us | 20.41 | 22.62 | us | 0.902 | yes |
-| ff_hot_15na_500ff | startup_us | 267.2 | 262.9 | us | 1.017 | yes |
-| ff_hot_15na_500ff | tracking_mv | 21.54 | 24.13 | mV | 0.893 | yes |
-| ff_hot_15na_500ff | sigma_mv | 6.33 | 7.64 | mV | 0.828 | yes |
-| ff_hot_20na_200ff | gm_in | 180 | 181.2 | nS | 0.993 | yes |
-| ff_hot_20na_200ff | gm_steer | 96.09 | 95.78 | nS | 1.003 | yes |
-| ff_hot_20na_200ff | settle_us | 18.46 | 18.28 | us | 1.010 | yes |
-| ff_hot_20na_200ff | startup_us | 191.5 | 187 | us | 1.024 | yes |
-| ff_hot_20na_200ff | tracking_mv | 22.05 | 23.43 | mV | 0.941 | yes |
-| ff_hot_20na_200ff | sigma_mv | 6.547 | 6.246 | mV | 1.048 | yes |
-| ff_hot_40na_100ff | gm_in | 181.2 | 182.3 | nS | 0.994 | yes |
-| ff_hot_40na_100ff | gm_steer | 137.7 | 137.4 | nS | 1.002 | yes |
-| ff_hot_40na_100ff | settle_us | 13.11 | 13.49 | us | 0.972 | yes |
-| ff_hot_40na_100ff | startup_us | 143.1 | 143 | us | 1.001 | yes |
-| ff_hot_40na_100ff | tracking_mv | 20.4 | 22.51 | mV | 0.906 | yes |
-| ff_hot_40na_100ff | sigma_mv | 6.61 | 7.591 | mV | 0.871 | yes |
-| ff_hot_40na_200ff | gm_in | 183.2 | 184.4 | nS | 0.994 | yes |
-| ff_hot_40na_200ff | gm_steer | 137.7 | 137.4 | nS | 1.002 | yes |
-| ff_hot_40na_200ff | settle_us | 14.07 | 14.39 | us | 0.978 | yes |
-| ff_hot_40na_200ff | startup_us | 155.7 | 155 | us | 1.004 | yes |
-| ff_hot_40na_200ff | tracking_mv | 20.19 | 22.26 | mV | 0.907 | yes |
-| ff_hot_40na_200ff | sigma_mv | 6.365 | 5.069 | mV | 1.256 | no |
-| fs_30na_300ff | gm_in | 237.4 | 239.7 | nS | 0.990 | yes |
-| fs_30na_300ff | gm_steer | 127.5 | 125.3 | nS | 1.018 | yes |
-| fs_30na_300ff | settle_us | 20.21 | 19.93 | us | 1.014 | yes |
-| fs_30na_300ff | startup_us | 191.6 | 190 | us | 1.009 | yes |
-| fs_30na_300ff | tracking_mv | 21.16 | 23.23 | mV | 0.911 | yes |
-| fs_30na_300ff | sigma_mv | 7.166 | 7.809 | mV | 0.918 | yes |
-| sf_20na_200ff | gm_in | 212.3 | 213.1 | nS | 0.996 | yes |
-| sf_20na_200ff | gm_steer | 112.2 | 111.4 | nS | 1.008 | yes |
-| sf_20na_200ff | settle_us | 18.42 | 18.62 | us | 0.989 | yes |
-| sf_20na_200ff | startup_us | 214.4 | 210 | us | 1.021 | yes |
-| sf_20na_200ff | tracking_mv | 20.04 | 21.97 | mV | 0.912 | yes |
-| sf_20na_200ff | sigma_mv | 6.279 | 7.305 | mV | 0.860 | yes |
-| ss_3v0_m40_15na_300ff | gm_in | 223.7 | 225.2 | nS | 0.994 | yes |
-| ss_3v0_m40_15na_300ff | gm_steer | 78.37 | 77.7 | nS | 1.009 | yes |
-| ss_3v0_m40_15na_300ff | settle_us | 22.99 | 22.35 | us | 1.029 | yes |
-| ss_3v0_m40_15na_300ff | startup_us | 305.9 | 295.2 | us | 1.036 | yes |
-| ss_3v0_m40_15na_300ff | tracking_mv | 20.05 | 21.97 | mV | 0.913 | yes |
-| ss_3v0_m40_15na_300ff | sigma_mv | 6.689 | 6.221 | mV | 1.075 | yes |
-| ss_cold_10na_1000ff | gm_in | 118.7 | 119.5 | nS | 0.994 | yes |
-| ss_cold_10na_1000ff | gm_steer | 66.03 | 65.34 | nS | 1.011 | yes |
-| ss_cold_10na_1000ff | settle_us | 50.64 | 50.79 | us | 0.997 | yes |
-| ss_cold_10na_1000ff | startup_us | 601.8 | 594.5 | us | 1.012 | yes |
-| ss_cold_10na_1000ff | tracking_mv | 134.2 | 123.7 | mV | 1.085 | yes |
-| ss_cold_10na_1000ff | sigma_mv | 7.018 | 5.911 | mV | 1.187 | yes |
-| ss_cold_10na_500ff | gm_in | 142.9 | 143.8 | nS | 0.994 | yes |
-| ss_cold_10na_500ff | gm_steer | 66 | 65.29 | nS | 1.011 | yes |
-| ss_cold_10na_500ff | settle_us | 40.14 | 40.26 | us | 0.997 | yes |
-| ss_cold_10na_500ff | startup_us | 507.7 | 497.8 | us | 1.020 | yes |
-| ss_cold_10na_500ff | tracking_mv | 73 | 67.17 | mV | 1.087 | yes |
-| ss_cold_10na_500ff | sigma_mv | 6.769 | 8.477 | mV | 0.798 | yes |
-| ss_cold_20na_200ff | gm_in | 264.4 | 266.7 | nS | 0.991 | yes |
-| ss_cold_20na_200ff | gm_steer | 131.7 | 129.3 | nS | 1.018 | yes |
-| ss_cold_20na_200ff | settle_us | 21.6 | 20.84 | us | 1.037 | yes |
-| ss_cold_20na_200ff | startup_us | 251.4 | 242.9 | us | 1.035 | yes |
-| ss_cold_20na_200ff | tracking_mv | 19.9 | 21.56 | mV | 0.923 | yes |
-| ss_cold_20na_200ff | sigma_mv | 6.722 | 6.693 | mV | 1.004 | yes |
-| ss_cold_30na_300ff | gm_in | 301.7 | 304.4 | nS | 0.991 | yes |
-| ss_cold_30na_300ff | gm_steer | 156.4 | 154 | nS | 1.016 | yes |
-| ss_cold_30na_300ff | settle_us | 19.17 | 18.94 | us | 1.012 | yes |
-| ss_cold_30na_300ff | startup_us | 216 | 212.8 | us | 1.015 | yes |
-| ss_cold_30na_300ff | tracking_mv | 18.67 | 20.01 | mV | 0.933 | yes |
-| ss_cold_30na_300ff | sigma_mv | 6.882 | 6.258 | mV | 1.100 | yes |
-| ss_cold_40na_100ff | gm_in | 252.7 | 255.2 | nS | 0.990 | yes |
+| ff_hot_10na_300ff | gm_in | 132.3 | 133 | nS | 0.995 | yes |
+| ff_hot_10na_300ff | gm_steer | 43.47 | 42.83 | nS | 1.015 | yes |
+| ff_hot_10na_300ff | settle_us | 27.35 | 30.8 | us | 0.888 | yes |
+| ff_hot_10na_300ff | startup_us | 64.25 | 180 | us | 0.357 | no |
+| ff_hot_10na_300ff | tracking_mv | 29.63 | 32.81 | mV | 0.903 | yes |
+| ff_hot_10na_300ff | sigma_mv | 6.356 | 7.65 | mV | 0.831 | yes |
+| ff_hot_15na_500ff | gm_in | 126.7 | 127.5 | nS | 0.994 | yes |
+| ff_hot_15na_500ff | gm_steer | 58.42 | 57.87 | nS | 1.010 | yes |
+| ff_hot_15na_500ff | settle_us | 24.55 | 25.55 | us | 0.961 | yes |
+| ff_hot_15na_500ff | startup_us | 50.09 | 127.2 | us | 0.394 | no |
+| ff_hot_15na_500ff | tracking_mv | 24.71 | 27.21 | mV | 0.908 | yes |
+| ff_hot_15na_500ff | sigma_mv | 6.399 | 6.158 | mV | 1.039 | yes |
+| ff_hot_20na_200ff | gm_in | 163.3 | 164.5 | nS | 0.993 | yes |
+| ff_hot_20na_200ff | gm_steer | 69.07 | 68.48 | nS | 1.009 | yes |
+| ff_hot_20na_200ff | settle_us | 16.64 | 17.44 | us | 0.954 | yes |
+| ff_hot_20na_200ff | startup_us | 44.91 | 96.06 | us | 0.467 | no |
+| ff_hot_20na_200ff | tracking_mv | 19.15 | 21.52 | mV | 0.889 | yes |
+| ff_hot_20na_200ff | sigma_mv | 6.277 | 5.291 | mV | 1.186 | yes |
+| ff_hot_40na_100ff | gm_in | 194.4 | 195.8 | nS | 0.993 | yes |
+| ff_hot_40na_100ff | gm_steer | 137.7 | 136.8 | nS | 1.007 | yes |
+| ff_hot_40na_100ff | settle_us | 13.68 | 13.78 | us | 0.993 | yes |
+| ff_hot_40na_100ff | startup_us | 143.4 | 132.4 | us | 1.083 | yes |
+| ff_hot_40na_100ff | tracking_mv | 19.94 | 22.28 | mV | 0.895 | yes |
+| ff_hot_40na_100ff | sigma_mv | 6.531 | 6.512 | mV | 1.003 | yes |
+| ff_hot_40na_200ff | gm_in | 185 | 186.4 | nS | 0.992 | yes |
+| ff_hot_40na_200ff | gm_steer | 137.7 | 136.6 | nS | 1.008 | yes |
+| ff_hot_40na_200ff | settle_us | 13.98 | 14.11 | us | 0.990 | yes |
+| ff_hot_40na_200ff | startup_us | 156.2 | 143.6 | us | 1.087 | yes |
+| ff_hot_40na_200ff | tracking_mv | 19.92 | 22.35 | mV | 0.891 | yes |
+| ff_hot_40na_200ff | sigma_mv | 6.405 | 6.813 | mV | 0.940 | yes |
+| fs_30na_300ff | gm_in | 198.6 | 200.4 | nS | 0.991 | yes |
+| fs_30na_300ff | gm_steer | 112.1 | 110.2 | nS | 1.017 | yes |
+| fs_30na_300ff | settle_us | 25.17 | 23.85 | us | 1.055 | yes |
+| fs_30na_300ff | startup_us | 239.1 | 213.8 | us | 1.118 | yes |
+| fs_30na_300ff | tracking_mv | 23.35 | 25.21 | mV | 0.926 | yes |
+| fs_30na_300ff | sigma_mv | 7.215 | 9.045 | mV | 0.798 | yes |
+| sf_20na_200ff | gm_in | 193 | 193.6 | nS | 0.997 | yes |
+| sf_20na_200ff | gm_steer | 81.36 | 80.85 | nS | 1.006 | yes |
+| sf_20na_200ff | settle_us | 19.86 | 20.13 | us | 0.987 | yes |
+| sf_20na_200ff | startup_us | 57.31 | 53.01 | us | 1.081 | yes |
+| sf_20na_200ff | tracking_mv | 19.46 | 21.66 | mV | 0.899 | yes |
+| sf_20na_200ff | sigma_mv | 6.123 | 5.517 | mV | 1.110 | yes |
+| ss_3v0_m40_15na_300ff | gm_in | 189.5 | 190.6 | nS | 0.994 | yes |
+| ss_3v0_m40_15na_300ff | gm_steer | 69.3 | 68.66 | nS | 1.009 | yes |
+| ss_3v0_m40_15na_300ff | settle_us | 28.25 | 26.75 | us | 1.056 | yes |
+| ss_3v0_m40_15na_300ff | startup_us | 54.83 | 70.04 | us | 0.783 | yes |
+| ss_3v0_m40_15na_300ff | tracking_mv | 24.71 | 26.21 | mV | 0.943 | yes |
+| ss_3v0_m40_15na_300ff | sigma_mv | 6.858 | 6.349 | mV | 1.080 | yes |
+| ss_cold_10na_1000ff | gm_in | 103 | 103.7 | nS | 0.993 | yes |
+| ss_cold_10na_1000ff | gm_steer | 58.72 | 58.05 | nS | 1.011 | yes |
+| ss_cold_10na_1000ff | settle_us | 60.46 | 59.04 | us | 1.024 | yes |
+| ss_cold_10na_1000ff | startup_us | 106.9 | 133.9 | us | 0.798 | yes |
+| ss_cold_10na_1000ff | tracking_mv | 183.7 | 172.3 | mV | 1.066 | yes |
+| ss_cold_10na_1000ff | sigma_mv | 6.937 | 7.836 | mV | 0.885 | yes |
+| ss_cold_10na_500ff | gm_in | 137.7 | 138.5 | nS | 0.994 | yes |
+| ss_cold_10na_500ff | gm_steer | 58.68 | 58.12 | nS | 1.010 | yes |
+| ss_cold_10na_500ff | settle_us | 42.18 | 41.32 | us | 1.021 | yes |
+| ss_cold_10na_500ff | startup_us | 84.92 | 109.7 | us | 0.774 | yes |
+| ss_cold_10na_500ff | tracking_mv | 87.32 | 73.73 | mV | 1.184 | yes |
+| ss_cold_10na_500ff | sigma_mv | 6.925 | 7.936 | mV | 0.873 | yes |
+| ss_cold_20na_200ff | gm_in | 239.3 | 240.8 | nS | 0.994 | yes |
+| ss_cold_20na_200ff | gm_steer | 91.98 | 91.19 | nS | 1.009 | yes |
+| ss_cold_20na_200ff | settle_us | 24.84 | 23.94 | us | 1.038 | yes |
+| ss_cold_20na_200ff | startup_us | 65.49 | 67.79 | us | 0.966 | yes |
+| ss_cold_20na_200ff | tracking_mv | 21.2 | 22.65 | mV | 0.936 | yes |
+| ss_cold_20na_200ff | sigma_mv | 6.707 | 6.77 | mV | 0.991 | yes |
+| ss_cold_30na_300ff | gm_in | 251.9 | 254.1 | nS | 0.992 | yes |
+| ss_cold_30na_300ff | gm_steer | 138.1 | 135.9 | nS | 1.017 | yes |
+| ss_cold_30na_300ff | settle_us | 24.57 | 23.33 | us | 1.053 | yes |
+| ss_cold_30na_300ff | startup_us | 283.1 | 258.6 | us | 1.095 | yes |
+| ss_cold_30na_300ff | tracking_mv | 22.24 | 23.61 | mV | 0.942 | yes |
+| ss_cold_30na_300ff | sigma_mv | 7.061 | 5.547 | mV | 1.273 | no |
+| ss_cold_40na_100ff | gm_in | 273.9 | 276.4 | nS | 0.991 | yes |
 | ss_cold_40na_100ff | gm_steer | 183.8 | 181.2 | nS | 1.014 | yes |
-| ss_cold_40na_100ff | settle_us | 19.96 | 19.83 | us | 1.006 | yes |
-| ss_cold_40na_100ff | startup_us | 198.4 | 200.5 | us | 0.990 | yes |
-| ss_cold_40na_100ff | tracking_mv | 20.38 | 21.45 | mV | 0.950 | yes |
-| ss_cold_40na_100ff | sigma_mv | 7.648 | 7.178 | mV | 1.065 | yes |
-| tt_10na_100ff | gm_in | 171.1 | 171.5 | nS | 0.997 | yes |
-| tt_10na_100ff | gm_steer | 44.27 | 44.04 | nS | 1.005 | yes |
-| tt_10na_100ff | settle_us | 27.8 | 28.64 | us | 0.971 | yes |
-| tt_10na_100ff | startup_us | 378.8 | 360 | us | 1.052 | yes |
-| tt_10na_100ff | tracking_mv | 27.49 | 30.07 | mV | 0.914 | yes |
-| tt_10na_100ff | sigma_mv | 6.549 | 6.32 | mV | 1.036 | yes |
-| tt_20na_200ff | gm_in | 210.8 | 211.8 | nS | 0.995 | yes |
-| tt_20na_200ff | gm_steer | 109.7 | 108.5 | nS | 1.011 | yes |
-| tt_20na_200ff | settle_us | 20.33 | 19.96 | us | 1.018 | yes |
-| tt_20na_200ff | startup_us | 217.5 | 212 | us | 1.026 | yes |
-| tt_20na_200ff | tracking_mv | 20.51 | 22.51 | mV | 0.911 | yes |
-| tt_20na_200ff | sigma_mv | 6.654 | 6.319 | mV | 1.053 | yes |
-| tt_30na_300ff | gm_in | 241.7 | 242.9 | nS | 0.995 | yes |
-| tt_30na_300ff | gm_steer | 131.9 | 130.5 | nS | 1.011 | yes |
-| tt_30na_300ff | settle_us | 17.55 | 17.53 | us | 1.001 | yes |
-| tt_30na_300ff | startup_us | 186.2 | 184.8 | us | 1.007 | yes |
-| tt_30na_300ff | tracking_mv | 19.35 | 21.52 | mV | 0.899 | yes |
-| tt_30na_300ff | sigma_mv | 6.659 | 7.684 | mV | 0.867 | yes |
-| tt_40na_500ff | gm_in | 210.2 | 211.3 | nS | 0.994 | yes |
+| ss_cold_40na_100ff | settle_us | 19.91 | 19.49 | us | 1.021 | yes |
+| ss_cold_40na_100ff | startup_us | 225.6 | 216.9 | us | 1.040 | yes |
+| ss_cold_40na_100ff | tracking_mv | 19.75 | 20.73 | mV | 0.953 | yes |
+| ss_cold_40na_100ff | sigma_mv | 7.415 | 6.789 | mV | 1.092 | yes |
+| tt_10na_100ff | gm_in | 163.3 | 163.7 | nS | 0.998 | yes |
+| tt_10na_100ff | gm_steer | 44.27 | 44.1 | nS | 1.004 | yes |
+| tt_10na_100ff | settle_us | 30.37 | 30.24 | us | 1.004 | yes |
+| tt_10na_100ff | startup_us | 65.84 | 81.6 | us | 0.807 | yes |
+| tt_10na_100ff | tracking_mv | 29.23 | 31.28 | mV | 0.934 | yes |
+| tt_10na_100ff | sigma_mv | 6.6 | 6.459 | mV | 1.022 | yes |
+| tt_20na_200ff | gm_in | 191.1 | 191.7 | nS | 0.997 | yes |
+| tt_20na_200ff | gm_steer | 77.94 | 77.57 | nS | 1.005 | yes |
+| tt_20na_200ff | settle_us | 21.47 | 21.1 | us | 1.018 | yes |
+| tt_20na_200ff | startup_us | 51.56 | 54.86 | us | 0.940 | yes |
+| tt_20na_200ff | tracking_mv | 20.15 | 21.95 | mV | 0.918 | yes |
+| tt_20na_200ff | sigma_mv | 6.444 | 7.029 | mV | 0.917 | yes |
+| tt_30na_300ff | gm_in | 203.3 | 204.3 | nS | 0.995 | yes |
+| tt_30na_300ff | gm_steer | 116.8 | 115.6 | nS | 1.010 | yes |
+| tt_30na_300ff | settle_us | 21.34 | 20.56 | us | 1.038 | yes |
+| tt_30na_300ff | startup_us | 226.3 | 201.4 | us | 1.124 | yes |
+| tt_30na_300ff | tracking_mv | 21.54 | 23.24 | mV | 0.927 | yes |
+| tt_30na_300ff | sigma_mv | 6.619 | 7.035 | mV | 0.941 | yes |
+| tt_40na_500ff | gm_in | 210.2 | 211.3 | nS | 0.995 | yes |
 | tt_40na_500ff | gm_steer | 155.5 | 153.8 | nS | 1.011 | yes |
-| tt_40na_500ff | settle_us | 20.89 | 21.31 | us | 0.980 | yes |
-| tt_40na_500ff | startup_us | 211 | 212 | us | 0.995 | yes |
-| tt_40na_500ff | tracking_mv | 21.61 | 23.3 | mV | 0.927 | yes |
-| tt_40na_500ff | sigma_mv | 6.617 | 6.934 | mV | 0.954 | yes |
+| tt_40na_500ff | settle_us | 17.66 | 17.58 | us | 1.005 | yes |
+| tt_40na_500ff | startup_us | 194.5 | 179.9 | us | 1.081 | yes |
+| tt_40na_500ff | tracking_mv | 20.16 | 21.74 | mV | 0.928 | yes |
+| tt_40na_500ff | sigma_mv | 6.617 | 6.525 | mV | 1.014 | yes |
+
+## Start-up cases
+
+The settling time of each case of the start-up bench is given in us as predicted / simulated. The startup_us row compares the worst predicted case with the worst simulated case.
+
+| case | c3 | c4u | c4d | c5u | c5d |
+|---|---|---|---|---|---|
+| ff_hot_10na_300ff | 40.22 / 56.09 | 40 / 67.38 | 59.19 / 180 | 47.4 / 54.56 | 64.25 / 64.36 |
+| ff_hot_15na_500ff | 38.53 / 53.55 | 32.3 / 53.07 | 41.92 / 127.2 | 36.08 / 52.46 | 50.09 / 48.71 |
+| ff_hot_20na_200ff | 44.91 / 43.91 | 34.47 / 39.45 | 31.94 / 96.06 | 32.58 / 49.91 | 41.23 / 42.2 |
+| ff_hot_40na_100ff | 143.4 / 132.4 | 94.9 / 93.19 | 15.53 / 50.82 | 39.07 / 47.31 | 24.79 / 26.18 |
+| ff_hot_40na_200ff | 156.2 / 143.6 | 104.4 / 101.3 | 15.79 / 50.57 | 41.66 / 51.03 | 25.95 / 28.21 |
+| fs_30na_300ff | 239.1 / 213.8 | 168.1 / 161.2 | 40.88 / 45.89 | 67.65 / 83.68 | 31.4 / 43.12 |
+| sf_20na_200ff | 57.31 / 51.26 | 46.6 / 44.97 | 20.76 / 30.46 | 38.19 / 53.01 | 42.75 / 52.84 |
+| ss_3v0_m40_15na_300ff | 51.33 / 56.42 | 48.66 / 57.24 | 49.29 / 65.13 | 38.48 / 70.04 | 54.83 / 67.88 |
+| ss_cold_10na_1000ff | 87.22 / 87.32 | 86.46 / 88.17 | 106.9 / 133.9 | 63.59 / 100.5 | 84.75 / 111.8 |
+| ss_cold_10na_500ff | 68.33 / 75.89 | 68.76 / 80.97 | 84.92 / 109.7 | 58.84 / 97.9 | 74.29 / 101.2 |
+| ss_cold_20na_200ff | 65.49 / 67.79 | 53.18 / 59.36 | 38.8 / 51.02 | 40.21 / 63.56 | 39.81 / 57.57 |
+| ss_cold_30na_300ff | 283.1 / 258.6 | 201.6 / 195.9 | 36.19 / 41.58 | 71.65 / 87.97 | 33.25 / 46.79 |
+| ss_cold_40na_100ff | 225.6 / 216.9 | 164.2 / 164 | 30.91 / 34.79 | 57.11 / 64.77 | 25.57 / 32.45 |
+| tt_10na_100ff | 48.07 / 59.79 | 49.89 / 66.45 | 61.05 / 64.14 | 51.31 / 81.6 | 65.84 / 76.47 |
+| tt_20na_200ff | 51.56 / 50.5 | 39.9 / 44.35 | 31.33 / 31.84 | 33.61 / 54.86 | 37.06 / 48.5 |
+| tt_30na_300ff | 226.3 / 201.4 | 153.5 / 147.9 | 20.07 / 25.3 | 60.22 / 75.74 | 30.93 / 40.87 |
+| tt_40na_500ff | 194.5 / 179.9 | 135.7 / 132 | 16.26 / 24.26 | 50.26 / 59.01 | 23.54 / 31.85 |
 
 ## Misses
 
-- `miss:cases:ff_hot_10na_300ff:sigma_mv  predicted 6.373 mV, simulated 4.414 mV, ratio 1.444`
-- `miss:cases:ff_hot_40na_200ff:sigma_mv  predicted 6.365 mV, simulated 5.069 mV, ratio 1.256`
+- `miss:cases:ff_hot_10na_300ff:startup_us  predicted 64.25 us, simulated 180 us, ratio 0.357`
+- `miss:cases:ff_hot_15na_500ff:startup_us  predicted 50.09 us, simulated 127.2 us, ratio 0.394`
+- `miss:cases:ff_hot_20na_200ff:startup_us  predicted 44.91 us, simulated 96.06 us, ratio 0.467`
+- `miss:cases:ss_cold_30na_300ff:sigma_mv  predicted 7.061 mV, simulated 5.547 mV, ratio 1.273`
 
 ## Verdict
 
