@@ -8,6 +8,8 @@ import pytest
 
 from nevsize import spice
 
+import benchdeck
+
 ROOT    = Path(__file__).parents[1]
 DECK    = ROOT / "benches" / "startup.spice"
 NETLIST = ROOT / "build" / "netlist" / "median3.spice"
@@ -95,12 +97,7 @@ def bench(dut: str, appended: str = "", text: str | None = None) -> str:
     The stand-in holds no transistor, so the kit's models are left out to
     keep each run short.
     """
-    text = DECK.read_text() if text is None else text
-    text = re.sub(r"^\.subckt .*?^\.ends\n", "", text, flags=re.M | re.S)
-    text = re.sub(r"^\.include .*\n", "", text, flags=re.M)
-    title, body = text.split("\n", 1)
-    body, end = body.rsplit("\n.end", 1)
-    assert end.strip() == "", f"{DECK.name} does not end with .end"
+    title, body = benchdeck.split(DECK.read_text() if text is None else text, DECK.name)
     return f"{title}\n.temp 27\n{dut}{body}\n{appended}.end\n"
 
 

@@ -8,6 +8,8 @@ import pytest
 
 from nevsize import spice
 
+import benchdeck
+
 ROOT    = Path(__file__).parents[1]
 DECK    = ROOT / "benches" / "static.spice"
 MEDIAN  = "max(min(v(IN1), v(IN2)), min(max(v(IN1), v(IN2)), v(IN3)))"
@@ -27,11 +29,8 @@ def stand_in(offset: str = "0", drawn: str = "100n") -> str:
 
 
 def bench(dut: str) -> str:
-    text = DECK.read_text()
-    text = re.sub(r"^\.subckt .*?^\.ends\n", "", text, flags=re.M | re.S)
-    text = re.sub(r"^\.include .*\n", "", text, flags=re.M)
-    title, body = text.split("\n", 1)
-    return f"{title}\n{spice.header('tt', 27.0)}{dut}{body}"
+    title, body = benchdeck.split(DECK.read_text(), DECK.name)
+    return f"{title}\n{spice.header('tt', 27.0)}{dut}{body}\n.end\n"
 
 
 def figures(deck: str, folder: Path) -> dict:

@@ -10,6 +10,8 @@ import pytest
 
 from nevsize import spice
 
+import benchdeck
+
 ROOT    = Path(__file__).parents[1]
 DECK    = ROOT / "benches" / "track.spice"
 NETLIST = ROOT / "build" / "netlist" / "median3.spice"
@@ -40,12 +42,7 @@ def stand_in(offset: str = "0", series: str = "") -> str:
 
 def bench(dut: str, appended: str = "") -> str:
     """The committed deck with the tt models and a DUT in place of its own cells and sizes."""
-    text = DECK.read_text()
-    text = re.sub(r"^\.subckt .*?^\.ends\n", "", text, flags=re.M | re.S)
-    text = re.sub(r"^\.include .*\n", "", text, flags=re.M)
-    title, body = text.split("\n", 1)
-    body, end = body.rsplit("\n.end", 1)
-    assert end.strip() == "", f"{DECK.name} does not end with .end"
+    title, body = benchdeck.split(DECK.read_text(), DECK.name)
     return f"{title}\n{spice.header('tt', 27.0)}{dut}{body}\n{appended}.end\n"
 
 
