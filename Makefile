@@ -7,9 +7,9 @@ VENV    := .venv
 NEVSIZE := $(VENV)/bin/nevsize
 PYTEST  := $(VENV)/bin/pytest
 
-CELLS   := median_cell median3
+CELLS   := median_cell median3 defect_cmp
 LAYOUTS := median_cell
-BENCHES := static track startup
+BENCHES := static track startup supply powerdown cmp_delay cmp_offset
 PARAMS  := design/params/median3.spice
 
 # xschem keeps only the last --tcl option, so every setting goes in one string
@@ -18,7 +18,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools tables fit size resize netlists params benches views layout test cases signoff check pending lock clean
+.PHONY: all setup tools tables fit resistor size resize netlists params benches views layout test cases signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
@@ -52,6 +52,9 @@ fit: $(VENV)/.installed | tools
 	$(NEVSIZE) fit
 	$(NEVSIZE) plot
 
+resistor: $(VENV)/.installed | tools
+	$(NEVSIZE) resistor
+
 # ---- sizing -------------------------------------------------------------------
 # Sizes median3 for spec/default.toml and rewrites design/params/median3.spice
 # and its Tcl copy. Status 3 of 'nevsize size' (a binding limit missed) does not
@@ -62,12 +65,16 @@ size: $(VENV)/.installed
 	$(NEVSIZE) size || test $$? -eq 3
 	$(NEVSIZE) params $(PARAMS) -o $(PARAMS:.spice=.tcl)
 
-# fresh sizing for the sign-off's comparison with the committed parameter file
-resize: build/params/median3.spice
+# fresh sizing for the sign-off's comparison with the committed parameter files
+resize: build/params/median3.spice build/params/defect_cmp.spice
 
 build/params/median3.spice: spec/default.toml signoff/prefilter.limits.toml tables/fit.toml $(wildcard tables/*.npz) \
-                            $(wildcard src/nevsize/*.py) $(VENV)/.installed
-	$(NEVSIZE) size -o $@ --report build/size/report.md || test $$? -eq 3
+                            tables/res_xhigh_po_0p35.toml $(wildcard src/nevsize/*.py) $(VENV)/.installed
+	$(NEVSIZE) size -o $@ --comparator-output build/params/defect_cmp.spice --report build/size/report.md \
+	    || test $$? -eq 3
+
+# written by the same run as median3's file
+build/params/defect_cmp.spice: build/params/median3.spice ;
 
 # ---- schematics -------------------------------------------------------------
 
@@ -79,8 +86,13 @@ build/xschem/%.spice: design/%.sch design/*.sch design/*.sym xschemrc | tools
 	@test -s $@ || { echo "make: xschem wrote no netlist for $*" >&2; exit 1; }
 	sed -i "s|$(CURDIR)/||g" $@
 
-build/netlist/%.spice: build/xschem/%.spice $(PARAMS) $(VENV)/.installed
-	$(NEVSIZE) netlist $< -p $(PARAMS) -o build/netlist
+# each cell takes the one parameter file listed for it below
+build/netlist/%.spice: build/xschem/%.spice $(VENV)/.installed
+	$(NEVSIZE) netlist $< -p $(filter design/params/%,$^) -o build/netlist
+
+build/netlist/median_cell.spice: $(PARAMS)
+build/netlist/median3.spice:     $(PARAMS)
+build/netlist/defect_cmp.spice:  design/params/defect_cmp.spice
 
 # Generated views are built under build/ and committed by 'make views'; the
 # sign-off compares the committed copies with the fresh ones.
@@ -116,7 +128,7 @@ test: $(VENV)/.installed
 	$(PYTEST) -q
 
 # sizes every case of tests/cases and compares the predictions with ngspice
-cases: build/xschem/median3.spice $(VENV)/.installed | tools
+cases: build/xschem/median3.spice build/xschem/defect_cmp.spice $(VENV)/.installed | tools
 	$(NEVSIZE) check --workers 2
 
 signoff: netlists params resize layout benches | tools

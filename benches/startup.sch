@@ -8,7 +8,8 @@ K {}
 V {}
 S {}
 E {}
-T {Start-up of median3 after a power-down, from drifted bias lines and from a cold supply} -1000 -300 0 0 0.6 0.6 {}
+T {Start-up of median3 after a power-down, from drifted bias lines and from a cold supply,
+and the false flag of defect_cmp on a flat frame} -1000 -340 0 0 0.6 0.6 {}
 C {median3.sym} 0 0 0 0 {name=XDUT}
 C {devices/vsource.sym} -1000 20 0 0 {name=VSUP value="DC \{vdd\}"}
 C {devices/lab_pin.sym} -1000 -10 1 0 {name=l1 lab=VDD}
@@ -39,8 +40,14 @@ C {devices/lab_wire.sym} -210 50 0 0 {name=l12 lab=IBIAS}
 C {devices/lab_pin.sym} -260 140 3 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 0 -110 1 0 {name=l14 lab=VDD}
 C {devices/gnd.sym} 0 110 0 0 {name=l15 lab=0}
-C {devices/lab_pin.sym} 100 30 0 1 {name=l16 lab=NBIAS}
+N 100 30 160 30 {lab=NBIAS}
+N 160 30 160 280 {lab=NBIAS}
+N 160 280 780 280 {lab=NBIAS}
+N 780 280 780 70 {lab=NBIAS}
+N 780 70 800 70 {lab=NBIAS}
+C {devices/lab_wire.sym} 470 280 0 0 {name=l16 lab=NBIAS}
 N 100 -30 300 -30 {lab=OUT}
+N 300 -30 800 -30 {lab=OUT}
 C {devices/lab_wire.sym} 200 -30 0 0 {name=l17 lab=OUT}
 C {devices/capa.sym} 300 0 0 0 {name=CL value="\{cload\}"}
 C {devices/gnd.sym} 300 30 0 0 {name=l18 lab=0}
@@ -49,6 +56,29 @@ N 300 170 300 150 {lab=MEDIAN}
 N 300 150 360 150 {lab=MEDIAN}
 C {devices/lab_pin.sym} 360 150 0 1 {name=l19 lab=MEDIAN}
 C {devices/gnd.sym} 300 230 0 0 {name=l20 lab=0}
+C {defect_cmp.sym} 900 0 0 0 {name=XCMP}
+C {devices/lab_pin.sym} 800 -50 0 0 {name=l21 lab=IN2}
+C {devices/vsource.sym} 560 120 0 0 {name=VREFP value="DC \{refp\}"}
+N 560 90 560 -10 {lab=REFP}
+N 560 -10 800 -10 {lab=REFP}
+C {devices/lab_wire.sym} 740 -10 0 0 {name=l22 lab=REFP}
+C {devices/gnd.sym} 560 150 0 0 {name=l23 lab=0}
+C {devices/vsource.sym} 640 120 0 0 {name=VREFN value="DC \{refn\}"}
+N 640 90 640 10 {lab=REFN}
+N 640 10 800 10 {lab=REFN}
+C {devices/lab_wire.sym} 740 10 0 0 {name=l24 lab=REFN}
+C {devices/gnd.sym} 640 150 0 0 {name=l25 lab=0}
+C {devices/vsource.sym} 720 120 0 0 {name=VENC value="PWL(0 0 \{compare_rise\} 0 \{compare_rise+edge\} \{vdd*compare\})"}
+N 720 90 720 50 {lab=ENC}
+N 720 50 800 50 {lab=ENC}
+C {devices/lab_wire.sym} 770 50 0 0 {name=l26 lab=ENC}
+C {devices/gnd.sym} 720 150 0 0 {name=l27 lab=0}
+C {devices/lab_pin.sym} 900 -110 1 0 {name=l28 lab=VDD}
+C {devices/gnd.sym} 900 110 0 0 {name=l29 lab=0}
+N 1000 -30 1100 -30 {lab=FLAG}
+C {devices/lab_wire.sym} 1050 -30 0 0 {name=l30 lab=FLAG}
+C {devices/capa.sym} 1100 0 0 0 {name=CF value="\{cload\}"}
+C {devices/gnd.sym} 1100 30 0 0 {name=l31 lab=0}
 C {devices/code_shown.sym} -1000 320 0 0 {name=STIMULUS only_toplevel=true place=header
 value=".param vdd=3.3
 .param cload=200f ibias=20n
@@ -62,26 +92,36 @@ value=".param vdd=3.3
 .param awake_us=300 powerdown_ms=100 enable_us=2
 .param edge=100n
 
+* defect_cmp reads a 100 mV threshold. In the recommended order its EN
+* rises order_us after that of median3, at the start-up limit. The flag
+* cases c7 and c8 run with flags=1.
+.param refn=1.2 refp=1.3 order_us=100 flags=1
+
 .csparam full=\{full\}
+.csparam flags=\{flags\}
 .csparam window_us=\{window_us\}
 .csparam step_us=\{step_us\}
 .csparam awake_us=\{awake_us\}
 .csparam powerdown_ms=\{powerdown_ms\}
 .csparam enable_us=\{enable_us\}
+.csparam order_us=\{order_us\}
 
 * case being run, set by the control block
 .param in1=0.8 in2=2.4 in3=2.5 step_mv=0 out_start=2.4
 .param awake=0 cold=0 fall_us=1 rise_us=2
+.param compare=0 ordered=0
 
 * times and levels of the sources
 .param fall=\{fall_us*1e-6\} rise=\{rise_us*1e-6\}
 .param step_at=\{(rise_us+step_us)*1e-6\} step=\{step_mv*1e-3\}
 .param ptype_start=\{vdd*(1-cold)\}
+.param compare_rise=\{(rise_us+ordered*order_us)*1e-6\}
 
 * Gear and a tight tolerance keep the supply current from ringing.
 .options method=gear reltol=1e-4"}
 C {devices/code_shown.sym} -1000 1000 0 0 {name=SIZES only_toplevel=true place=header
-value=".include ../design/params/median3.spice"}
+value=".include ../design/params/median3.spice
+.include ../design/params/defect_cmp.spice"}
 C {devices/code_shown.sym} 300 320 0 0 {name=LINES only_toplevel=true
 value="* ---- bias lines at enable -------------------------------------------------
 * Every net below is held at its drift state through the initial operating
@@ -110,7 +150,7 @@ value="* ---- bias lines at enable ---------------------------------------------
 
 * ---- old median on OUT -----------------------------------------------------
 .ic v(OUT)=\{out_start\}"}
-C {devices/code_shown.sym} 900 -300 0 0 {name=CONTROL only_toplevel=true
+C {devices/code_shown.sym} 1400 -300 0 0 {name=CONTROL only_toplevel=true
 value=".control
 set noaskquit
 setplot new
@@ -118,19 +158,26 @@ set table = $curplot
 
 * ---- cases ----
 * c1 power-down of powerdown_ms, c2 drifted lines with OUT at the median,
-* c3 cold supply, c4 a new median, c5 three equal inputs, c6 a 20 mV step
-set names = ( c1 c2 c3 c4u c4d c5u c5d c6 )
-compose in1       values 0.8   0.8   0.8   0.8   0.8   2.4   0.9   1.65
-compose in2       values 2.4   2.4   2.4   2.4   0.9   2.4   0.9   1.65
-compose in3       values 2.5   2.5   2.5   2.5   2.5   2.4   0.9   1.65
-compose out_start values 2.4   2.4   0     0.9   2.4   0.9   2.4   1.65
-compose cold      values 0     0     1     0     0     0     0     0
-compose awake     values 1     0     0     0     0     0     0     0
-compose step_mv   values 0     0     0     0     0     0     0     20
-compose counted   values 1     1     1     1     1     1     1     0
+* c3 cold supply, c4 a new median, c5 three equal inputs, c6 a 20 mV step,
+* c7 and c8 a flat frame that defect_cmp must not flag, with its EN raised
+* order_us after that of median3 in c7 and together with it in c8
+set names = ( c1 c2 c3 c4u c4d c5u c5d c6 c7 c8 )
+compose in1       values 0.8   0.8   0.8   0.8   0.8   2.4   0.9   1.65  2.4   2.4
+compose in2       values 2.4   2.4   2.4   2.4   0.9   2.4   0.9   1.65  2.4   2.4
+compose in3       values 2.5   2.5   2.5   2.5   2.5   2.4   0.9   1.65  2.4   2.4
+compose out_start values 2.4   2.4   0     0.9   2.4   0.9   2.4   1.65  0.9   0.9
+compose cold      values 0     0     1     0     0     0     0     0     0     0
+compose awake     values 1     0     0     0     0     0     0     0     0     0
+compose step_mv   values 0     0     0     0     0     0     0     20    0     0
+compose compare   values 0     0     0     0     0     0     0     0     1     1
+compose ordered   values 0     0     0     0     0     0     0     0     1     0
+compose counted   values 1     1     1     1     1     1     1     0     0     0
 
 * ---- short list, run unless full is set ----
 set cases = ( c3 c4u c4d c5u c5d c6 )
+if flags ne 0
+  set cases = ( $cases c7 c8 )
+end
 if full ne 0
   set cases = ( $names )
 end
@@ -145,6 +192,8 @@ let settle_us = -1
 let supply_max_na = -1
 let charge_100us_pc = -1
 let boost_overshoot_pct = 0
+let flag_false_us = -1
+let flag_together_us = -1
 let runs = 0
 let stepped = 0
 
@@ -166,7 +215,7 @@ foreach case $cases
     quit 1
   end
 
-  foreach column in1 in2 in3 out_start cold awake step_mv
+  foreach column in1 in2 in3 out_start cold awake step_mv compare ordered
     let value = \{$column\}[index]
     alterparam $column = $&value
   end
@@ -193,6 +242,10 @@ foreach case $cases
   set cold = $&value
   let value = counted[index]
   set counted = $&value
+  let value = compare[index]
+  set compare = $&value
+  let value = ordered[index]
+  set ordered = $&value
 
 * ---- transient over the window ----
 * The plot starts at the enable edge, so the charge is counted from there.
@@ -213,7 +266,9 @@ foreach case $cases
 * Charge is integrated on the solver's own points and then put on the
 * 0.1 us grid with OUT and the median.
   let charge = integ(-i(vsup))
-  linearize v(out) v(median) charge
+  let half = v(vdd)[0] / 2
+  set half = $&half
+  linearize v(out) v(median) charge v(flag)
   set gridplot = $curplot
   let points = length(time)
 
@@ -249,8 +304,15 @@ foreach case $cases
     let overshoot = 100 * (peak - final) / $step_size
   end
 
+* ---- false flag ----
+* time for which OUT of defect_cmp is above half of VDD
+  let high = v(flag) gt $half
+  let flagged = integ(high)
+  let flagged_us = flagged[points - 1] * 1e6
+
   set settle = $&settle
   set supply = $&supply
+  set flagged = $&flagged_us
   set early = $&early
   set overshoot = $&overshoot
   setplot $table
@@ -259,6 +321,7 @@ foreach case $cases
 * ---- worst of the start-up cases ----
   if $counted ne 0
     echo settle_\{$case\}_us = $settle
+    echo supply_\{$case\}_na = $supply
     let runs = runs + 1
     if $settle gt settle_us
       let settle_us = $settle
@@ -274,6 +337,13 @@ foreach case $cases
     let stepped = 1
     let boost_overshoot_pct = $overshoot
   end
+  if $compare ne 0
+    if $ordered ne 0
+      let flag_false_us = $flagged
+    else
+      let flag_together_us = $flagged
+    end
+  end
 end
 
 if runs eq 0
@@ -285,5 +355,11 @@ print supply_max_na
 print charge_100us_pc
 if stepped ne 0
   print boost_overshoot_pct
+end
+if flag_false_us ge 0
+  print flag_false_us
+end
+if flag_together_us ge 0
+  print flag_together_us
 end
 .endc"}

@@ -16,7 +16,8 @@ from a 20 nA bias and are powered down between frames.
 
 Two reviews worked concrete cases through the plan for these blocks (nevsize
 architecture), and a third through the built sizer and its check. Section 5
-records how the tracking case of the first review was closed. Every row
+records how the tracking case of the first review was closed, and section 7
+the review of the built defect_cmp. Every row
 below is a case in which the plan or the tool, as it then stood, misses a row
 of the specification, fails in function or claims more than was run. Where
 the covering test does not exist yet, the row gives the delivery step that
@@ -88,8 +89,9 @@ fixed in the plan without easing a limit of the specification.
      - medium
      - Identical input pairs linearised over ±350 mV. Threshold range 0 mV to
        300 mV (section 2.9).
-     - The cmp_offset bench at a 300 mV threshold with INN at 0.9 V and 2.4 V,
-       stretch row cmp_threshold (step 5, ``unbuilt:bench:cmp_offset``).
+     - Covered on the schematic (section 7): the cmp_offset bench at a 300 mV
+       threshold with INN at 0.9 V and 2.4 V and REFN at 0.8 V and 2.2 V,
+       stretch row cmp_threshold.
    * - R6
      - Mirror gain error dominates the static-error Monte Carlo. With 20 µm²
        mirrors at tt, mean + 3σ is 27.2 mV against 25 mV. A 1/20 tail is still
@@ -116,9 +118,10 @@ fixed in the plan without easing a limit of the specification.
      - medium
      - defect_cmp has its own EN, asserted once median3 has settled (sections
        1.1 and 4.2).
-     - flag_false_us of the startup bench with both blocks enabled together
-       (step 5, ``unbuilt:bench:startup``). Enable timing in the datasheet
-       (step 7, ``unbuilt:view:datasheet``).
+     - Covered on the schematic (section 7): flag_false_us of the startup
+       bench in the recommended order and flag_together_us with both EN
+       together. Enable timing in the datasheet (step 7,
+       ``unbuilt:view:datasheet``).
    * - R9
      - The case check would fall below its 80 % share. A single-pole model
        gives 3.9 µs of 1 % settling where the preamplifier pole makes it about
@@ -187,8 +190,10 @@ pending row that carries it.
        (for example both within 0.8 V to 2.5 V). cmp_offset runs with the
        reference common mode at both ends of that range, set independently of
        INN.
-     - Not built yet. Step 4, ``unbuilt:cell:defect_cmp``. Step 5,
-       ``unbuilt:bench:cmp_offset``. Step 7, ``unbuilt:view:datasheet``.
+     - Covered on the schematic (section 7): the port table of defect_cmp
+       and of its schematic sheet, and the cmp_offset bench with REFN at both
+       ends of the range. The datasheet is step 7,
+       ``unbuilt:view:datasheet``.
    * - S4
      - The powerdown bench reads a DC operating point, in which NBIAS falls to
        its leakage level, while in use NBIAS stays charged. EN low in
@@ -199,8 +204,9 @@ pending row that carries it.
      - EN low in defect_cmp cuts every branch, including the gain stage.
        powerdown.idd_na comes from a transient that enables both blocks,
        deasserts EN and reads the current early and late in power-down.
-     - Not built yet. Step 4, ``unbuilt:cell:defect_cmp``. Step 5,
-       ``unbuilt:bench:powerdown``.
+     - Covered on the schematic (section 7): the powerdown bench, a
+       transient read 50 µs and 5 ms after both EN fall, at 27 °C and
+       85 °C.
 
 Sections in the failing-case and rule columns are those of nevsize
 architecture.
@@ -745,3 +751,131 @@ temperature, and the held-off outputs leak under 0.1 nA after the boost).
 The reviewer did not check the limit-cycle amplitude, spurious latch sets
 during the NBIAS rise, the case-6 step, charge injection at the end of the
 boost, the PB kick or any Monte Carlo run.
+
+
+----------------------------------------------------------------------------
+7  defect_cmp
+----------------------------------------------------------------------------
+
+defect_cmp was built as a schematic sized by nevsize (defect_cmp, sections 2
+and 3). Its first version pulled A to VSS and B to VDD in power-down, so
+14 µA flowed from B through both input devices into A (9.9 µA to 18 µA in
+the supply and powerdown benches). In the built version EN low pulls A, B
+and T to VDD, and a blanking timer with a replica of the mirror diode holds B
+at VDD after EN until A has settled. The figures of the schematic are in
+defect_cmp, section 4. powerdown_current and supply_current are met on the
+schematic at every corner.
+
+7.1  Review of the built comparator
+-----------------------------------
+
+The comparator's document (defect_cmp, sections 1 to 3 as they stood) and
+its numeric netlist were given to one fresh reviewer together with the
+user's request and nothing else. The reviewer worked the cases below by hand
+and with decks of the kit's models, with NBIAS from a 10/4 diode at 20 nA and
+200 fF on OUT. The dispositions were run on the sized design with the
+reviewer's decks unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - failing case
+     - severity
+     - disposition
+   * - D1
+     - The pairs lose headroom at the top of the input range at 3.0 V. With
+       the 12/20 mirror and every input at 2.5 V, OUT stayed high over the
+       whole sweep at sf, −40 °C, and the trip error was −118 mV at ss,
+       85 °C and −144.5 mV with REFP at 2.5 V at sf, 85 °C.
+     - high
+     - Fixed. The mirror is 40/4, and ``nevsize size`` holds 150 mV of
+       VDS at the top of the range at every corner (162 mV predicted at
+       ss_cold, 166 mV in ngspice, tests/test_comparator.py). The four
+       failing cases read +2.1 mV, −2.1 mV, −8.3 mV and −11.5 mV (sf,
+       85 °C, 3.0 V, every input at 2.5 V). The cmp_offset bench prints
+       top_error_mv, −2.25 mV to −1.35 mV at the five corners.
+   * - D2
+     - At a 300 mV threshold both pairs are almost fully steered (tail
+       current times R about 125 mV), so the trip follows the tail ratio.
+       A 40-sample tt_mm run gave σ = 25.0 mV and 8 of 40 samples outside
+       ±30 mV. The document claimed linearity over ±350 mV.
+     - medium
+     - Open, and the claim is withdrawn. The stretch row cmp_threshold
+       reads the corners only (7.95 mV to 18.15 mV, met). A linear pair at
+       300 mV needs about five times the resistor length. Listed in
+       signoff/pending.
+   * - D3
+     - The offset misses the stretch row, 3σ of 23.7 mV over 40 samples,
+       with a systematic part of −3.3 mV to −5.1 mV.
+     - medium
+     - Open. The 40/4 mirror took the systematic part to −1.45 mV to
+       −0.85 mV, but σ rose to 9.66 mV (mean ± 3σ of −29.0 mV to 29.0 mV)
+       because the mirror works at a higher gm/ID. The stretch row stays
+       printed as missed.
+   * - D4
+     - Every edge of OUT draws a crowbar current in the inverter and the
+       driver, as X crosses the inverter threshold at a few nA. The 1 µs
+       supply average was 1.2 µA to 5.1 µA at the edges, and the 200 fF
+       load alone takes 0.66 pC.
+     - high
+     - Open. On the sized design the edges read 1.2 µA to 7.5 µA. A
+       1 µs average within the supply row at an edge of OUT would need an
+       edge of about 11 µs or more, because of the load charge alone. The
+       supply bench holds the static triples and the start-up, where OUT
+       does not switch. Listed in signoff/pending.
+   * - D5
+     - The EN edges draw supply peaks: 290 nA as a 1 µs average at
+       enable (ff, 85 °C, 3.6 V) and 0.66 µA to 1.71 µA at disable.
+     - medium
+     - Fixed at enable: the enable inverter is 0.42/20, and the comparator
+       adds 37 nA to 63 nA at its enable. The supply bench now raises EN of
+       defect_cmp in its start-up runs, and the cluster reads 249.0 nA at
+       most. At disable 0.3 pC is drawn (159 nA to 618 nA over 1 µs), at
+       the end of the frame.
+   * - D6
+     - The tails are L = 2 copies of an L = 4 diode and draw more than the
+       60 nA of the comparator at a crossing: 62.1 nA at sf, −40 °C, 3.0 V
+       (69.9 nA with the flag high).
+     - medium
+     - Open. The five corners read 40 nA to 60 nA predicted. The crossing
+       is left to the study of the crossings
+       (``unbuilt:study:crossings``).
+   * - D7
+     - The delay misses the stretch row because B slews about 0.8 V on
+       about 1 nA.
+     - low
+     - Open. The 40/4 mirror made it longer: 36.2 µs to 44.5 µs in the
+       cmp_delay bench. The stretch row stays printed as missed.
+   * - D8
+     - TB was released before A was within 1 mV in every case (ratio 0.72
+       to 0.92), and A settled in 46.6 µs to 101.1 µs.
+     - low
+     - The settling measured there ends after B is released, because B
+       then disturbs A through the mirror, so it comes after the release by
+       construction. No false flag was seen 5 mV or 20 mV below the trip at
+       six corners. The timer margin was raised from 1.3 to 2.2 of the
+       flat-input settling, which nevsize predicts within 10 % of ngspice at
+       tt (tests/test_comparator.py).
+   * - D9
+     - The EN edge kicks NBIAS through the Cgd of the tails, +59 mV with
+       the diode alone.
+     - low
+     - Open. With median3 on NBIAS the kick is 15 mV to 19 mV and moves
+       median3's OUT by 6 mV to 8 mV for a few µs. The claim that EN does
+       not kick NBIAS is withdrawn.
+   * - D10
+     - With NBIAS grounded while EN is high, X drifts through the inverter
+       threshold, OUT toggles and the supply reaches microamperes.
+     - low
+     - Open. The enable order of defect_cmp, section 3, forbids it, and
+       the document now says what happens.
+   * - D11
+     - The hysteresis is 0.86 mV, not below 0.1 mV as claimed.
+     - low
+     - The claim is corrected.
+
+The reviewer found no fault in power-down (at most 0.11 nA at 85 °C with
+NBIAS grounded), in the absence of a false flag at enable, or at the bottom
+of the input range at ss, −40 °C, 3.0 V (−3.3 mV at a zero threshold).

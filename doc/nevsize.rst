@@ -658,3 +658,131 @@ The fault gm_drops_n (tests/faults/gm_drops_n.patch) removes the slope factor
 from the predictor's transconductance. The sign-off runs test_gm_matches_table
 on a copy of the project with the patch applied, importing nevsize from the
 copy's src, and expects it to fail.
+
+
+----------------------------------------------------------------------------
+7  Comparator
+----------------------------------------------------------------------------
+
+``nevsize size`` sizes defect_cmp from the same specification after median3
+and writes design/params/defect_cmp.spice (--comparator-output). The
+comparator's circuit is described in defect_cmp (section 2). Its bias is
+median3's NBIAS diode (w_nbias by l_tail at ibias_na), so the model solves
+NBIAS first and takes every tail and load as a copy of it from the n-table at
+its own VDS.
+
+7.1  Targets
+------------
+
+The comparator adds the optional keys below to the specification of section
+4.1. Only comparator_na is binding. The other three are stretch targets, which
+are reported and do not change the exit status.
+
+=====================================  =========  ============================
+key                                    default    meaning
+=====================================  =========  ============================
+limits.comparator_na                   60         supply of the comparator,
+                                                  every corner
+limits.cmp_delay_us                    20         worst edge at the overdrive
+limits.cmp_offset_mv                   15         3σ offset at tt
+limits.cmp_threshold_mv                30         trip error at the largest
+                                                  threshold
+spec.threshold_mv                      300        largest threshold
+spec.overdrive_mv                      10         overdrive of the delay
+=====================================  =========  ============================
+
+7.2  Resistor data
+------------------
+
+The degeneration resistors are sky130_fd_pr__res_xhigh_po_0p35.
+``nevsize resistor`` simulates the kit model at two lengths for each
+temperature of the tables and each passive corner (typical, high and low
+from the kit's tt, hh and ll sections) and writes the body resistance per µm
+and the fixed end part into tables/res_xhigh_po_0p35.toml. A fixed-seed Monte
+Carlo of the tt_mm section gives the mismatch coefficient A_R of σ(ΔR/R). The
+kit writes the body as an expression of its own voltage, so ngspice applies
+no temperature coefficient to it, and the body reads the same at every
+temperature of the file, as it does in every bench.
+
+7.3  Model
+----------
+
+Each pair is solved numerically. The two resistor halves carry the side
+currents to the tail node, and the input devices come from the n-table with
+VSB equal to their source less the tail node, since their body is the tail
+node. The currents into A and B, the mirror's copy of A onto B at B's level
+and the trip level of the gain device (where it carries the gain load with X
+at the inverter's threshold) give the trip point as the INP at which B sits at
+that level. The figures are the following.
+
+- supply_na is both tails and the gain load, with the input pairs at the top
+  of the input range. The reference branch is median3's and is not counted.
+- delay_us is the worse edge of the delay bench's stimulus (INN 1.65 V,
+  REFN = REFP = 1.2 V). On the rising edge B slews from near VDD, where the
+  mirror output is in triode, to its trip level, driven at each level by the
+  current into B less the mirror's copy, into the drain, junction and gate
+  capacitances of B from the fits. X then leaves its rail as the gain device's
+  current grows with B's drop, and the inverter and driver follow. The falling
+  edge starts from the level at which B settles above the trip.
+- offset_sigma_mv at tt is the root sum of the four input devices (pair_offset
+  of the Pelgrom fits), the load mirror (its gm/ID times its pair offset, times
+  the current into A over the input transconductance), the resistors and,
+  with a threshold, the tails.
+- The trip point is searched in 5 mV steps away from the ideal trip to the
+  nearest crossing, because with a device near triode the model's excess
+  current can turn back and cross zero again further out.
+- threshold_error_mv is the worst trip error at the largest threshold with
+  INN at 0.9 V and 2.4 V and REFN at 0.8 V and 2.2 V, from the same solution
+  with every device at its own VDS, so the lost headroom under the mirror at
+  a low supply enters.
+
+- settle_a_us is the first stage's settling after EN, A falling from VDD
+  to within 1 mV of its level. The A half of both pairs discharges the gates
+  of both mirror devices (table cgg along the diode's VSG, with overlaps and
+  the drains on A) while the diode takes over the current, so the time is the
+  integral of C(v)/(I_A − I_PA(v)) over the diode's VSG.
+- blank_us is the blanking time, T falling from VDD at the timer sink's
+  current through the gate charge of the replica XRP until XRP has lifted TB
+  to 0.5 V below VDD. blank_ratio is blank_us over settle_a_us.
+- top_headroom_mv is the least VDS of the A-side input devices with every
+  input at the top of the input range, the mirror diode's VSG below VDD on
+  the drain and the input VGS below the gate on the source.
+
+The NBIAS gate area and capacitance that the comparator adds to median3's
+bias line are reported too. The model holds no hysteresis and no supply drawn
+while the flag switches. The charge of the pairs' own drains and tail nodes
+at enable is left out of settle_a_us, which reads 25 % low with a 2/20
+mirror and within 8 % with the design's 12/20 mirror in tests/test_comparator.py.
+
+7.4  Search
+-----------
+
+The tail is the widest that keeps comparator_na at every corner. The search
+then ranks 36 candidates at tt (resistor length 800 µm, 1400 µm or 2000 µm,
+input devices 20/1 or 40/2, mirror 2/20, 6/20, 12/10, 12/20, 20/4 or 40/4) by their
+shortfall on the delay and offset targets, with the total resistor length as
+the tie-break. The best two get the gain width (2 µm, 4 µm or 8 µm, L = 1 µm)
+that delays least, and predictions at every corner, and the one with the
+smallest binding and then stretch shortfall is written. Before those
+predictions each of the two takes the shortest timer sink (W = 1 µm, L of
+2 µm, 3 µm, 4 µm, 6 µm, 8 µm, 12 µm, 16 µm or 20 µm) whose blank_us is at
+least 2.2 times settle_a_us at every corner. Candidates whose input devices
+keep less than 150 mV of VDS with every input at the top of the input range
+at some corner (top_headroom_mv) are ranked after all others. The supply,
+the blanking and the headroom are the binding conditions of the comparator.
+The trip error at the largest threshold is reported and left out of the
+choice, because its case puts INP above the input range, where the pair
+model is not reliable near triode (154 mV against 16 mV from ngspice at
+ss_cold for the default design). ``nevsize predict
+--block defect_cmp`` prints the figures of a parameter file at a corner.
+
+7.5  Check
+----------
+
+The prediction check of section 6 also sizes the comparator of each case,
+builds its netlist from build/xschem/defect_cmp.spice and simulates it at the
+case's corner with NBIAS from a diode like median3's at the case's bias. It
+compares two more quantities, each gated on its own at 80 % of cases within
+25 %: cmp_delay_us, the worse edge of the delay stimulus, and cmp_sigma_mv,
+the standard deviation of the trip point (mean of a DC sweep up and down with
+REFP = REFN) over 40 mismatch samples of the case's process.

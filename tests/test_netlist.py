@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nevsize import netlist, params
+from nevsize import kit, netlist, params
 
 CASES = Path(__file__).parent / "cases"
 RAW = (CASES / "netlist" / "cell_raw.spice").read_text()
@@ -101,3 +101,41 @@ def test_build_reports_missing_inputs(tmp_path):
     raw.write_text(RAW)
     with pytest.raises(params.ParamError, match="not found"):
         netlist.build(raw, tmp_path / "absent.spice", tmp_path / "out.spice")
+
+
+# ---- kit resistor -----------------------------------------------------------
+
+RESISTOR = "XR1 S1 T1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=l_cres mult=1 m=1\n"
+LIMITS   = kit.device("sky130_fd_pr__res_xhigh_po_0p35")
+
+
+def with_resistor(line: str = RESISTOR) -> str:
+    return RAW.replace(".ends", line + ".ends")
+
+
+def test_resistor_takes_its_length():
+    text = netlist.numeric(with_resistor(), SIZES | {"l_cres": 1400.0}, "cell_raw")
+    assert instance_values(text, "XR1") == {"L": "1400", "mult": "1", "m": "1"}
+
+
+@pytest.mark.parametrize("length", [LIMITS.l_min, LIMITS.l_max])
+def test_resistor_length_on_each_limit_passes(length):
+    netlist.numeric(with_resistor(), SIZES | {"l_cres": length}, "cell_raw")
+
+
+@pytest.mark.parametrize("length", [LIMITS.l_min - 0.01, LIMITS.l_max + 0.5])
+def test_resistor_length_just_past_each_limit_fails(length):
+    with pytest.raises(netlist.NetlistError, match=f"XR1 L={params.format_number(length)} um is outside"):
+        netlist.numeric(with_resistor(), SIZES | {"l_cres": length}, "cell_raw")
+
+
+def test_resistor_without_length_fails():
+    with pytest.raises(netlist.NetlistError, match="XR1 has no L"):
+        netlist.numeric(with_resistor(RESISTOR.replace("L=l_cres ", "")), SIZES, "cell_raw")
+
+
+@pytest.mark.parametrize("width", ["0.35", "w_in"])
+def test_resistor_with_a_width_fails(width):
+    with pytest.raises(netlist.NetlistError, match="XR1 gives W"):
+        text = with_resistor(RESISTOR.replace("mult=1", f"W={width} mult=1"))
+        netlist.numeric(text, SIZES | {"l_cres": 100.0}, "cell_raw")

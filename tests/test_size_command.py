@@ -79,3 +79,20 @@ def test_params_command_rebuilds_the_committed_tcl(monkeypatch, tmp_path):
     output = tmp_path / "median3.tcl"
     assert cli.main(["params", "design/params/median3.spice", "-o", str(output)]) == 0
     assert output.read_text() == (ROOT / "design" / "params" / "median3.tcl").read_text()
+
+
+
+def test_comparator_file_goes_beside_the_median3_file(tmp_path, monkeypatch):
+    written = {}
+
+    def write(result, output, report, command, sized, comparator_output):
+        written["comparator"] = Path(comparator_output)
+        return []
+
+    nothing = sizer.Result({}, [], {}, None, 0)
+    monkeypatch.setattr(sizer, "size", lambda *arguments, **options: nothing)
+    monkeypatch.setattr(sizer, "size_comparator", lambda *arguments, **options: nothing)
+    monkeypatch.setattr(sizer, "write", write)
+    output = tmp_path / "params" / "median3.spice"
+    assert cli.main(["size", str(DEFAULT), "-o", str(output), "--report", str(tmp_path / "report.md")]) == 0
+    assert written["comparator"] == tmp_path / "params" / "defect_cmp.spice"

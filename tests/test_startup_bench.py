@@ -16,8 +16,9 @@ NETLIST = ROOT / "build" / "netlist" / "median3.spice"
 MEDIAN  = "max(min(v(IN1), v(IN2)), min(max(v(IN1), v(IN2)), v(IN3)))"
 SUFFIX  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct")
+PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct", "flag_")
 WORST   = ("settle_us", "supply_max_na", "charge_100us_pc")
+FLAGS   = ("flag_false_us", "flag_together_us")
 SHORT   = ("c3", "c4u", "c4d", "c5u", "c5d")
 EVERY   = ("c1", "c2", *SHORT)
 
@@ -91,13 +92,32 @@ def stand_in(up: float = 50.0, down: float = 50.0, offset: str = "0", drawn: str
                       ".ends"]) + "\n"
 
 
-def bench(dut: str, appended: str = "", text: str | None = None) -> str:
+ENABLED = "(1 + tanh((v(EN) - 1.65) / 0.05)) / 2"
+TRIP    = f"{ENABLED} * (1 + tanh((v(INP) - v(INN) - v(REFP) + v(REFN)) / 1m)) / 2"
+
+
+def comparator(drawn: str = "0", trip: str = TRIP) -> str:
+    """A behavioural defect_cmp: OUT is at VDD while EN is high and INP - INN
+    exceeds REFP - REFN, and it draws a current from VDD.
+
+    OUT moves over 1 mV of input and 50 mV of EN, because a hard switch
+    stops the transient where OUT of median3 crosses the threshold.
+    """
+    return "\n".join([".subckt defect_cmp INP INN REFP REFN OUT EN NBIAS VDD VSS",
+                      f"BOUT    OUT VSS V = v(VDD) * {trip}",
+                      f"BDRAW   VDD VSS I = {drawn}",
+                      ".ends"]) + "\n"
+
+
+def bench(dut: str, appended: str = "", text: str | None = None, compare: str | None = None) -> str:
     """The committed deck with a DUT in place of its own cells and sizes.
 
-    The stand-in holds no transistor, so the kit's models are left out to
-    keep each run short.
+    The stand-ins hold no transistor, so the kit's models are left out to
+    keep each run short. An empty DUT leaves out both cells.
     """
     title, body = benchdeck.split(DECK.read_text() if text is None else text, DECK.name)
+    if dut:
+        dut += comparator() if compare is None else compare
     return f"{title}\n.temp 27\n{dut}{body}\n{appended}.end\n"
 
 
@@ -120,7 +140,7 @@ def figures(log: str, where: str) -> dict:
 def startup(deck: str, folder: Path, cases: tuple = SHORT) -> dict:
     log = spice.run(deck, folder, name="startup", timeout=120)
     found = figures(log, str(folder / "startup.log"))
-    wanted = (*WORST, *(f"settle_{case}_us" for case in cases))
+    wanted = (*WORST, *FLAGS, *(f"settle_{case}_us" for case in cases))
     missing = [name for name in wanted if name not in found]
     if missing:
         raise spice.SpiceError(f"no {', '.join(missing)} in {folder / 'startup.log'}")
@@ -167,7 +187,7 @@ def relisted(text: str, cases: str) -> str:
 
 def unknown_case(text: str) -> str:
     """Deliberate test bug: the short list names a case that the table does not hold."""
-    return relisted(text, "c3 c7")
+    return relisted(text, "c3 c9")
 
 
 def no_startup_case(text: str) -> str:
@@ -287,6 +307,42 @@ def test_settled_output_reads_no_overshoot(tmp_path):
     assert startup(bench(stand_in()), tmp_path)["boost_overshoot_pct"] == pytest.approx(0.0, abs=0.05)
 
 
+# ---- false flag --------------------------------------------------------------
+
+def flag_time(up: float, lag_us: float) -> float:
+    """us for which OUT of the stand-in defect_cmp is high in c7 and c8.
+
+    OUT of median3 rises from 0.9 V at up (mV/us) and leaves the 100 mV
+    threshold below IN2 (2.4 V) at 2.3 V. defect_cmp reads from lag_us after
+    the EN edge of median3.
+    """
+    below = (2.3 - 0.9) * 1e3 / up
+    return max(0.0, below - lag_us)
+
+
+@pytest.mark.parametrize("up", [10.0, 50.0])
+def test_flag_reads_the_time_above_the_threshold(up, tmp_path):
+    # At 10 mV/us OUT is still 0.4 V low when defect_cmp starts in c7, and at
+    # 50 mV/us it is settled by then, so the ordered flag reads 40 us or none
+    found = startup(bench(stand_in(up=up)), tmp_path)
+    assert found["flag_false_us"] == pytest.approx(flag_time(up, deck_parameter("order_us")), abs=0.15)
+    assert found["flag_together_us"] == pytest.approx(flag_time(up, 0.0), abs=0.15)
+
+
+def test_flag_starts_with_its_own_enable(tmp_path):
+    # a stand-in whose OUT follows EN of defect_cmp alone reads the rest of the window
+    window, order = deck_parameter("window_us"), deck_parameter("order_us")
+    found = startup(bench(stand_in(), compare=comparator(trip=ENABLED)), tmp_path)
+    assert found["flag_false_us"] == pytest.approx(window - order, abs=0.15)
+    assert found["flag_together_us"] == pytest.approx(window, abs=0.15)
+
+
+def test_comparator_is_off_in_the_startup_cases(tmp_path):
+    # 1 uA drawn while EN of defect_cmp is high would show in every supply figure
+    found = startup(bench(stand_in(), compare=comparator("v(EN) > 1.65 ? 1u : 0")), tmp_path)
+    assert found["supply_max_na"] == pytest.approx(IREF_NA, rel=2e-3)
+
+
 # ---- runs that must fail ----------------------------------------------------
 
 def test_missing_dut_fails(tmp_path):
@@ -303,7 +359,7 @@ def test_unknown_case_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         startup(bench(stand_in(), text=unknown_case(DECK.read_text())), tmp_path)
     log = (tmp_path / "startup.log").read_text()
-    assert "startup: unknown case c7" in log and "settle_us" not in log
+    assert "startup: unknown case c9" in log and "settle_us" not in log
 
 
 def test_list_without_a_startup_case_fails(tmp_path):

@@ -50,3 +50,18 @@ def test_wrong_kit_name_fails(capsys):
 def test_kit_under_a_wrong_root_fails(tmp_path):
     with pytest.raises(kit.KitError, match="not found under PDK_ROOT"):
         kit.kit("sky130A", str(tmp_path))
+
+
+@pytest.mark.parametrize("cell, parameters", [
+    ("median_cell", "design/params/median3.spice"),
+    ("median3",     "design/params/median3.spice"),
+    ("defect_cmp",  "design/params/defect_cmp.spice"),
+])
+def test_each_cell_netlist_takes_its_parameter_file(cell, parameters):
+    target = f"build/netlist/{cell}.spice"
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "-n", "-B", target],
+                            env=dict(os.environ), capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "nevsize netlist" in line]
+    assert commands == [f".venv/bin/nevsize netlist build/xschem/{cell}.spice -p {parameters} "
+                        "-o build/netlist"]

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import tomli_w
 
-from . import corners, kit, netlist, predict, sizer, spice
+from . import comparator, corners, kit, netlist, predict, resistor, sizer, spice
 from .revision import revision
 
 
@@ -23,17 +23,21 @@ class CheckError(Exception):
 
 # ---- settings ---------------------------------------------------------------
 
-QUANTITIES = ("gm_in", "gm_steer", "settle_us", "startup_us", "tracking_mv", "sigma_mv")
+QUANTITIES = ("gm_in", "gm_steer", "settle_us", "startup_us", "tracking_mv", "sigma_mv", "cmp_delay_us",
+              "cmp_sigma_mv")
 UNITS      = {"gm_in": "nS", "gm_steer": "nS", "settle_us": "us", "startup_us": "us", "tracking_mv": "mV",
-              "sigma_mv": "mV"}
+              "sigma_mv": "mV", "cmp_delay_us": "us", "cmp_sigma_mv": "mV"}
 SCALES     = {"gm_in": 1e9, "gm_steer": 1e9, "settle_us": 1.0, "startup_us": 1.0, "tracking_mv": 1.0,
-              "sigma_mv": 1.0}
+              "sigma_mv": 1.0, "cmp_delay_us": 1.0, "cmp_sigma_mv": 1.0}
 PREDICTED  = {"tracking_mv": "tracking_error_mv"}
+COMPARATOR = ("cmp_delay_us", "cmp_sigma_mv")
+CMP_PREDICTED = {"cmp_delay_us": "delay_us", "cmp_sigma_mv": "offset_sigma_mv"}
 
 TOLERANCE = 0.25
 SHARE     = 0.80
 
 RAW       = "build/xschem/median3.spice"
+CMP_RAW   = "build/xschem/defect_cmp.spice"
 CASES     = "tests/cases"
 TRACK     = "benches/track.spice"
 STARTUP   = "benches/startup.spice"
@@ -65,6 +69,17 @@ NEVER_SETTLED   = "OUT is outside the band at the end of the window"
 MC_SAMPLES = 40
 MC_SEED    = 1
 
+# defect_cmp: delay bench levels, the step about the trip point and the sweeps
+CMP_INN        = 1.65
+CMP_REF        = 1.2
+CMP_BELOW      = 0.1
+CMP_STEP_AT    = 10e-6
+CMP_WINDOW     = 60e-6
+CMP_SPAN       = 0.15
+CMP_FINE       = 0.5e-3
+CMP_COARSE     = 2e-3
+CMP_MC_SPAN    = 0.045
+
 
 # ---- cases ------------------------------------------------------------------
 
@@ -83,6 +98,7 @@ class Case:
     spec: object = None
     values: dict = field(default_factory=dict)
     predicted: dict = field(default_factory=dict)
+    comparator: dict = field(default_factory=dict)
 
 
 def read_case(path, limits=corners.LIMITS) -> Case:
@@ -169,20 +185,30 @@ def size_spec(text: str, source: str, limits=corners.LIMITS) -> tuple:
     try:
         spec = sizer.parse_spec(text, source)
         result = sizer.size(spec, limits=limits)
-        return spec, {name.lower(): float(value) for name, value in result.values.items()}, ""
+        values = {name.lower(): float(value) for name, value in result.values.items()}
     except Exception as error:
-        return None, None, f"{type(error).__name__}: {error}"
+        return None, None, None, f"{type(error).__name__}: {error}"
+    try:
+        sized = sizer.size_comparator(spec, values, limits=limits)
+        return spec, values, {name: float(value) for name, value in sized.values.items()}, ""
+    except Exception as error:
+        return spec, values, None, f"{type(error).__name__}: {error}"
 
 
 def predict_case(case: Case) -> tuple:
     """Predicted quantities of a sized case in display units, or the reason there are none."""
     try:
         figures = predict.predict(case.values, case.spec, case.corner, tracking=True)
-        names = {quantity: PREDICTED.get(quantity, quantity) for quantity in QUANTITIES}
+        names = {quantity: PREDICTED.get(quantity, quantity) for quantity in QUANTITIES if quantity not in COMPARATOR}
         missing = [name for name in names.values() if name not in figures]
         if missing:
             return None, f"the predictor gives no {missing[0]}"
         predicted = {quantity: float(figures[name]) * SCALES[quantity] for quantity, name in names.items()}
+        if case.comparator:
+            figures_cmp = comparator.predict_comparator(
+                case.comparator, case.spec, case.corner, predict.data(), case.values["w_nbias"],
+                case.values["l_tail"], resistor.read())
+            predicted.update({quantity: float(figures_cmp[name]) for quantity, name in CMP_PREDICTED.items()})
         predicted.update({name: float(value) for name, value in figures.items()
                           if PREDICTED_CASE.fullmatch(name)})
         return predicted, ""
@@ -209,12 +235,14 @@ def size_cases(paths: list[Path], workers: int, limits=corners.LIMITS) -> tuple[
         designs = dict(zip(texts, pool.map(size_spec, texts, sources, [limits] * len(texts))))
         sized = []
         for case, text in cases:
-            spec, values, failure = designs[text]
-            if failure:
+            spec, values, compared, failure = designs[text]
+            if failure and values is None:
                 rows += [Row(case.name, quantity, failure=failure) for quantity in QUANTITIES]
-            else:
-                case.spec, case.values = spec, values
-                sized.append(case)
+                continue
+            if failure:
+                rows += [Row(case.name, quantity, failure=failure) for quantity in COMPARATOR]
+            case.spec, case.values, case.comparator = spec, values, compared or {}
+            sized.append(case)
         predictions = list(pool.map(predict_case, sized))
 
     ready = []
@@ -310,9 +338,12 @@ def bench_deck(case: Case, library: str, bench: str, title: str, parameters: dic
         if count != 1:
             raise CheckError(f"the bench deck sets .param {name} {count} times; once is needed")
     corner = case.corner
+    cells = [".include median3.spice"]
+    if re.search(r"^x\S*\s.*\sdefect_cmp\s*$", text, re.M | re.I):
+        cells.append(".include defect_cmp.spice")
     return "\n".join([f"* nevsize check {case.name}  {title}",
                       spice.header(corner.process, corner.temp, library, corner.res, corner.cap).rstrip(),
-                      ".include median3.spice", text]) + "\n"
+                      *cells, text]) + "\n"
 
 
 def parameter_line(name: str) -> str:
@@ -483,7 +514,8 @@ def run_startup(case: Case, folder: Path, library: str, bench=STARTUP) -> dict:
         raise CheckError(f"start-up bench not found: {bench}")
     text = bench.read_text()
     window_us = startup_window(bench_parameter(text, "window_us"), case.predicted.get("startup_us"))
-    deck = bench_deck(case, library, text, "start-up bench", {"window_us": f"{window_us:.6g}"})
+    # the flag cases of defect_cmp are not compared, so they are left out
+    deck = bench_deck(case, library, text, "start-up bench", {"window_us": f"{window_us:.6g}", "flags": "0"})
     worst, cases = startup_figures(run(deck, folder, "startup"), window_us)
     return {"startup_us": worst, STARTUP_CASES: cases}
 
@@ -526,6 +558,141 @@ RUNS = (("mismatch", run_mismatch, ("sigma_mv",)),
         ("step", run_step, ("gm_in", "gm_steer", "settle_us")),
         ("startup", run_startup, ("startup_us",)),
         ("track", run_track, ("tracking_mv",)))
+
+
+# ---- defect_cmp -------------------------------------------------------------
+
+def cmp_preamble(case: Case, library: str, title: str, process: str | None = None) -> list[str]:
+    """Models, the comparator netlist, supply and enable of a defect_cmp deck."""
+    corner = case.corner
+    header = (spice.header(process, corner.temp, library) if process
+              else spice.header(corner.process, corner.temp, library, corner.res, corner.cap))
+    return [f"* nevsize check {case.name}  defect_cmp {title}", header.rstrip(), ".include defect_cmp.spice", "",
+            f"vsup  VDD  0 {case.vdd:g}", f"ven   EN   0 {case.vdd:g}"]
+
+
+def bias_lines(case: Case, suffix: str = "") -> list[str]:
+    """NBIAS from a diode of median3's bias size at the case's bias current."""
+    width, length = case.values["w_nbias"], case.values["l_tail"]
+    return [f"xnb{suffix} NBIAS{suffix} NBIAS{suffix} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={width:g} L={length:g}",
+            f"iref{suffix} VDD NBIAS{suffix} {case.bias:.6g}"]
+
+
+def cmp_sweep_deck(case: Case, library: str) -> str:
+    low, high = CMP_INN - CMP_SPAN, CMP_INN + CMP_SPAN
+    return "\n".join([
+        *cmp_preamble(case, library, "trip sweep"), *bias_lines(case),
+        f"vinp  INP  0 {CMP_INN:g}", f"vinn  INN  0 {CMP_INN:g}", f"vrefp REFP 0 {CMP_REF:g}",
+        f"vrefn REFN 0 {CMP_REF:g}",
+        "xdut INP INN REFP REFN OUT EN NBIAS VDD 0 defect_cmp", f"cload OUT 0 {case.load:.6g}", "",
+        ".control", f"dc vinp {low:g} {high:g} {CMP_FINE:g}", "wrdata sweep.txt v(out)", ".endc", ".end"]) + "\n"
+
+
+def cmp_delay_deck(case: Case, library: str, trip: float, rise_window: float, fall_window: float) -> str:
+    below, above = trip - CMP_BELOW, trip + case.spec.overdrive_mv * 1e-3
+    back = CMP_STEP_AT + rise_window
+    stop = back + fall_window
+    tmax = stop / POINTS
+    return "\n".join([
+        *cmp_preamble(case, library, "delay"), *bias_lines(case),
+        f"vinp  INP  0 PWL(0 {below:.6g} {CMP_STEP_AT:.6g} {below:.6g} {CMP_STEP_AT + EDGE:.6g} {above:.6g} "
+        f"{back:.6g} {above:.6g} {back + EDGE:.6g} {below:.6g})",
+        f"vinn  INN  0 {CMP_INN:g}", f"vrefp REFP 0 {CMP_REF:g}", f"vrefn REFN 0 {CMP_REF:g}",
+        "xdut INP INN REFP REFN OUT EN NBIAS VDD 0 defect_cmp", f"cload OUT 0 {case.load:.6g}", "",
+        ".control", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata delay.txt v(out)", ".endc", ".end"]) + "\n"
+
+
+def crossing(scale, values, level: float, rising: bool, after: float = -math.inf) -> float:
+    """Scale value at the first crossing of a level in one sense after a point, interpolated."""
+    scale, values = np.asarray(scale, dtype=float), np.asarray(values, dtype=float)
+    above = values > level
+    steps = np.flatnonzero((above[1:] if rising else ~above[1:]) & (~above[:-1] if rising else above[:-1]))
+    steps = steps[scale[steps + 1] > after]
+    if not steps.size:
+        raise CheckError(f"OUT never {'rises' if rising else 'falls'} through {level:.4g} V"
+                         + (f" after {after:.4g}" if math.isfinite(after) else ""))
+    k = int(steps[0])
+    fraction = (level - values[k]) / (values[k + 1] - values[k])
+    return float(scale[k] + fraction * (scale[k + 1] - scale[k]))
+
+
+def edge_delays(data: np.ndarray, vdd: float, back: float) -> tuple[float, float]:
+    """Rising delay after the step and falling delay after the return, from OUT."""
+    time, out = data[:, 0], data[:, 1]
+    if out[time < CMP_STEP_AT].max() > vdd / 2:
+        raise CheckError("OUT is high before the step, so the low level is above the trip point")
+    rise = crossing(time, out, vdd / 2, True, CMP_STEP_AT) - CMP_STEP_AT
+    if rise > back - CMP_STEP_AT:
+        raise CheckError("OUT rises only after INP has returned")
+    fall = crossing(time, out, vdd / 2, False, back) - back
+    return rise, fall
+
+
+def run_cmp_delay(case: Case, folder: Path, library: str) -> dict:
+    run(cmp_sweep_deck(case, library), folder, "sweep")
+    sweep = waveform(folder / "sweep.txt")
+    trip = crossing(sweep[:, 0], sweep[:, 1], case.vdd / 2, True)
+    # B keeps creeping down for hundreds of us while INP is held above the
+    # trip, which slows the falling edge, so the hold is three times the
+    # predicted delay and never the longer window of the median3 runs.
+    predicted = case.predicted.get("cmp_delay_us")
+    rise_window = fall_window = max(CMP_WINDOW, 3 * predicted * 1e-6) if predicted and predicted > 0 else CMP_WINDOW
+    run(cmp_delay_deck(case, library, trip, rise_window, fall_window), folder, "delay")
+    rise, fall = edge_delays(waveform(folder / "delay.txt"), case.vdd, CMP_STEP_AT + rise_window)
+    return {"cmp_delay_us": 1e6 * max(rise, fall), "cmp_rise_us": 1e6 * rise, "cmp_fall_us": 1e6 * fall,
+            "cmp_trip_v": trip}
+
+
+def cmp_mismatch_circuit(case: Case, library: str, samples: int) -> str:
+    """One comparator per sample, each with its own bias diode, all on shared inputs."""
+    lines = cmp_preamble(case, library, f"{samples} mismatch samples", f"{case.corner.process}_mm")
+    lines += [f"vinp  INP  0 {CMP_INN:g}", f"vinn  INN  0 {CMP_INN:g}", f"vrefp REFP 0 {CMP_REF:g}",
+              f"vrefn REFN 0 {CMP_REF:g}"]
+    for k in range(samples):
+        lines += bias_lines(case, str(k))
+        lines.append(f"xdut{k} INP INN REFP REFN OUT{k} EN NBIAS{k} VDD 0 defect_cmp")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def cmp_mismatch_deck(case: Case, samples: int) -> str:
+    """Seeded as the median3 samples are, then swept up and down through the trip point."""
+    outputs = " ".join(f"v(out{k})" for k in range(samples))
+    low, high = CMP_INN - CMP_MC_SPAN, CMP_INN + CMP_MC_SPAN
+    return (f"* nevsize check {case.name}  defect_cmp mismatch, seed {case.seed}\n"
+            ".control\n"
+            f"setseed {case.seed}\n"
+            "source circuit.cir\n"
+            f"dc vinp {low:g} {high:g} {CMP_COARSE:g}\n"
+            f"wrdata up.txt {outputs}\n"
+            f"dc vinp {high:g} {low:g} {-CMP_COARSE:g}\n"
+            f"wrdata down.txt {outputs}\n"
+            ".endc\n"
+            ".end\n")
+
+
+def sample_trips(up: np.ndarray, down: np.ndarray, vdd: float) -> np.ndarray:
+    """Trip point of each sample, the mean of the crossings of OUT up and down, in V."""
+    if up.shape != down.shape:
+        raise CheckError("the up and down sweeps hold different samples")
+    trips = []
+    for k in range(1, up.shape[1]):
+        rising = crossing(up[:, 0], up[:, k], vdd / 2, True)
+        falling = crossing(down[:, 0], down[:, k], vdd / 2, False)
+        trips.append((rising + falling) / 2)
+    return np.array(trips)
+
+
+def run_cmp_mismatch(case: Case, folder: Path, library: str, samples: int = MC_SAMPLES) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "circuit.cir").write_text(cmp_mismatch_circuit(case, library, samples))
+    run(cmp_mismatch_deck(case, samples), folder, "mismatch")
+    up, down = waveform(folder / "up.txt", samples), waveform(folder / "down.txt", samples)
+    return {"cmp_sigma_mv": sigma(sample_trips(up, down, case.vdd), CMP_INN)}
+
+
+CMP_RUNS = (("cmp_mismatch", run_cmp_mismatch, ("cmp_sigma_mv",)),
+            ("cmp_delay", run_cmp_delay, ("cmp_delay_us",)))
 
 
 # ---- comparison -------------------------------------------------------------
@@ -594,6 +761,8 @@ def passes(rows: list[Row], limit: float = SHARE) -> bool:
 def compare(case: Case, simulated: dict, failures: dict) -> list[Row]:
     rows = []
     for quantity in QUANTITIES:
+        if quantity in COMPARATOR and not case.comparator:
+            continue
         row = Row(case.name, quantity, case.predicted.get(quantity))
         if quantity in failures:
             row.failure = failures[quantity]
@@ -727,12 +896,14 @@ def startup_table(rows: list[Row]) -> list[str]:
 
 # ---- nevsize check ----------------------------------------------------------
 
-def simulate(cases: list[Case], raw, work, workers: int, library: str) -> list[Row]:
+def simulate(cases: list[Case], raw, work, workers: int, library: str, comparator_raw=CMP_RAW) -> list[Row]:
     """Every run of every case, longest first, one ngspice thread per run."""
     raw = Path(raw)
     if not raw.is_file():
         raise CheckError(f"netlist not found: {raw} (written by 'make netlists')")
     text = raw.read_text()
+    comparator_raw = Path(comparator_raw)
+    comparator_text = comparator_raw.read_text() if comparator_raw.is_file() else None
 
     simulated = {case.name: {} for case in cases}
     failures = {case.name: {} for case in cases}
@@ -749,7 +920,25 @@ def simulate(cases: list[Case], raw, work, workers: int, library: str) -> list[R
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / "median3.spice").write_text(netlist_text)
             jobs.append((case, name, function, quantities, folder / name))
-    jobs.sort(key=lambda job: [run[0] for run in RUNS].index(job[1]))
+        if not case.comparator:
+            continue
+        if comparator_text is None:
+            for quantity in COMPARATOR:
+                failures[case.name][quantity] = f"netlist not found: {comparator_raw}"
+            continue
+        try:
+            comparator_netlist = netlist.numeric(comparator_text, case.comparator, str(comparator_raw))
+        except netlist.NetlistError as error:
+            for quantity in COMPARATOR:
+                failures[case.name][quantity] = str(error)
+            continue
+        for name, function, quantities in CMP_RUNS:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / "defect_cmp.spice").write_text(comparator_netlist)
+            jobs.append((case, name, function, quantities, folder / name))
+        (folder / "startup" / "defect_cmp.spice").write_text(comparator_netlist)
+    order = [run[0] for run in RUNS + CMP_RUNS]
+    jobs.sort(key=lambda job: order.index(job[1]))
 
     def one(job):
         case, name, function, quantities, folder = job
@@ -774,7 +963,7 @@ def simulate(cases: list[Case], raw, work, workers: int, library: str) -> list[R
 
 
 def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None, report=None,
-              limits=corners.LIMITS) -> bool:
+              limits=corners.LIMITS, comparator_raw=CMP_RAW) -> bool:
     out = out or sys.stdout
     if workers < 1:
         raise CheckError("at least one worker is needed")
@@ -794,7 +983,7 @@ def run_check(arguments=(), workers: int = 2, raw=RAW, work=None, out=None, repo
     # A folder made here and left empty is removed, also when a run raises.
     try:
         cases, rows = size_cases(paths, workers, limits)
-        rows += simulate(cases, raw, work, workers, library) if cases else []
+        rows += simulate(cases, raw, work, workers, library, comparator_raw) if cases else []
     finally:
         if created and work.is_dir() and not any(work.iterdir()):
             work.rmdir()

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, corners, fit, kit, netlist, params, predict, sizer, spice, tables
+from . import check, comparator, corners, fit, kit, netlist, params, predict, resistor, sizer, spice, tables
 
 # exit status of 'nevsize size' when a binding limit is missed
 NOT_MET = 3
@@ -55,6 +55,13 @@ def command_fit(arguments) -> None:
     print(f"nevsize: wrote {arguments.output}")
 
 
+def command_resistor(arguments) -> None:
+    content = resistor.run(arguments.output, arguments.kit, arguments.work, arguments.workers)
+    print(f"nevsize: {resistor.MODEL}  {content['typical']['body_ohm_um'][1]:.5g} ohm/um at 27 degC   "
+          f"A_R {content['mismatch']['a_r_pct_um']:.4g} % um")
+    print(f"nevsize: wrote {arguments.output}")
+
+
 def command_plot(arguments) -> None:
     for path in fit.plot(arguments.tables, arguments.fit, arguments.output):
         print(f"nevsize: wrote {path}")
@@ -62,7 +69,8 @@ def command_plot(arguments) -> None:
 
 def command_check(arguments) -> int:
     passed = check.run_check(arguments.cases, workers=arguments.workers, raw=arguments.raw, work=arguments.work,
-                             report=arguments.report, limits=arguments.limits)
+                             report=arguments.report, limits=arguments.limits,
+                             comparator_raw=arguments.comparator_raw)
     return 0 if passed else 1
 
 
@@ -70,28 +78,41 @@ def command_size(arguments) -> int:
     spec = sizer.read_spec(arguments.spec)
     result = sizer.size(spec, arguments.tables, log=lambda line: print(f"nevsize: {line}"),
                         limits=arguments.limits)
+    sized = sizer.size_comparator(spec, result.values, arguments.tables, log=lambda line: print(f"nevsize: {line}"),
+                                  limits=arguments.limits)
     command = "nevsize size" + (f" {arguments.spec}" if arguments.spec != sizer.DEFAULT_SPEC else "")
-    for path in sizer.write(result, arguments.output, arguments.report, command):
+    # the comparator's file goes beside median3's unless named
+    comparator_output = arguments.comparator_output or Path(arguments.output).with_name("defect_cmp.spice")
+    for path in sizer.write(result, arguments.output, arguments.report, command, sized, comparator_output):
         print(f"nevsize: wrote {path}")
-    for condition in result.conditions:
+    for condition in result.conditions + sized.conditions:
         if not condition.met:
             print(f"nevsize: not met: {condition.name}: {condition.value:.4g} {condition.unit} "
                   f"against {condition.limit:.4g} {condition.unit}")
-    return NOT_MET if sizer.missed(result.conditions) else 0
+    return NOT_MET if sizer.missed(result.conditions + sized.conditions) else 0
 
 
 def command_predict(arguments) -> None:
     spec = sizer.read_spec(arguments.spec)
+    arguments.params = arguments.params or f"design/params/{arguments.block}.spice"
     values = params.read(arguments.params)
     found = corners.read(arguments.limits)
     if arguments.corner not in found:
         raise corners.CornerError(f"unknown corner '{arguments.corner}': the corners of {arguments.limits} "
                                   f"are {', '.join(found)}")
-    figures = predict.predict(values, spec, found[arguments.corner], predict.data(arguments.tables))
+    if arguments.block == "defect_cmp":
+        median = params.read(arguments.median_params)
+        figures = comparator.predict_comparator(values, spec, found[arguments.corner], predict.data(arguments.tables),
+                                                median["w_nbias"], median["l_tail"],
+                                                resistor.read(str(Path(arguments.tables) / Path(resistor.OUTPUT).name)))
+    else:
+        figures = predict.predict(values, spec, found[arguments.corner], predict.data(arguments.tables))
     print(f"nevsize: predictions for {arguments.params} at {arguments.corner}")
     for name, value in figures.items():
         if isinstance(value, float):
             print(f"{name:22s} {value:.4g}")
+        elif name != "corner":
+            print(f"{name:22s} {value}")
 
 
 def main(argv=None) -> int:
@@ -140,6 +161,13 @@ def main(argv=None) -> int:
     fitting.add_argument("--work", default=None, help="folder for the runs (default: nevsize-fit under the system temporary folder)")
     fitting.set_defaults(run=command_fit)
 
+    resisting = commands.add_parser("resistor", help="body, ends and mismatch of the xhigh poly resistor")
+    resisting.add_argument("-o", "--output", default=resistor.OUTPUT, help=f"data file to write (default {resistor.OUTPUT})")
+    resisting.add_argument("--kit", default=None, help="kit name (default: $PDK or sky130A)")
+    resisting.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
+    resisting.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
+    resisting.set_defaults(run=command_resistor)
+
     plots = commands.add_parser("plot", help="gm/ID and slope-factor plots as PNG")
     plots.add_argument("--tables", default="tables", help="folder of the gm/ID tables (default tables)")
     plots.add_argument("--fit", default="tables/fit.toml", help="fit file (default tables/fit.toml)")
@@ -150,6 +178,8 @@ def main(argv=None) -> int:
     compared.add_argument("cases", nargs="*", help=f"case files (default: every *.toml under {check.CASES})")
     compared.add_argument("--workers", type=int, default=2, help="ngspice runs at a time (default 2)")
     compared.add_argument("--raw", default=check.RAW, help=f"raw median3 netlist from xschem (default {check.RAW})")
+    compared.add_argument("--comparator-raw", default=check.CMP_RAW,
+                          help=f"raw defect_cmp netlist from xschem (default {check.CMP_RAW})")
     compared.add_argument("--work", default=None, help="folder for the runs (default: a new one under the system temporary folder)")
     compared.add_argument("--report", default=None, help="markdown file for the table, shares and misses")
     compared.add_argument("--limits", default=corners.LIMITS,
@@ -165,6 +195,8 @@ def main(argv=None) -> int:
                         help=f"specification file (default {sizer.DEFAULT_SPEC})")
     sizing.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
     sizing.add_argument("-o", "--output", default="design/params/median3.spice", help="parameter file to write")
+    sizing.add_argument("--comparator-output", default=None,
+                        help="parameter file of defect_cmp to write (default: defect_cmp.spice beside the -o file)")
     sizing.add_argument("--report", default="build/size/report.md", help="report to write")
     sizing.add_argument("--limits", default=corners.LIMITS,
                         help=f"limits file with the corners (default {corners.LIMITS})")
@@ -174,7 +206,12 @@ def main(argv=None) -> int:
     predicting.add_argument("--corner", default="tt", help="corner of the limits file (default tt)")
     predicting.add_argument("--limits", default=corners.LIMITS,
                             help=f"limits file with the corners (default {corners.LIMITS})")
-    predicting.add_argument("--params", default="design/params/median3.spice", help="parameter file")
+    predicting.add_argument("--block", default="median3", choices=("median3", "defect_cmp"),
+                            help="block to predict (default median3)")
+    predicting.add_argument("--params", default=None,
+                            help="parameter file (default design/params/BLOCK.spice)")
+    predicting.add_argument("--median-params", default="design/params/median3.spice",
+                            help="median3 parameter file, whose NBIAS diode biases defect_cmp")
     predicting.add_argument("--spec", default=sizer.DEFAULT_SPEC, help=f"specification (default {sizer.DEFAULT_SPEC})")
     predicting.add_argument("--tables", default="tables", help="folder of the gm/ID tables and fit.toml (default tables)")
     predicting.set_defaults(run=command_predict)
@@ -184,7 +221,8 @@ def main(argv=None) -> int:
         status = arguments.run(arguments)
     except (kit.KitError, params.ParamError, netlist.NetlistError, spice.SpiceError,
             tables.TableError, fit.FitError, check.CheckError, sizer.SizeError,
-            predict.PredictError, corners.CornerError) as error:
+            predict.PredictError, corners.CornerError, resistor.ResistorError,
+            comparator.ComparatorError) as error:
         print(f"nevsize: error: {error}", file=sys.stderr)
         return 1
     return status or 0

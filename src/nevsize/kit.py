@@ -27,7 +27,13 @@ DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": Device("sky130_fd_pr__nfet_g5v0d10v5", "nmos", 0.42, 1010.0, 0.5, 20.2),
     "sky130_fd_pr__pfet_g5v0d10v5": Device("sky130_fd_pr__pfet_g5v0d10v5", "pmos", 0.42, 1010.0, 0.5, 20.2),
     "sky130_fd_pr__cap_mim_m3_1":   Device("sky130_fd_pr__cap_mim_m3_1",   "mim",  2.0,  30.0,   2.0, 30.0),
+    "sky130_fd_pr__res_xhigh_po_0p35": Device("sky130_fd_pr__res_xhigh_po_0p35", "resistor", 0.35, 0.35, 0.5, 5000.0),
 }
+
+# The poly resistor model is not binned and its width is fixed by the cell
+# name, so an instance gives its length alone. Its upper length is that of
+# the resistor data (tables/res_xhigh_po_0p35.toml).
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 

@@ -135,7 +135,14 @@ def instance(line: str, where: str, values: dict[str, float], own: set[str]) -> 
                 raise NetlistError(f"{where}: {tokens[0]} {key}: {error}") from None
 
     lower = {key.lower(): value for key, value in resolved.items()}
-    for axis, low, high in (("w", limits.w_min, limits.w_max), ("l", limits.l_min, limits.l_max)):
+    axes = [("w", limits.w_min, limits.w_max), ("l", limits.l_min, limits.l_max)]
+    if limits.kind == "resistor":
+        # The kit subcircuit has no w parameter, so a W would stop ngspice.
+        if "w" in lower:
+            raise NetlistError(f"{where}: {tokens[0]} gives W on {limits.name}, whose width is fixed "
+                               "by its name; give L alone")
+        axes = axes[1:]
+    for axis, low, high in axes:
         if axis not in lower:
             raise NetlistError(f"{where}: {tokens[0]} has no {axis.upper()}")
         if not low <= lower[axis] <= high:

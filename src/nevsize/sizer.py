@@ -7,7 +7,7 @@ from dataclasses import dataclass, fields
 from itertools import product
 from pathlib import Path
 
-from . import corners, fit, kit, params, predict, tables
+from . import comparator, corners, fit, kit, params, predict, resistor, tables
 from .revision import revision
 
 
@@ -32,12 +32,18 @@ class Spec:
     startup_us: float = 100.0
     overshoot_pct: float = 20.0
     tie_error_mv: float = 10.0
+    cmp_delay_us: float = 20.0
+    cmp_offset_mv: float = 15.0
+    cmp_threshold_mv: float = 30.0
+    threshold_mv: float = 300.0
+    overdrive_mv: float = 10.0
     source: str = "<spec>"
 
 
 SPEC_KEYS   = ("vdd_v", "ibias_na", "load_ff", "input_low_v", "input_high_v")
 LIMIT_KEYS  = ("supply_na", "comparator_na", "static_error_mv", "static_sigma_mv", "tracking_error_mv")
-OPTIONAL    = ("startup_us", "overshoot_pct", "tie_error_mv")
+OPTIONAL    = ("startup_us", "overshoot_pct", "tie_error_mv", "cmp_delay_us", "cmp_offset_mv", "cmp_threshold_mv")
+SPEC_OPTIONAL = ("threshold_mv", "overdrive_mv")
 DEFAULT_SPEC = "spec/default.toml"
 
 
@@ -51,7 +57,7 @@ def parse_spec(text: str, source: str = "<spec>") -> Spec:
         if section not in ("spec", "limits"):
             raise SizeError(f"{source}: unknown section [{section}]")
     values = {}
-    for section, required, optional in (("spec", SPEC_KEYS, ()), ("limits", LIMIT_KEYS, OPTIONAL)):
+    for section, required, optional in (("spec", SPEC_KEYS, SPEC_OPTIONAL), ("limits", LIMIT_KEYS, OPTIONAL)):
         table = content.get(section)
         if not isinstance(table, dict):
             raise SizeError(f"{source}: section [{section}] missing")
@@ -73,6 +79,8 @@ def parse_spec(text: str, source: str = "<spec>") -> Spec:
         raise SizeError(f"{source}: key spec.input_high_v must lie between input_low_v and vdd_v")
     if spec.comparator_na < 0 or spec.comparator_na >= spec.supply_na:
         raise SizeError(f"{source}: key limits.comparator_na must be below limits.supply_na")
+    if spec.overdrive_mv >= spec.threshold_mv:
+        raise SizeError(f"{source}: key spec.overdrive_mv must be below spec.threshold_mv")
     return spec
 
 
@@ -433,6 +441,17 @@ class Result:
     candidates: int
 
 
+def size_comparator(spec: Spec, values: dict, folder: str = "tables", log=None, limits=corners.LIMITS):
+    """defect_cmp on the NBIAS diode of a sized median3."""
+    try:
+        source = predict.data(folder)
+        resistors = resistor.read(str(Path(folder) / Path(resistor.OUTPUT).name))
+        return comparator.size(spec, source, corner_set(limits), (values["w_nbias"], values["l_tail"]), resistors,
+                               log)
+    except (fit.FitError, tables.TableError, resistor.ResistorError, comparator.ComparatorError) as error:
+        raise SizeError(f"defect_cmp: {error}") from None
+
+
 def size(spec: Spec, folder: str = "tables", fit_file: str = "", log=None, limits=corners.LIMITS) -> Result:
     try:
         source = predict.data(folder, fit_file)
@@ -544,7 +563,45 @@ def report(result: Result, command: str) -> str:
     return "\n".join(lines)
 
 
-def write(result: Result, params_file: str | Path, report_file: str | Path, command: str) -> list[Path]:
+def comparator_report(sized, spec: Spec) -> str:
+    lines = ["## defect_cmp", "",
+             f"The comparator is biased from the NBIAS diode of median3 and sized for a supply of "
+             f"{spec.comparator_na:g} nA at every corner, a blanking timer that outlasts the first stage and "
+             f"the input headroom at the top of the input range, then for the stretch targets. "
+             f"{sized.candidates} candidates were screened at tt.", "",
+             "| condition | value | limit | unit | margin |", "|---|---|---|---|---|"]
+    for condition in sized.conditions:
+        lines.append(f"| {condition.name} | {condition.value:.4g} | {condition.limit:.4g} | {condition.unit} | "
+                     f"{100 * condition.margin:+.0f} % |")
+    lines += ["", "| parameter | value (um) |", "|---|---|"]
+    lines += [f"| {name} | {params.format_number(value)} |" for name, value in sized.values.items()]
+    lines += ["", "| figure | " + " | ".join(sized.figures) + " |", "|---|" + "---|" * len(sized.figures)]
+    first = next(iter(sized.figures.values()))
+    for name, value in first.items():
+        if name == "corner":
+            continue
+        shown = (lambda item: f"{item:.4g}") if isinstance(value, float) else str
+        lines.append(f"| {name} | " + " | ".join(shown(figures[name]) for figures in sized.figures.values()) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def write_comparator(sized, spec: Spec, params_file: str | Path) -> Path:
+    params_file = Path(params_file)
+    header = [f"Written by 'nevsize size' from {spec.source}; edit the specification",
+              "and size again instead of editing this file. Widths and lengths in um.",
+              "The degeneration resistors are sky130_fd_pr__res_xhigh_po_0p35, given by",
+              "their length."]
+    text = params.spice(sized.values, params_file.name, "device sizes of the defect comparator", header,
+                        comparator.GROUPS)
+    params.parse(text, str(params_file))
+    params_file.parent.mkdir(parents=True, exist_ok=True)
+    params_file.write_text(text)
+    return params_file
+
+
+def write(result: Result, params_file: str | Path, report_file: str | Path, command: str,
+          sized=None, comparator_file: str | Path | None = None) -> list[Path]:
     params_file, report_file = Path(params_file), Path(report_file)
     header = [f"Written by 'nevsize size' from {result.spec.source}; edit the specification",
               "and size again instead of editing this file. Widths and lengths in um.",
@@ -556,5 +613,10 @@ def write(result: Result, params_file: str | Path, report_file: str | Path, comm
     params_file.parent.mkdir(parents=True, exist_ok=True)
     report_file.parent.mkdir(parents=True, exist_ok=True)
     params_file.write_text(text)
-    report_file.write_text(report(result, command))
-    return [params_file, report_file]
+    written = [params_file]
+    text = report(result, command)
+    if sized is not None:
+        text += "\n" + comparator_report(sized, result.spec)
+        written.append(write_comparator(sized, result.spec, comparator_file))
+    report_file.write_text(text)
+    return written + [report_file]
