@@ -167,8 +167,8 @@ about 0.3 pC.
 
 The table below gives the figures of the schematic at the five corners of
 the sign-off, read with ``signoff sim signoff/prefilter.toml BENCH
---schematic`` on the commit that adds the blanking timer. The three
-comparator rows of the specification are stretch rows.
+--schematic`` on commit bfa83d3. The three comparator rows of the
+specification are stretch rows.
 
 .. list-table::
    :header-rows: 1
