@@ -784,5 +784,8 @@ builds its netlist from build/xschem/defect_cmp.spice and simulates it at the
 case's corner with NBIAS from a diode like median3's at the case's bias. It
 compares two more quantities, each gated on its own at 80 % of cases within
 25 %: cmp_delay_us, the worse edge of the delay stimulus, and cmp_sigma_mv,
-the standard deviation of the trip point (mean of a DC sweep up and down with
-REFP = REFN) over 40 mismatch samples of the case's process.
+the standard deviation of the trip point (the rising crossing of a DC sweep
+up with REFP = REFN) over 40 mismatch samples of the case's process. The
+hold's hysteresis shifts every sample alike, so one direction gives the
+same spread. The start-up bench hangs defect_cmp on NBIAS, so the start-up
+prediction of each case counts the comparator's gates on NBIAS.

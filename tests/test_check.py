@@ -439,7 +439,7 @@ def test_startup_cases_reach_the_report():
 def test_predicted_startup_cases_are_kept(monkeypatch):
     figures = {"gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 80.0, "startup_case": "c3",
                "startup_c3_us": 80.0, "startup_c4u_us": 60.0, "tracking_error_mv": 30.0, "sigma_mv": 6.0}
-    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking: figures)
+    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking, **options: figures)
     predicted, failure = check.predict_case(make_case())
     assert not failure and predicted["startup_us"] == 80.0
     assert (predicted["startup_c3_us"], predicted["startup_c4u_us"]) == (80.0, 60.0)
@@ -646,7 +646,7 @@ def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
         return SimpleNamespace(values=params.read(HAND))
 
     monkeypatch.setattr(check.sizer, "size", size)
-    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking: {
+    monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking, **options: {
         "gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 300.0, "tracking_error_mv": 30.0,
         "sigma_mv": 6.0})
     paths = []
@@ -669,3 +669,23 @@ def test_sizer_failure_is_a_failed_row(tmp_path, monkeypatch):
     cases, failed = check.size_cases([path], 1, LIMITS)
     assert not cases and len(failed) == len(check.QUANTITIES)
     assert all("no candidate" in row.failure for row in failed)
+
+
+def test_comparator_gates_load_nbias_in_the_prediction(monkeypatch):
+    seen = {}
+    figures = {"gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 80.0, "tracking_error_mv": 30.0,
+               "sigma_mv": 6.0}
+
+    def predict(values, spec, corner, tracking, **options):
+        seen.update(options)
+        return figures
+
+    monkeypatch.setattr(check.predict, "predict", predict)
+    monkeypatch.setattr(check.comparator, "predict_comparator",
+                        lambda *arguments, **options: {"delay_us": 20.0, "offset_sigma_mv": 5.0})
+    sizes = {"w_ctail": 5.65, "l_ctail": 2.0, "w_cgload": 1.5, "w_ctimer": 1.0, "l_ctimer": 3.0}
+    predicted, failure = check.predict_case(make_case(values={"w_nbias": 10.0, "l_tail": 4.0}, comparator=sizes))
+    assert not failure, failure
+    assert seen["nbias_loads"] == ((5.65, 2.0, 2), (1.5, 2.0, 2), (1.0, 3.0, 1))
+    predicted, failure = check.predict_case(make_case())
+    assert not failure and seen["nbias_loads"] == ()

@@ -280,16 +280,15 @@ def test_out_high_before_the_step_fails():
 def test_sample_that_never_trips_fails():
     sweep = np.linspace(1.6, 1.7, 51)
     up = np.column_stack([sweep, np.where(sweep > 1.65, 3.3, 0.0), np.zeros(51)])
-    down = up[::-1].copy()
     with pytest.raises(check.CheckError, match="never rises"):
-        check.sample_trips(up, down, 3.3)
+        check.sample_trips(up, 3.3)
 
 
-def test_sample_trips_mean_of_both_sweeps():
+@pytest.mark.parametrize("first, second", [(1.652, 1.641), (1.641, 1.652)])
+def test_sample_trips_read_each_sample(first, second):
     sweep = np.linspace(1.6, 1.7, 101)
-    up = np.column_stack([sweep, np.where(sweep > 1.652, 3.3, 0.0)])
-    down = np.column_stack([sweep[::-1], np.where(sweep[::-1] > 1.648, 3.3, 0.0)])
-    assert check.sample_trips(up, down, 3.3) == pytest.approx([1.65], abs=1e-3)
+    up = np.column_stack([sweep, np.where(sweep > first, 3.3, 0.0), np.where(sweep > second, 3.3, 0.0)])
+    assert check.sample_trips(up, 3.3) == pytest.approx([first, second], abs=1e-3)
 
 
 def test_comparator_miss_is_listed():

@@ -198,7 +198,9 @@ def size_spec(text: str, source: str, limits=corners.LIMITS) -> tuple:
 def predict_case(case: Case) -> tuple:
     """Predicted quantities of a sized case in display units, or the reason there are none."""
     try:
-        figures = predict.predict(case.values, case.spec, case.corner, tracking=True)
+        # the start-up bench hangs defect_cmp on NBIAS, enabled or not
+        loads = comparator.nbias_loads(case.comparator) if case.comparator else ()
+        figures = predict.predict(case.values, case.spec, case.corner, tracking=True, nbias_loads=loads)
         names = {quantity: PREDICTED.get(quantity, quantity) for quantity in QUANTITIES if quantity not in COMPARATOR}
         missing = [name for name in names.values() if name not in figures]
         if missing:
@@ -656,7 +658,12 @@ def cmp_mismatch_circuit(case: Case, library: str, samples: int) -> str:
 
 
 def cmp_mismatch_deck(case: Case, samples: int) -> str:
-    """Seeded as the median3 samples are, then swept up and down through the trip point."""
+    """Seeded as the median3 samples are, then swept up through the trip point.
+
+    One direction is enough: the hold's hysteresis shifts every sample alike
+    and leaves the spread alone, and the sweep back took half of the check's
+    comparator time.
+    """
     outputs = " ".join(f"v(out{k})" for k in range(samples))
     low, high = CMP_INN - CMP_MC_SPAN, CMP_INN + CMP_MC_SPAN
     return (f"* nevsize check {case.name}  defect_cmp mismatch, seed {case.seed}\n"
@@ -665,30 +672,20 @@ def cmp_mismatch_deck(case: Case, samples: int) -> str:
             "source circuit.cir\n"
             f"dc vinp {low:g} {high:g} {CMP_COARSE:g}\n"
             f"wrdata up.txt {outputs}\n"
-            f"dc vinp {high:g} {low:g} {-CMP_COARSE:g}\n"
-            f"wrdata down.txt {outputs}\n"
             ".endc\n"
             ".end\n")
 
 
-def sample_trips(up: np.ndarray, down: np.ndarray, vdd: float) -> np.ndarray:
-    """Trip point of each sample, the mean of the crossings of OUT up and down, in V."""
-    if up.shape != down.shape:
-        raise CheckError("the up and down sweeps hold different samples")
-    trips = []
-    for k in range(1, up.shape[1]):
-        rising = crossing(up[:, 0], up[:, k], vdd / 2, True)
-        falling = crossing(down[:, 0], down[:, k], vdd / 2, False)
-        trips.append((rising + falling) / 2)
-    return np.array(trips)
+def sample_trips(up: np.ndarray, vdd: float) -> np.ndarray:
+    """Trip point of each sample, where OUT rises through half the supply, in V."""
+    return np.array([crossing(up[:, 0], up[:, k], vdd / 2, True) for k in range(1, up.shape[1])])
 
 
 def run_cmp_mismatch(case: Case, folder: Path, library: str, samples: int = MC_SAMPLES) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "circuit.cir").write_text(cmp_mismatch_circuit(case, library, samples))
     run(cmp_mismatch_deck(case, samples), folder, "mismatch")
-    up, down = waveform(folder / "up.txt", samples), waveform(folder / "down.txt", samples)
-    return {"cmp_sigma_mv": sigma(sample_trips(up, down, case.vdd), CMP_INN)}
+    return {"cmp_sigma_mv": sigma(sample_trips(waveform(folder / "up.txt", samples), case.vdd), CMP_INN)}
 
 
 CMP_RUNS = (("cmp_mismatch", run_cmp_mismatch, ("cmp_sigma_mv",)),

@@ -503,11 +503,16 @@ class Model:
 
     def nbias_gates(self) -> tuple[float, float]:
         """Gate area and capacitance that the comparator adds to NBIAS."""
-        v = self.values
-        gates = ((v["w_ctail"], v["l_ctail"], 2), (v["w_cgload"], v["l_ctail"], 2), (v["w_ctimer"], v["l_ctimer"], 1))
+        gates = nbias_loads(self.values)
         area = sum(width * length * count for width, length, count in gates)
         capacitance = sum(count * self.gate(self.n_table, self.nbias, width, length) for width, length, count in gates)
         return area, capacitance
+
+
+def nbias_loads(values: dict) -> tuple:
+    """(width, length, count) of every comparator gate on NBIAS: tails, gain load and hold, timer sink."""
+    return ((values["w_ctail"], values["l_ctail"], 2), (values["w_cgload"], values["l_ctail"], 2),
+            (values["w_ctimer"], values["l_ctimer"], 1))
 
 
 def sigma(terms: dict) -> float:

@@ -312,11 +312,12 @@ DUMP_TIME      = 1e-6
 
 def operating_point(values: dict, ibias: float, load: float, corner_name: str = "tt",
                     vdd: float | None = None, source: Data | None = None,
-                    level: float = 1.65, boost: bool = True) -> Point:
+                    level: float = 1.65, boost: bool = True, nbias_loads: tuple = ()) -> Point:
     """Bias, currents, capacitances and slopes of median3 at one corner.
 
     The start-up boost takes a third of the time, and boost=False leaves out
-    all of it but its load on OUT and its two assist limits.
+    all of it but its load on OUT and its two assist limits. nbias_loads are
+    the (width, length, count) gates that other blocks hang on NBIAS.
     """
     missing = [name for name in REQUIRED if name not in values]
     if missing:
@@ -558,7 +559,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         nbias_gates = [(width, v["l_tail"], count) for width, count in tails] + [
             (v["w_atail"], v["l_atail"], 3), (v["w_acas"], v["l_acas"], 3), (v["w_feed"], v["l_tail"], 1),
             (v["w_nlim"], v["l_nlim"], 1), (v["w_tsink"], v["l_tail"], 1), (NARROW_WIDTH, v["l_leak"], 2),
-            (COPY_TAIL[0], COPY_TAIL[1], 1)]
+            (COPY_TAIL[0], COPY_TAIL[1], 1), *nbias_loads]
         nbias_fixed = (sum(2 * count * overlap(source, n_table, width) for width, _, count in nbias_gates)
                        + drain(n_table, SWITCH_WIDTH, nbias, count=4) + drain(n_table, NARROW_WIDTH, nbias))
         bleed_gates = [(v["w_bleed"], v["l_bleed"], 7), (*PULLUP_DEVICE, 1), (*LATCH_DEVICE, 1)]
@@ -1109,7 +1110,7 @@ def poles(op: Point, balanced: int = 3) -> dict:
 
 
 def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | None = None,
-            tracking: bool = True, starting: bool = True) -> dict:
+            tracking: bool = True, starting: bool = True, nbias_loads: tuple = ()) -> dict:
     """Every predicted figure of median3 at one corner, as plain numbers.
 
     The start-up cases take most of the time, and starting=False leaves them out.
@@ -1118,7 +1119,7 @@ def predict(values: dict, spec=None, corner_name: str = "tt", source: Data | Non
     load = spec.load_ff * 1e-15 if spec is not None else 200e-15
     where = corner(corner_name)
     vdd = corners.supply(where, spec.vdd_v) if spec is not None else None
-    op = operating_point(values, ibias, load, where, vdd, source)
+    op = operating_point(values, ibias, load, where, vdd, source, nbias_loads=nbias_loads)
     loop = Loop(op)
 
     # step response at separated inputs, and the overshoot there and at a triple tie
