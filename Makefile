@@ -9,7 +9,7 @@ PYTEST  := $(VENV)/bin/pytest
 
 CELLS   := median_cell median3 defect_cmp
 LAYOUTS := median_cell
-BENCHES := static track startup supply powerdown cmp_delay cmp_offset
+BENCHES := static track startup step supply powerdown cmp_delay cmp_offset
 PARAMS  := design/params/median3.spice
 
 # xschem keeps only the last --tcl option, so every setting goes in one string
