@@ -646,6 +646,10 @@ def test_shared_specification_is_sized_once(tmp_path, monkeypatch):
         return SimpleNamespace(values=params.read(HAND))
 
     monkeypatch.setattr(check.sizer, "size", size)
+    monkeypatch.setattr(check.sizer, "size_comparator", lambda spec, values, **options: SimpleNamespace(
+        values=params.read(ROOT / "design" / "params" / "defect_cmp.spice")))
+    monkeypatch.setattr(check.comparator, "predict_comparator",
+                        lambda *arguments, **options: {"delay_us": 20.0, "offset_sigma_mv": 5.0})
     monkeypatch.setattr(check.predict, "predict", lambda values, spec, corner, tracking, **options: {
         "gm_in": 1e-7, "gm_steer": 1e-7, "settle_us": 30.0, "startup_us": 300.0, "tracking_error_mv": 30.0,
         "sigma_mv": 6.0})

@@ -5,18 +5,21 @@ from pathlib import Path
 
 import pytest
 
-from nevsize import cli, params, sizer
+from nevsize import cli, comparator, params, sizer
 
 ROOT = Path(__file__).parents[1]
 DEFAULT = ROOT / "spec" / "default.toml"
 SIZES = ROOT / "design" / "params" / "median3.spice"
+COMPARATOR_SIZES = ROOT / "design" / "params" / "defect_cmp.spice"
 
 
-def run_size(monkeypatch, tmp_path, conditions):
-    """nevsize size on a result made up of the given conditions."""
+def run_size(monkeypatch, tmp_path, conditions, comparator_conditions=()):
+    """nevsize size on results of both blocks made up of the given conditions."""
     spec = sizer.read_spec(DEFAULT)
     result = sizer.Result(params.read(SIZES), conditions, {"tt": {"static_error_mv": 1.0}}, spec, 1)
+    sized = comparator.Sized(params.read(COMPARATOR_SIZES), list(comparator_conditions), {"tt": {"delay_us": 1.0}}, 1)
     monkeypatch.setattr(sizer, "size", lambda *arguments, **options: result)
+    monkeypatch.setattr(sizer, "size_comparator", lambda *arguments, **options: sized)
     output, report = tmp_path / "median3.spice", tmp_path / "report.md"
     status = cli.main(["size", str(DEFAULT), "-o", str(output), "--report", str(report)])
     assert output.is_file() and report.is_file()
@@ -47,12 +50,28 @@ def test_status_on_missed_limits(monkeypatch, tmp_path, capsys, conditions, expe
         assert (f"not met: {condition.name}" in printed) == (not condition.met)
 
 
+BLANKING_SHORT = sizer.Condition("comparator blanking over first-stage settling, least corner", 2.19, 2.2, "",
+                                  "min")
+DELAY_MISSED   = sizer.Condition("comparator delay at the overdrive (stretch), worst corner", 36.0, 20.0, "us")
+
+
+@pytest.mark.parametrize("comparator_conditions, expected", [
+    ([DELAY_MISSED], 0),
+    ([BLANKING_SHORT], cli.NOT_MET),
+    ([DELAY_MISSED, BLANKING_SHORT], cli.NOT_MET),
+])
+def test_status_follows_the_comparator_binding_conditions(monkeypatch, tmp_path, comparator_conditions, expected):
+    assert run_size(monkeypatch, tmp_path, [MET, HEADROOM_MET], comparator_conditions) == expected
+
+
 def test_sizing_that_misses_startup_exits_three(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(sizer, "STEER_NA", (9.0,))
     monkeypatch.setattr(sizer, "GAINS", (3.0,))
     monkeypatch.setattr(sizer, "MIM_SIDES", (30.0,))
     monkeypatch.setattr(sizer, "MIRROR_WIDTHS", (2.0,))
     monkeypatch.setattr(sizer, "DYNAMIC_CHECKS", 1)
+    sized = comparator.Sized(params.read(COMPARATOR_SIZES), [], {"tt": {"delay_us": 1.0}}, 1)
+    monkeypatch.setattr(sizer, "size_comparator", lambda *arguments, **options: sized)
     text = DEFAULT.read_text()
     assert "startup_us        = 100\n" in text
     tight = tmp_path / "tight.toml"
