@@ -839,9 +839,9 @@ reviewer's decks unless a bench is named.
        60 nA of the comparator at a crossing: 62.1 nA at sf, −40 °C, 3.0 V
        (69.9 nA with the flag high).
      - medium
-     - Open. The five corners read 40 nA to 60 nA predicted. The crossing
-       is left to the study of the crossings
-       (``unbuilt:study:crossings``).
+     - Open. The five corners read 40 nA to 60 nA predicted. The supply
+       bench was not run at this crossing (section 8.2), so the case is
+       listed in signoff/pending.
    * - D7
      - The delay misses the stretch row because B slews about 0.8 V on
        about 1 nA.
@@ -879,3 +879,158 @@ reviewer's decks unless a bench is named.
 The reviewer found no fault in power-down (at most 0.11 nA at 85 °C with
 NBIAS grounded), in the absence of a false flag at enable, or at the bottom
 of the input range at ss, −40 °C, 3.0 V (−3.3 mV at a zero threshold).
+
+
+----------------------------------------------------------------------------
+8  Step bench, crossings and faults of median3
+----------------------------------------------------------------------------
+
+8.1  Step bench
+---------------
+
+The step bench steps the median of separated inputs (0.9 V, 1.65 V and 2.4 V
+between 0.8 V and 2.5 V) and a triple tie at the same three levels by 20 mV
+up and back, and a triple tie from 0.9 V to 2.4 V and back. overshoot_pct
+and settle_us (1 % band) are the worst over the 20 mV steps, and
+large_overshoot_mv is printed for the large step. Its readings were held
+against a second-order stand-in whose overshoot and settling follow from its
+damping (tests/test_step_bench.py).
+
+The table below gives the bench on the schematic, read with ``signoff sim
+signoff/prefilter.toml step --schematic`` on commit 7784a3f. The triple tie
+overshoots most at every corner, and separated inputs do not overshoot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - overshoot
+     - case
+     - 1 % settling
+     - large step
+   * - tt
+     - 16.9 %
+     - tie at 0.9 V
+     - 22.0 µs
+     - 22.0 mV
+   * - ss_cold
+     - 11.9 %
+     - tie at 0.9 V
+     - 23.6 µs
+     - 14.2 mV
+   * - ff_hot
+     - 21.5 %, missed
+     - tie at 0.9 V
+     - 19.8 µs
+     - 29.7 mV
+   * - sf
+     - 18.6 %
+     - tie at 0.9 V
+     - 20.2 µs
+     - 17.2 mV
+   * - fs
+     - 13.4 %
+     - tie at 0.9 V
+     - 25.0 µs
+     - 24.7 mV
+
+The loop model of nevsize predicts 19.65 % at ff_hot, 9 % below the bench.
+One attempt was made to close the row with the sizer's own conditions: the
+predicted overshoot was held to 90 % of the limit. The sizer then moved the
+steering tail from 4 µm to 4.5 µm and the MIM from 22 µm to 24 µm, and the
+schematic read 19.9 % at ff_hot, but the supply row read 251.8 nA at ff_hot
+(largest 1 µs average of the start-up) and start-up 98.1 µs, so the point
+was not kept. The row stays on signoff/pending with 21.5 %. The tie row moves
+the point of median3 in any case (signoff/pending), and the step row is
+closed together with it.
+
+8.2  Crossings
+--------------
+
+The shortest benches were run once, outside CI, at the crossings that the
+specification's ranges allow, on commit eba28ae with
+``signoff sim CONFIG BENCH --schematic --corner NAME --samples 0``, where
+CONFIG is the project's configuration with the six corners below added. The
+table below gives the figures that matter at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - crossing
+     - static error
+     - tie error
+     - start-up
+     - 1 µs supply
+     - defect_cmp trip error at 300 mV
+   * - ss, −40 °C, 3.6 V, R and C high
+     - 0.80 mV
+     - 15.2 mV
+     - 62.4 µs
+     - 235.2 nA
+     - 17.7 mV
+   * - ff, 85 °C, 3.0 V, R and C low
+     - 1.30 mV
+     - 22.8 mV
+     - 77.7 µs
+     - 245.1 nA
+     - 7.1 mV
+   * - ss, −40 °C, 3.0 V, R and C low
+     - 1.01 mV
+     - 16.7 mV
+     - 65.9 µs
+     - 225.8 nA
+     - 31.7 mV
+   * - ff, 85 °C, 3.6 V, R and C high
+     - 1.04 mV
+     - 20.3 mV
+     - 116.7 µs, missed
+     - 344.9 nA, missed
+     - 8.1 mV
+   * - sf, −40 °C, 3.0 V
+     - 1.12 mV
+     - 17.2 mV
+     - 63.5 µs
+     - 234.9 nA
+     - bench failed
+   * - ss, 85 °C, 3.0 V
+     - 1.33 mV
+     - 24.7 mV
+     - 59.8 µs
+     - 238.0 nA
+     - 5.7 mV
+
+Fast transistors at 85 °C with high R and C break median3's start-up: case
+4d settles in 116.7 µs and case 3 draws 344.9 nA over 1 µs, because the
+higher MIM capacitance lengthens the boost and its assist. This is listed on
+signoff/pending, as is the cmp_offset bench at sf, −40 °C, 3.0 V, whose fine
+search found no rising crossing near INP = 2.7 V (the trip read there lies
+above the input range, where defect_cmp's hold gives a wider hysteresis). The
+trip error at 300 mV of 31.7 mV at ss, −40 °C with low R and C is a stretch
+figure. The tie error misses at every crossing, as at every corner. Every
+other figure holds its row.
+
+8.3  Faults
+-----------
+
+The two faults of the specification that concern median3's circuit are
+patches of design/median3.sch that the sign-off applies to a copy, with
+``make netlists`` as their build. Both are caught by the static error row on
+the schematic, in ``signoff run signoff/prefilter.toml --only faults`` on
+commit eba28ae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - fault
+     - patch
+     - caught by
+   * - mirror_ratio_doubled
+     - the output leg of the UP summing mirror (XMU1B and XMU2B) drawn twice
+       as wide
+     - static error 12.2 mV at ff_hot
+   * - output_bias_short
+     - a kit poly resistor of about 3 kΩ between OUT and NBIAS
+     - static error 2.8 V to 6.5 V at every corner
