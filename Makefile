@@ -18,7 +18,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 
 export PDK ?= sky130A
 
-.PHONY: all setup tools tables fit resistor size resize netlists params benches views layout test cases signoff check pending lock clean
+.PHONY: all setup tools tables fit resistor size resize netlists params benches views layout test cases cases-full signoff check pending lock clean
 
 # keep the raw xschem netlists for inspection
 .SECONDARY:
@@ -127,9 +127,15 @@ build/gds/%.gds: layout/%.tcl design/params/median3.tcl | tools
 test: $(VENV)/.installed
 	$(PYTEST) -q
 
-# sizes every case of tests/cases and compares the predictions with ngspice
+# sizes the cases of tests/cases/ci.list and compares the predictions with
+# ngspice; cases-full takes every case of tests/cases, outside CI
+CI_CASES := $(addprefix tests/cases/,$(shell grep -v '^\#' tests/cases/ci.list))
+
 cases: build/xschem/median3.spice build/xschem/defect_cmp.spice $(VENV)/.installed | tools
-	$(NEVSIZE) check --workers 2
+	$(NEVSIZE) check --workers 2 $(CI_CASES)
+
+cases-full: build/xschem/median3.spice build/xschem/defect_cmp.spice $(VENV)/.installed | tools
+	$(NEVSIZE) check --workers 2 --report build/check/report.md
 
 signoff: netlists params resize layout benches | tools
 	signoff run signoff/prefilter.toml

@@ -693,3 +693,16 @@ def test_comparator_gates_load_nbias_in_the_prediction(monkeypatch):
     assert seen["nbias_loads"] == ((5.65, 2.0, 2), (1.5, 2.0, 2), (1.0, 3.0, 1))
     predicted, failure = check.predict_case(make_case())
     assert not failure and seen["nbias_loads"] == ()
+
+
+def test_ci_list_names_cases_that_cover_the_corners():
+    folder = ROOT / "tests" / "cases"
+    names = [line.strip() for line in (folder / "ci.list").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    assert len(names) == len(set(names)) >= 10
+    cases = [check.read_case(folder / name) for name in names]
+    where = [case.corner.name for case in cases]
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert where.count(corner) >= 3, corner
+    assert min(case.bias for case in cases) <= 10e-9 and max(case.bias for case in cases) >= 40e-9
+    assert min(case.load for case in cases) <= 100e-15 and max(case.load for case in cases) >= 500e-15

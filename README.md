@@ -14,9 +14,12 @@ On a fresh machine, from the repository root:
 | command      | what it does |
 |--------------|--------------|
 | `make all`   | creates the Python environment in `.venv`, installs nevsize, sizes median3 and defect_cmp for `spec/default.toml` (report in `build/size/report.md`) and builds their views (numeric netlists in `build/netlist`, layout in `build/gds`) |
-| `make check` | builds every netlist, bench deck and layout from source, sizes both blocks again into `build/params`, runs the tests and the sign-off, and prints `signoff/pending` |
+| `make check` | builds every netlist, bench deck and layout from source, sizes both blocks again into `build/params`, runs the tests, the prediction check on the cases of `tests/cases/ci.list` and the sign-off, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the system packages and calls `make check`.
+`make cases-full` runs the prediction check on every case of `tests/cases`,
+about half an hour on two cores, and writes `build/check/report.md`; it is
+run outside CI, and its report is kept in `doc/results/check.md`.
 
 ## nevsize
 
