@@ -627,9 +627,13 @@ table, the share of each quantity and every miss.
 
 The report of the committed cases is doc/results/check.md, written by
 ``nevsize check --report doc/results/check.md`` and naming the commit it was
-made at. CI runs the same check by ``make cases`` on two workers, without a
-report. Each miss of the committed cases is listed as a miss row in
-signoff/pending. The check was not run on extracted netlists.
+made at, by ``make cases-full`` outside CI. CI runs the same check by ``make
+cases`` on two workers, without a report, on the eleven cases of
+tests/cases/ci.list, because all seventeen took 33 minutes of CI's hour on
+two cores. The list covers 10 nA to 40 nA, 100 fF to 500 fF and three or more
+cases at each of tt, ss_cold and ff_hot, and it holds misses of the full run
+in about the same share. Each miss of the committed cases is listed as a miss
+row in signoff/pending. The check was not run on extracted netlists.
 
 tests/test_check.py holds the 25 % rule just inside and just past in both
 senses, and the share of each quantity at 4 of 5 (pass) and at 3 of 4, 7 of 9

@@ -1,6 +1,6 @@
 # median3 sizing report
 
-Written by `nevsize size` from spec/default.toml on commit 65e21d274028.
+Written by `nevsize size` from spec/default.toml on commit a69a96f92dc0.
 
 ## Binding conditions
 
@@ -161,3 +161,73 @@ The tightest conditions that are met:
 | startup_c4d_us | 31.33 | 38.8 | 31.94 | 20.76 | 47.43 |
 | startup_c5u_us | 33.61 | 40.21 | 32.58 | 38.19 | 36.02 |
 | startup_c5d_us | 37.06 | 39.81 | 41.23 | 42.75 | 38.55 |
+
+## defect_cmp
+
+The comparator is biased from the NBIAS diode of median3 and sized for a supply of 60 nA at every corner, a blanking timer that outlasts the first stage and the input headroom at the top of the input range, then for the stretch targets. 36 candidates were screened at tt.
+
+| condition | value | limit | unit | margin |
+|---|---|---|---|---|
+| comparator supply, worst corner | 59.71 | 60 | nA | +0 % |
+| comparator blanking over first-stage settling, least corner | 2.33 | 2.2 |  | +6 % |
+| comparator input headroom at the top of the input range, least corner | 161.9 | 150 | mV | +8 % |
+| comparator delay at the overdrive (stretch), worst corner | 36.06 | 20 | us | -80 % |
+| comparator offset, 3 sigma at tt (stretch) | 25.44 | 15 | mV | -70 % |
+| comparator trip error at the largest threshold (stretch), worst corner | 154 | 30 | mV | -413 % |
+
+| parameter | value (um) |
+|---|---|
+| w_cin | 20 |
+| l_cin | 1 |
+| l_cres | 800 |
+| w_ctail | 5.65 |
+| l_ctail | 2 |
+| w_cgload | 1.5 |
+| w_ctimer | 1 |
+| l_ctimer | 3 |
+| w_cload | 40 |
+| l_cload | 4 |
+| w_cgain | 2 |
+| l_cgain | 1 |
+| w_cswitch | 1 |
+| l_cswitch | 0.5 |
+| w_cpull | 0.42 |
+| l_cpull | 0.5 |
+| w_cen | 0.42 |
+| l_cen | 20 |
+| w_cinv | 0.42 |
+| l_cinv | 2 |
+| w_cdrive_p | 1 |
+| w_cdrive_n | 0.42 |
+| l_cdrive | 0.5 |
+
+| figure | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| supply_na | 48.88 | 47.65 | 50.61 | 59.71 | 40.12 |
+| tail_na | 21.04 | 20.76 | 21.57 | 25.23 | 17.55 |
+| gain_load_na | 5.948 | 5.185 | 6.654 | 8.215 | 4.315 |
+| resistor_mohm | 5.901 | 6.786 | 5.015 | 5.901 | 5.901 |
+| nbias_v | 0.628 | 0.7792 | 0.4934 | 0.5791 | 0.677 |
+| trip_b_v | 2.463 | 1.97 | 2.935 | 2.355 | 2.57 |
+| gm_ns | 73.44 | 74.01 | 74.73 | 78.58 | 68.11 |
+| cb_ff | 49.49 | 51.02 | 47.78 | 48.24 | 50.31 |
+| cx_ff | 6.687 | 6.435 | 6.812 | 6.621 | 6.735 |
+| trip_offset_mv | -0.3737 | -0.3074 | -0.4155 | -0.02258 | -0.6366 |
+| rise_us | 32.41 | 36.06 | 26.86 | 30.47 | 33.76 |
+| fall_us | 5.591 | 5.216 | 5.925 | 4.486 | 7.043 |
+| delay_us | 32.41 | 36.06 | 26.86 | 30.47 | 33.76 |
+| delay_edge | rising | rising | rising | rising | rising |
+| threshold_error_mv | 9.989 | 154 | 7.607 | 4.817 | 16.73 |
+| top_headroom_mv | 452.7 | 161.9 | 746.2 | 303.3 | 603.4 |
+| threshold_case | INN 2.4 V, REFN 0.8 V | INN 2.4 V, REFN 2.2 V | INN 2.4 V, REFN 0.8 V | INN 0.9 V, REFN 2.2 V | INN 2.4 V, REFN 0.8 V |
+| nbias_area_um2 | 31.6 | 31.6 | 31.6 | 31.6 | 31.6 |
+| nbias_cap_ff | 70.34 | 73.41 | 67.59 | 70.66 | 70.01 |
+| settle_a_us | 20.58 | 24.2 | 17.73 | 19.03 | 22.15 |
+| blank_us | 60.96 | 96.07 | 41.31 | 51.52 | 71.19 |
+| blank_ratio | 2.962 | 3.97 | 2.33 | 2.708 | 3.215 |
+| offset_sigma_mv | 8.481 | 10.05 | 7.509 | 9.267 | 7.834 |
+| sigma_input_devices_mv | 3.855 | 3.855 | 3.855 | 3.855 | 3.855 |
+| sigma_load_mirror_mv | 7.545 | 9.273 | 6.436 | 8.416 | 6.813 |
+| sigma_resistors_mv | 0.3653 | 0.4119 | 0.3194 | 0.4388 | 0.3042 |
+| sigma_tails_mv | 0 | 0 | 0 | 0 | 0 |
+| threshold_sigma_mv | 16.45 | 20.3 | 14.24 | 14.49 | 18.92 |
