@@ -115,6 +115,7 @@ value="* ---- bias lines at enable ---------------------------------------------
 .ic v(xdut.nba)=0
 .ic v(xdut.nu)=0
 .ic v(xdut.g)=0
+.ic v(xdut.nd)=0
 
 * p-type lines at VDD, or at 0 V in the cold start
 .ic v(xdut.pb)=\{ptype_start\}
@@ -127,6 +128,8 @@ value="* ---- bias lines at enable ---------------------------------------------
 .ic v(xdut.e)=\{ptype_start\}
 .ic v(xdut.gp)=\{ptype_start\}
 .ic v(xdut.tm)=\{ptype_start\}
+.ic v(xdut.idle)=\{ptype_start\}
+.ic v(xdut.lv)=\{ptype_start\}
 
 * ---- old median on OUT -----------------------------------------------------
 .ic v(OUT)=\{out_start\}"}

@@ -476,22 +476,32 @@ the tables at its own VDS. An output over its limit device passes
 A·L/(A + L), where A is the diode current times the output gain from the
 tables at the unit sizes, and L is seven feed units up or XLD down. The
 reversal memories AME and AMG are charged by the copies of E and G against
-their leak, and the boost ends when both reach the gate voltage at which
-XRA and XRB empty TM within 1 µs. Otherwise it ends at the timer,
-C_TM·(VDD − V_trip)/I_tsink after NBIAS is half awake, where V_trip is the
-gate voltage at which XTN carries the current of the starved pull-up.
+their leak, the copy of E over its limit XAS, and the boost ends when both
+reach the gate voltage at which XRA and XRB empty TM within 1 µs.
+
+The boost also ends after the first arrival. Once either memory passes the
+gate voltage at which XRD or XRH carries the current of XRC, and the current
+that pulls IDLE down falls below the idle reference XVP, IDLE is taken to
+rise by that reference to the same gate voltage, and XRC then empties what
+XTS has left on TM, XTS still running. The current on IDLE is the replica of
+one up output unit over its limit XVL, times the ratio of XVN to XVD, and the
+replica XVG of one down output unit. The model does not stop the dump when
+the assist fires again before it ends. Otherwise the boost ends at the
+timer, C_TM·(VDD − V_trip)/I_tsink after NBIAS is half awake, where V_trip is
+the gate voltage at which XTN carries the current of the starved pull-up.
 
 The supply is IBIAS plus the woken share of the rest of median3, and while
 the boost runs the sense tails, the copy into NU, the branches of E and G,
-the GP copy of G (limited by XRT), the feed, the up assist and the pull-up of
-TMB. The figures are listed below.
+the GP copy of G (limited by XRT), the memory copy and the replica of the up
+output over their limits, the idle reference while IDLE is pulled down, the
+feed, the up assist and the pull-up of TMB. The figures are listed below.
 
 ==================  ==========================================================
 figure              model
 ==================  ==========================================================
-startup_us          worst settling time of the six cases, and startup_case
+startup_us          worst settling time of the eleven cases, and startup_case
 startup_c2_us ...   settling time of each case
-boost_supply_na     largest 1 µs average of the supply over the six cases
+boost_supply_na     largest 1 µs average of the supply over the eleven cases
 boost_us            length of the timer
 nbias_wake_us       C·ΔV/IBIAS of NBIAS after its kick
 pb_wake_us          nbias_wake_us and C·ΔV of PB over the bleed reference
@@ -507,15 +517,17 @@ every input above OUT, or every input below, gives a first width in closed
 form, and the start-up model then moves it one step at a time. When even
 0.45 µm misses, that width is kept and the miss reported.
 
-The model was run against ngspice on the drawn median3 at the committed
-sizes, over the six cases at the five corners. 19 of the 30 settling times
-agreed within 25 %, and the worst case agreed at four corners. At ff_hot the
-assist cycles about the median in case c4d until the timer ends (95 µs),
-which the model does not reproduce. The model reads 25 % to 33 % fast in c5u
-at every corner, because it leaves out the turn-on of UPS and DNS from their
-rest, and it misses the disturbance of OUT by 10 mV to 25 mV in c2 while the
-cells wake. The largest 1 µs supply average agreed within 5 %, with 250.4 nA
-simulated at ff_hot (c5d) against 249.4 nA predicted.
+The model was run against the start-up bench on the drawn median3 at the
+committed sizes, over the ten counted cases of its short list at the five
+corners (``signoff sim signoff/prefilter.toml startup --schematic`` on
+commit COMMIT_A). The worst case agreed within 25 % at every corner (ratio
+0.84 at fs to 1.15 at ff_hot), and 27 of the 50 settling times did. The
+model reads most cases with a long final approach fast, c5u by 30 % to 46 %
+and c9 to c13 by up to 52 %, because it leaves out the turn-on of UPS and DNS
+from their rest and the dump ending early, and it reads c10 at ff_hot slow
+(59 µs against 33 µs), where it finds no arrival and the assist runs to the
+timer. The largest 1 µs supply average agreed within 4 %, with 246.6 nA
+simulated at ff_hot (c3) against 249.8 nA predicted.
 
 tests/test_predict.py holds the wake-up of NBIAS against the gate charge
 summed from table points 20 mV apart (within 5 %), the timer against C·ΔV/I
@@ -523,7 +535,11 @@ of the MIM and the XTS copy of IBIAS, the up-assist limit against seven
 feed units, the largest 1 µs average against pulses of 2 µs and 0.5 µs, the
 boost supply against its plateau summed by hand, the slew of three equal
 inputs against (3Is + assist)/CL, the end of the boost at the timer, and the
-worst case picked in both orders. A parameter file without a boost size, or
+worst case picked in both orders. For the arrival it holds the dump and the
+idle reference against their copy ratios, the end against the rise of IDLE
+and the charge left on TM by hand, the arrival just either side of the idle
+reference with either memory set, none just below the armed level, and the
+end of case c9 at its arrival, well before the timer. A parameter file without a boost size, or
 with a garbled one, fails. tests/test_sizer.py holds the feed sizing one step
 either side of the supply limit.
 

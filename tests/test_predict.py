@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from nevsize import fit, params, predict, spice, tables
 
@@ -18,7 +19,7 @@ HAND = {"w_in": 25, "l_in": 0.5, "w_load": 2, "l_load": 2, "w_bleed": 2, "l_blee
         "w_sense": 4, "l_sense": 2, "w_acas": 4, "l_acas": 1, "w_atail": 4, "l_atail": 8, "w_unit": 1, "l_unit": 4,
         "w_nu": 2, "w_nug": 3, "l_pe": 1, "l_ng": 4, "l_copy": 1, "l_leak": 20, "l_out": 0.5, "w_ngo": 8,
         "l_lim": 1, "w_feed": 3, "w_nlim": 20, "l_nlim": 1, "w_timer": 5, "w_tsink": 0.8, "w_kick_n": 8.5,
-        "w_kick_p": 5}
+        "w_kick_p": 5, "l_vlim": 2, "w_idle": 2, "w_dump": 8}
 
 
 @pytest.fixture(scope="module")
@@ -349,13 +350,22 @@ def test_short_or_broken_supply_transient_fails(time, current):
 def test_boost_supply_is_its_plateau_by_hand(point, figures):
     # With every input above OUT, the three sense tails draw 3 Ia through UPS,
     # NU copies it, E sinks that copy, and the feed, the up assist at its
-    # limit and the starved pull-up of TMB come on top of median3.
+    # limit and the starved pull-up of TMB come on top of median3. The memory
+    # copy and the replica of the arrival detector run at their XAS and XVL
+    # limits, and XVP at the idle reference.
     currents, boost = point.currents, point.boost
     sense = 3 * currents["sense"]
     nu = boost["nu_copy"] * sense
-    push = predict.series(boost["gain_up"] * boost["e_sink"] * nu, currents["assist_up"])
-    hand = currents["supply"] + sense + nu + boost["e_sink"] * nu + currents["feed"] + push + currents["starve"]
+    deficit = boost["e_sink"] * nu
+    push = predict.series(boost["gain_up"] * deficit, currents["assist_up"])
+    memory = predict.series(boost["copy_up"] * deficit, currents["arrival_limit"])
+    replica = predict.series(boost["replica_up"] * deficit, currents["arrival_limit"])
+    idle = predict.series(boost["idle_gain"] * replica, currents["idle_reference"])
+    hand = (currents["supply"] + sense + nu + deficit + currents["feed"] + push + currents["starve"]
+            + memory + replica + idle)
     assert push == pytest.approx(currents["assist_up"], rel=0.1)
+    assert memory + replica == pytest.approx(2 * currents["arrival_limit"], rel=0.1)
+    assert idle == pytest.approx(currents["idle_reference"], rel=0.2)
     assert predict.boost_peak(point) == pytest.approx(hand, rel=1e-9)
     assert figures["tt"]["boost_supply_na"] == pytest.approx(hand * 1e9, rel=0.03)
 
@@ -379,6 +389,77 @@ def test_boost_ends_at_the_timer_without_a_reversal(point):
     assert run["end"] == pytest.approx(point.boost["timer"] + assist.wake.time, rel=1e-6)
     after = run["time"] > run["end"] + 1e-6
     assert np.max(run["supply"][after]) == pytest.approx(point.currents["supply"], rel=1e-3)
+
+
+def test_arrival_detector_currents_by_hand(point):
+    # XRC copies IBIAS by w_dump/w_nbias at the tail length, XVN mirrors
+    # the diode XVD by w_idle/w_unit, and XVL and XVP copy the unit diode
+    # on PBST at lengths l_vlim and l_unit
+    currents, boost = point.currents, point.boost
+    assert currents["dump"] == pytest.approx(20e-9 * HAND["w_dump"] / HAND["w_nbias"], rel=0.1)
+    assert boost["idle_gain"] == pytest.approx(HAND["w_idle"] / HAND["w_unit"], rel=0.3)
+    assert currents["arrival_limit"] == pytest.approx(currents["feed"] * HAND["l_lim"] / HAND["l_vlim"], rel=0.3)
+    # a long p-type copy carries less than its W/L share of a short diode in weak inversion
+    share = currents["feed"] * HAND["l_lim"] / HAND["l_unit"]
+    assert share / 2 < currents["idle_reference"] < share
+
+
+def test_arrival_end_by_hand(point):
+    # IDLE rises by the idle reference into its node to the level at which
+    # XRF passes the dump current, and XRC then empties what the sink has
+    # left on TM, the sink still running
+    assist = predict.Assist(point, predict.Loop(point))
+    arrival = assist.timer_end / 2
+    rise = point.capacitances["idle"] * point.voltages["armed"] / point.currents["idle_reference"]
+    left = (assist.timer_end - arrival) * point.currents["timer_sink"]
+    hand = arrival + rise + left / (point.currents["timer_sink"] + point.currents["dump"])
+    assert assist.arrival_end(arrival) == pytest.approx(hand, rel=1e-9)
+    assert 0.1e-6 < rise < 20e-6
+    assert assist.arrival_end(assist.timer_end + 1e-6) == pytest.approx(assist.timer_end + 1e-6 + rise, rel=1e-9)
+
+
+def idle_state(assist, time, factor, memories):
+    """A state with the given memory levels and the up replica at factor times the idle reference."""
+    scale = assist.wake.share(time)
+    floor = assist.floors[4]
+    target = assist.idle_reference * scale
+
+    def excess(log_current):
+        return assist.activity(math.exp(log_current), math.exp(floor), scale) - target
+    level = brentq(excess, math.log(1e-15), 0.0)
+    state = np.zeros(14)
+    state[10], state[11] = level + math.log(factor), floor
+    state[12:14] = memories
+    return state
+
+
+@pytest.mark.parametrize("memories", [(1.5, 0.0), (0.0, 1.5)])
+def test_arrival_just_either_side_of_the_idle_reference(point, memories):
+    # either memory arms the dump, and IDLE rises once the activity falls
+    # below the idle reference
+    assist = predict.Assist(point, predict.Loop(point))
+    time = 2 * assist.bled_at
+    assert assist.arrived(time, idle_state(assist, time, 0.97, memories)) > 0
+    assert assist.arrived(time, idle_state(assist, time, 1.03, memories)) < 0
+
+
+@pytest.mark.parametrize("memories", [(-0.002, -0.4), (-0.4, -0.002)])
+def test_no_arrival_just_below_the_armed_level(point, memories):
+    assist = predict.Assist(point, predict.Loop(point))
+    time = 2 * assist.bled_at
+    levels = tuple(assist.armed_level + offset for offset in memories)
+    assert assist.arrived(time, idle_state(assist, time, 0.5, levels)) < 0
+    assert assist.arrived(time, idle_state(assist, time, 0.5, (levels[0] + 0.004, levels[1] + 0.004))) > 0
+
+
+def test_boost_ends_after_the_arrival(point):
+    # Two inputs 50 mV apart with OUT above: the down assist runs, goes idle
+    # near the median, and the boost ends well before the timer
+    run = predict.start_up(predict.Loop(point), (0.8, 0.85, 2.5), 2.4)
+    assist = run["assist"]
+    assert run["arrival"] is not None
+    assert run["end"] == pytest.approx(assist.arrival_end(run["arrival"]), rel=1e-6)
+    assert run["end"] < 0.6 * assist.timer_end
 
 
 @pytest.mark.parametrize("times", [{"c3": 80e-6, "c5u": 60e-6, "c2": 20e-6}, {"c2": 20e-6, "c5u": 60e-6, "c3": 80e-6}])

@@ -19,12 +19,14 @@ NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct", "flag_")
 WORST   = ("settle_us", "supply_max_na", "charge_100us_pc")
 FLAGS   = ("flag_false_us", "flag_together_us")
-SHORT   = ("c3", "c4u", "c4d", "c5u", "c5d")
+SHORT   = ("c3", "c4u", "c4d", "c5u", "c5d", "c9", "c10", "c11", "c12", "c13")
 EVERY   = ("c1", "c2", *SHORT)
 
 # OUT of each case as EN rises, and the median it must reach
-START   = {"c1": 0.0, "c2": 2.4, "c3": 0.0, "c4u": 0.9, "c4d": 2.4, "c5u": 0.9, "c5d": 2.4}
-TARGET  = {"c1": 2.4, "c2": 2.4, "c3": 2.4, "c4u": 2.4, "c4d": 0.9, "c5u": 2.4, "c5d": 0.9}
+START   = {"c1": 0.0, "c2": 2.4, "c3": 0.0, "c4u": 0.9, "c4d": 2.4, "c5u": 0.9, "c5d": 2.4,
+           "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5}
+TARGET  = {"c1": 2.4, "c2": 2.4, "c3": 2.4, "c4u": 2.4, "c4d": 0.9, "c5u": 2.4, "c5d": 0.9,
+           "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9}
 
 # stand-in output capacitance and the voltage over which its slew fades out
 COUT    = 800e-15
@@ -187,7 +189,7 @@ def relisted(text: str, cases: str) -> str:
 
 def unknown_case(text: str) -> str:
     """Deliberate test bug: the short list names a case that the table does not hold."""
-    return relisted(text, "c3 c9")
+    return relisted(text, "c3 c14")
 
 
 def no_startup_case(text: str) -> str:
@@ -199,8 +201,8 @@ def no_startup_case(text: str) -> str:
 
 @pytest.mark.parametrize("up, down", [(20.0, 50.0), (50.0, 20.0)])
 def test_settling_of_each_case_and_the_slowest(up, down, tmp_path):
-    # c3 rises 2.4 V and is slowest with a slow rise; c4d and c5d fall 1.5 V
-    # and are slowest with a slow fall
+    # c3 rises 2.4 V and is slowest with a slow rise; c13 falls 1.6 V and is
+    # slowest with a slow fall
     found = startup(bench(stand_in(up, down)), tmp_path)
     for case in SHORT:
         assert found[f"settle_{case}_us"] == pytest.approx(settle_time(case, up, down), rel=2e-3)
@@ -271,8 +273,8 @@ def test_supply_before_the_enable_edge_is_left_out(tmp_path):
 @pytest.mark.parametrize("drawn, peak_na", [("100n * v(PULSE) * v(IN1)", 240.0),
                                             ("100n * v(PULSE) * (3.3 - v(IN1))", 250.0)])
 def test_largest_supply_and_charge_over_the_cases(drawn, peak_na, tmp_path):
-    # IN1 is 0.8 V in c3, c4u and c4d, 2.4 V in c5u and 0.9 V in c5d, so the
-    # first slope peaks in the fourth case and the second in the first
+    # IN1 is 2.4 V in c5u and 0.8 V to 1.2 V in every other counted case, so
+    # the first slope peaks in c5u and the second where IN1 is 0.8 V
     found = startup(bench(stand_in(drawn=drawn, pulse=square(50, 51))), tmp_path)
     assert found["supply_max_na"] == pytest.approx(peak_na + IREF_NA, rel=2e-3)
     assert found["charge_100us_pc"] == pytest.approx(IREF_NA * 0.1 + peak_na * 1e-3, rel=5e-4)
@@ -359,7 +361,7 @@ def test_unknown_case_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         startup(bench(stand_in(), text=unknown_case(DECK.read_text())), tmp_path)
     log = (tmp_path / "startup.log").read_text()
-    assert "startup: unknown case c9" in log and "settle_us" not in log
+    assert "startup: unknown case c14" in log and "settle_us" not in log
 
 
 def test_list_without_a_startup_case_fails(tmp_path):

@@ -40,13 +40,17 @@
 .param w_unit    = 1         l_unit    = 4
 .param w_nu      = 2         w_nug     = 3
 .param l_pe      = 1         l_ng      = 4
-.param l_copy    = 1         l_leak    = 20
+.param l_copy    = 0.5       l_leak    = 20
 
 * ---- start-up boost: assist outputs and limits ------------------------------
 .param l_out     = 0.5       w_ngo     = 8
-.param l_lim     = 1         w_feed    = 5.15
+.param l_lim     = 1         w_feed    = 4.7
 .param w_nlim    = 20        l_nlim    = 1
 
 * ---- start-up boost: timer and wake-up kicks (MIM sides) --------------------
 .param w_timer   = 5         w_tsink   = 0.8
 .param w_kick_n  = 8.5       w_kick_p  = 5
+
+* ---- start-up boost: arrival detector ---------------------------------------
+.param l_vlim    = 2         w_idle    = 2
+.param w_dump    = 8

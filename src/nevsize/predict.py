@@ -53,6 +53,11 @@ STARTUP_CASES   = {
     "c4d": ((0.8, 0.9, 2.5), 2.4),
     "c5u": ((2.4, 2.4, 2.4), 0.9),
     "c5d": ((0.9, 0.9, 0.9), 2.4),
+    "c9":  ((0.8, 0.85, 2.5), 2.4),
+    "c10": ((0.8, 0.85, 2.5), 0.9),
+    "c11": ((1.2, 1.225, 1.5), 0.9),
+    "c12": ((1.2, 1.275, 1.5), 0.9),
+    "c13": ((0.8, 0.9, 2.5), 2.5),
 }
 # lowest share of their current at which the mirror poles are integrated
 SMALLEST_SHARE  = 1e-6
@@ -294,7 +299,7 @@ REQUIRED = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp",
             "w_csink", "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp",
             "w_sense", "l_sense", "w_acas", "l_acas", "w_atail", "l_atail", "w_unit", "l_unit", "w_nu", "w_nug",
             "l_pe", "l_ng", "l_copy", "l_leak", "l_out", "w_ngo", "l_lim", "w_feed", "w_nlim", "l_nlim",
-            "w_timer", "w_tsink", "w_kick_n", "w_kick_p")
+            "w_timer", "w_tsink", "w_kick_n", "w_kick_p", "l_vlim", "w_idle", "w_dump")
 
 # Devices of the start-up boost drawn at fixed sizes (W, L), which the
 # parameter file does not name.
@@ -302,6 +307,7 @@ PULLUP_DEVICE  = (1.0, 20.0)
 LATCH_DEVICE   = (1.0, 4.0)
 TRIP_DEVICE    = (1.0, 1.0)
 DUMP_DEVICE    = (1.0, 1.0)
+IDLE_RESET     = (1.0, 1.0)
 COPY_TAIL      = (1.0, 2.0)
 SWITCH_WIDTH   = 1.0
 NARROW_WIDTH   = 0.42
@@ -480,12 +486,19 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         feed_gate = diode_voltage(p_table, feed, unit, v["l_lim"], 0.0, temperature)
     starve = point(p_table, bias_bleed, *PULLUP_DEVICE, 1.0, 0.0, temperature)["id"]
 
+    # Arrival detector: XVL limits the replica XVE of the up outputs and XAS
+    # the memory copy XRE, and XVP, also a copy of PBST, is the idle reference.
+    arrival_limit = point(p_table, feed_gate, unit, v["l_vlim"], 1.0, 0.0, temperature)["id"]
+    idle_reference = point(p_table, feed_gate, unit, unit_length, 1.0, 0.0, temperature)["id"]
+
     result.currents = {"pre": pre, "steer": steer, "bleed": bleed, "bleed_reference": reference_bleed,
                        "load": load_current, "clamp_reference": clamp_current, "clamp_forward": forward,
                        "mirror": mirror_current,
                        "supply": ibias + 3 * pre + 3 * steer + reference_bleed + clamp_current + 3 * steer,
                        "sense": sense, "feed": feed, "assist_up": 7 * feed,
-                       "assist_down": tail(v["w_nlim"], 1.0, v["l_nlim"]), "starve": starve}
+                       "assist_down": tail(v["w_nlim"], 1.0, v["l_nlim"]), "starve": starve,
+                       "arrival_limit": arrival_limit, "idle_reference": idle_reference,
+                       "dump": tail(v["w_dump"], 0.5)}
     result.voltages = {"nbias": nbias, "pre_source": common, "node": node, "steer_source": steer_source,
                        "clamp_gate": clamp_gate, "bleed_gate": vdd - bias_bleed, "up": vdd - up_gate,
                        "nm": n_gate, "clamp_high": high, "clamp_low": low, "sense_source": sense_source}
@@ -530,13 +543,25 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         timer = (mim(source, v["w_timer"], v["w_timer"], where.cap) + gate_at(n_table, trip, *TRIP_DEVICE)
                  + gate_at(n_table, vdd - nbias, SWITCH_WIDTH, 1.0, vsb=nbias) + drain(p_table, SWITCH_WIDTH, 0.5)
                  + drain(n_table, v["w_tsink"], vdd / 2) + drain(n_table, NARROW_WIDTH, vdd / 2)
-                 + drain(n_table, DUMP_DEVICE[0], vdd / 2))
+                 + drain(n_table, DUMP_DEVICE[0], vdd / 2, count=3))
 
         # reversal memories AME and AMG, charged by the comparator copies
         # against a leak on NBA; XRT on NBA limits the copy of G
         set_level = gate_voltage(n_table, timer * vdd / DUMP_TIME, *DUMP_DEVICE, 1.0, 0.0, temperature)
-        memory = (gate_at(n_table, set_level, *DUMP_DEVICE) + drain(p_table, unit, 1.0)
-                  + drain(n_table, NARROW_WIDTH, 1.0, count=2))
+        dump = result.currents["dump"]
+        armed_level = gate_voltage(n_table, dump, *DUMP_DEVICE, 1.0, 0.0, temperature)
+        memory = (gate_at(n_table, set_level, *DUMP_DEVICE) + gate_at(n_table, armed_level, *DUMP_DEVICE)
+                  + drain(p_table, unit, 1.0) + drain(n_table, NARROW_WIDTH, 1.0, count=2))
+
+        # IDLE: XVN copies the replica current in ND, XVG replicates one
+        # unit of the down output, and XVP holds the node up when both stop
+        idle_reference = result.currents["idle_reference"]
+        nd_gate = diode_voltage(n_table, idle_reference * unit / v["w_idle"], unit, v["l_out"], 0.0, temperature)
+        idle_gain = (point(n_table, nd_gate, v["w_idle"], v["l_out"], 1.0, 0.0, temperature)["id"]
+                     / point(n_table, nd_gate, unit, v["l_out"], nd_gate, 0.0, temperature)["id"])
+        node_idle = (drain(n_table, v["w_idle"], armed_level) + drain(n_table, unit, armed_level)
+                     + drain(p_table, unit, vdd - armed_level) + drain(p_table, IDLE_RESET[0], vdd - armed_level)
+                     + gate_at(n_table, armed_level, *DUMP_DEVICE))
 
         # sense mirror and comparator nodes
         sum_unit = point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)
@@ -545,10 +570,11 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                    + gate_at(n_table, nu_gate, v["w_nu"], unit_length)
                    + gate_at(n_table, nu_gate, v["w_nug"], unit_length)
                    + drain(n_table, v["w_nu"], nu_gate) + drain(p_table, unit, vdd - nu_gate, count=2))
-        node_e = (6 * gate_at(p_table, e_gate, unit, v["l_out"]) + gate(e_diode, p_table, unit, sides=1)
+        node_e = (7 * gate_at(p_table, e_gate, unit, v["l_out"]) + gate(e_diode, p_table, unit, sides=1)
                   + gate_at(p_table, e_gate, unit, v["l_copy"]) + drain(p_table, unit, e_gate, count=4)
                   + drain(n_table, v["w_nu"], vdd - e_gate) + drain(p_table, SWITCH_WIDTH, e_gate, count=2))
-        node_g = (gate_at(n_table, g_gate, v["w_ngo"], v["l_out"]) + gate(g_diode, n_table, unit, sides=1)
+        node_g = (gate_at(n_table, g_gate, v["w_ngo"], v["l_out"]) + gate_at(n_table, g_gate, unit, v["l_out"])
+                  + gate(g_diode, n_table, unit, sides=1)
                   + gate_at(n_table, g_gate, unit, v["l_copy"]) + drain(n_table, v["w_nug"], g_gate)
                   + drain(p_table, unit, vdd - g_gate, count=2) + drain(n_table, unit, g_gate)
                   + drain(n_table, SWITCH_WIDTH, g_gate) + drain(n_table, NARROW_WIDTH, g_gate))
@@ -559,6 +585,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         nbias_gates = [(width, v["l_tail"], count) for width, count in tails] + [
             (v["w_atail"], v["l_atail"], 3), (v["w_acas"], v["l_acas"], 3), (v["w_feed"], v["l_tail"], 1),
             (v["w_nlim"], v["l_nlim"], 1), (v["w_tsink"], v["l_tail"], 1), (NARROW_WIDTH, v["l_leak"], 2),
+            (v["w_dump"], v["l_tail"], 1),
             (COPY_TAIL[0], COPY_TAIL[1], 1), *nbias_loads]
         nbias_fixed = (sum(2 * count * overlap(source, n_table, width) for width, _, count in nbias_gates)
                        + drain(n_table, SWITCH_WIDTH, nbias, count=4) + drain(n_table, NARROW_WIDTH, nbias))
@@ -580,7 +607,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         result.currents.update({
             "timer_sink": timer_sink, "leak": tail(NARROW_WIDTH, 1.0, v["l_leak"]),
             "copy_limit": tail(COPY_TAIL[0], 1.0, COPY_TAIL[1])})
-        result.voltages.update({"trip": trip, "set": set_level})
+        result.voltages.update({"trip": trip, "set": set_level, "armed": armed_level})
         result.slopes.update({
             "sense": n_sense, "node_e": n_e, "node_g": n_g, "nbias": n_nbias, "bleed_line": n_pb,
             "node_sum": slope_factor(source, p_table, summed / 2, unit, unit_length, sum_gate, 0.0, temperature),
@@ -596,6 +623,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
             "node_dns": (2 * gate(sum_unit, p_table, unit, sides=1) + 5 * gate(sum_unit, p_table, unit)
                          + sense_drains + drain(p_table, unit, sum_gate, count=2)),
             "node_nu": node_nu, "node_e": node_e, "node_g": node_g, "timer": timer, "memory": memory,
+            "idle": node_idle,
             "kick_n": kick_n, "kick_p": kick_p})
         result.lines = {
             "nbias": Line(n_table, nbias_gates, nbias_fixed, nbias, kick_n, ibias, n_nbias, vdd, temperature),
@@ -613,6 +641,9 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                             / g_diode["id"]),
             "copy_up":     point(p_table, e_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
             "copy_down":   point(n_table, g_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
+            "replica_up":  point(p_table, e_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
+            "replica_down": point(n_table, g_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
+            "idle_gain":   idle_gain,
             "floor_sum":   p_table.floor(unit_length, 2 * unit),
             "floor_nu":    n_table.floor(unit_length, v["w_nu"]),
             "floor_e":     sense * math.exp(-e_gate / (n_e * thermal)),
@@ -779,7 +810,7 @@ class Loop:
         push = series(assist.gain_up * e_current, assist.limit_up * scale)
         pull = series(assist.gain_down * g_current, assist.limit_down * scale)
         leak = assist.leak * scale
-        copies = (assist.copy_up * e_current, min(assist.copy_down * g_current, assist.copy_limit * scale))
+        copies = (assist.shared(e_current, scale)[0], min(assist.copy_down * g_current, assist.copy_limit * scale))
         memories = [(current * assist.headroom(assist.vdd - level) - leak * assist.headroom(level)) / assist.memory
                     for level, current in zip(state[12:14], copies)]
         return rates + [(up - sink + push - pull) / self.load] + nodes + memories
@@ -955,7 +986,34 @@ class Assist:
                                             ("node_e", "node_e"), ("node_g", "node_g"))]
         self.memory = capacitances["memory"]
         self.set_level = op.voltages["set"]
+        self.armed_level = op.voltages["armed"]
+        self.replica_up, self.replica_down = boost["replica_up"], boost["replica_down"]
+        self.idle_gain = boost["idle_gain"]
+        self.arrival_limit, self.idle_reference = currents["arrival_limit"], currents["idle_reference"]
+        self.dump, self.timer_sink = currents["dump"], currents["timer_sink"]
+        self.idle_delay = capacitances["idle"] * self.armed_level / self.idle_reference
         self.fastest = min(loop.tau_pre, loop.tau_p, loop.tau_n, min(self.charges) / self.sense)
+
+    def shared(self, e_current, scale):
+        """Memory copy XRE and replica XVE of the up output, each over a limit like XVL."""
+        limit = self.arrival_limit * scale
+        return series(self.copy_up * e_current, limit), series(self.replica_up * e_current, limit)
+
+    def activity(self, e_current, g_current, scale):
+        """Current that pulls IDLE down: the mirrored replica of the up outputs and that of the down output."""
+        return self.idle_gain * self.shared(e_current, scale)[1] + self.replica_down * g_current
+
+    def arrived(self, time: float, state) -> float:
+        """Positive once a reversal memory can open the dump and IDLE is no longer pulled down."""
+        e_current, g_current = (math.exp(min(level, 0.0)) for level in state[10:12])
+        scale = self.wake.share(time)
+        idle = self.idle_reference * scale - self.activity(e_current, g_current, scale)
+        return min(max(state[12], state[13]) - self.armed_level, idle / self.idle_reference)
+
+    def arrival_end(self, time: float) -> float:
+        """End of the boost after the arrival: IDLE rises, then XRC empties what is left of TM with XTS."""
+        left = max(self.timer_end - time, 0.0)
+        return time + self.idle_delay + left * self.timer_sink / (self.timer_sink + self.dump)
 
     def senses(self, levels, out: float, scale: float) -> tuple[float, float]:
         """Currents into UPS and DNS from the three sense pairs."""
@@ -986,7 +1044,10 @@ class Assist:
         push = series(self.gain_up * e_current, self.limit_up * scale)
         starve = np.where(time >= self.bled_at, op.currents["starve"], 0.0)
         copy = np.minimum(self.copy_down * g_current, self.copy_limit * scale)
-        boost = boost_supply(op, scale, self.nu_copy * ups, self.e_sink * nu, self.g_source * dns, copy, push, starve)
+        memory, replica = self.shared(e_current, scale)
+        idle = series(self.idle_gain * replica + self.replica_down * g_current, self.idle_reference * scale)
+        boost = boost_supply(op, scale, self.nu_copy * ups, self.e_sink * nu, self.g_source * dns,
+                             copy + memory + replica + idle, push, starve)
         return op.ibias + scale * (op.currents["supply"] - op.ibias) + np.where(running, boost, 0.0)
 
 
@@ -1003,9 +1064,9 @@ def boost_supply(op: Point, scale, nu, e_branch, g_branch, copy, push, starve):
     """Supply of the boost while it runs.
 
     The sense tails draw through UPS and DNS, and the copy into NU, the
-    branches of comparators E and G, the GP copy of G, the feed, the up
-    assist and the starved pull-up of TMB come on top. The down assist
-    empties OUT and draws nothing.
+    branches of comparators E and G, the copies of the arrival detector
+    (GP, XVL and XVP), the feed, the up assist and the starved pull-up of
+    TMB come on top. The down assist empties OUT and draws nothing.
     """
     return (3 * op.currents["sense"] + op.currents["feed"]) * scale + nu + e_branch + g_branch + copy + push + starve
 
@@ -1015,11 +1076,16 @@ def boost_peak(op: Point) -> float:
     sense, boost, starve = 3 * op.currents["sense"], op.boost, op.currents["starve"]
     nu = boost["nu_copy"] * sense
     deficit = boost["e_sink"] * nu
-    up = boost_supply(op, 1.0, nu, deficit, 0.0, 0.0, series(boost["gain_up"] * deficit, op.currents["assist_up"]),
-                      starve)
+    reference = op.currents["idle_reference"]
+    memory = series(boost["copy_up"] * deficit, op.currents["arrival_limit"])
+    replica = series(boost["replica_up"] * deficit, op.currents["arrival_limit"])
+    idle = series(boost["idle_gain"] * replica, reference)
+    up = boost_supply(op, 1.0, nu, deficit, 0.0, memory + replica + idle,
+                      series(boost["gain_up"] * deficit, op.currents["assist_up"]), starve)
     excess = boost["g_source"] * sense
     copy = min(boost["copy_down"] * excess, op.currents["copy_limit"])
-    down = boost_supply(op, 1.0, 0.0, 0.0, excess, copy, 0.0, starve)
+    down = boost_supply(op, 1.0, 0.0, 0.0, excess, copy + series(boost["replica_down"] * excess, reference), 0.0,
+                        starve)
     return op.currents["supply"] + max(up, down)
 
 
@@ -1027,7 +1093,8 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
     """OUT and the supply after EN rises, with every bias line in its drift state.
 
     The run is cut where PB wakes and the bleeds come on, and where the boost
-    ends, at the timer or when both reversal memories have set.
+    ends: at the timer, when both reversal memories have set, or after the
+    arrival, once a memory has set and both assists have gone idle.
     """
     assist = assist or Assist(loop.op, loop)
     levels = tuple(levels)
@@ -1036,29 +1103,47 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
         return min(state[12], state[13]) - assist.set_level
     reversal.terminal, reversal.direction = True, 1
 
+    def arrival(time, state, *arguments):
+        return assist.arrived(time, state)
+    arrival.terminal, arrival.direction = True, 1
+
     state = np.array(assist.first(levels, out))
-    time, running, pieces, end = 0.0, True, [], None
+    time, running, pieces, end, arrived = 0.0, True, [], None, None
     marks = sorted({mark for mark in (assist.bled_at, assist.timer_end) if 0 < mark < window} | {window})
     step = max(assist.fastest, window / 20000)
     while time < window * (1 - 1e-12):
+        # an arrival already standing where a piece starts has no crossing to find
+        if running and arrived is None and time > 0 and arrival(time, state) > 0:
+            arrived = time
+            finish = assist.arrival_end(time)
+            if finish < window:
+                marks = sorted(set(marks) | {finish})
         stop = next(mark for mark in marks if mark > time * (1 + 1e-12))
         bled = time >= assist.bled_at * (1 - 1e-12)
+        events = [reversal] + ([arrival] if arrived is None else []) if running else None
         solution = solve_ivp(loop.boosted, (time, stop), state, args=(levels, assist, bled, running),
                              method="LSODA", max_step=step, rtol=1e-6,
                              atol=[1e-6] * 3 + [1e-14] * 3 + [1e-7] + [1e-3] * 5 + [1e-4] * 2,
-                             events=reversal if running else None)
+                             events=events)
         if solution.status < 0:
             raise PredictError(f"the start-up model did not integrate: {solution.message}")
         pieces.append((solution.t, solution.y, running))
         time, state = float(solution.t[-1]), solution.y[:, -1].copy()
-        if running and (solution.status == 1 or time >= assist.timer_end * (1 - 1e-12)):
+        if running and solution.status == 1 and solution.t_events[1:] and solution.t_events[1].size:
+            arrived = time
+            finish = assist.arrival_end(time)
+            if finish < window:
+                marks = sorted(set(marks) | {finish})
+            continue
+        if running and (solution.status == 1 or time >= assist.timer_end * (1 - 1e-12)
+                        or (arrived is not None and time >= assist.arrival_end(arrived) * (1 - 1e-12))):
             running, end = False, time
             state[7:12] = assist.floors
     times = np.concatenate([piece[0] for piece in pieces])
     states = np.concatenate([piece[1] for piece in pieces], axis=1)
     active = np.concatenate([np.full(piece[0].size, piece[2]) for piece in pieces])
     return {"time": times, "out": states[6], "supply": assist.supply(times, states, levels, active),
-            "end": end if end is not None else window, "assist": assist}
+            "end": end if end is not None else window, "arrival": arrived, "assist": assist}
 
 
 def largest_average(time: np.ndarray, current: np.ndarray, span: float = SUPPLY_SPAN) -> float:
