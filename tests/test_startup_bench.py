@@ -20,13 +20,13 @@ PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct",
 WORST   = ("settle_us", "supply_max_na", "charge_100us_pc")
 FLAGS   = ("flag_false_us", "flag_together_us")
 SHORT   = ("c3", "c4u", "c4d", "c5u", "c5d", "c9", "c10", "c11", "c12", "c13")
-EVERY   = ("c1", "c2", *SHORT)
+EVERY   = ("c1", "c2", *SHORT, "c14")
 
 # OUT of each case as EN rises, and the median it must reach
 START   = {"c1": 0.0, "c2": 2.4, "c3": 0.0, "c4u": 0.9, "c4d": 2.4, "c5u": 0.9, "c5d": 2.4,
-           "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5}
+           "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5, "c14": 2.5}
 TARGET  = {"c1": 2.4, "c2": 2.4, "c3": 2.4, "c4u": 2.4, "c4d": 0.9, "c5u": 2.4, "c5d": 0.9,
-           "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9}
+           "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9, "c14": 1.475}
 
 # stand-in output capacitance and the voltage over which its slew fades out
 COUT    = 800e-15
@@ -189,7 +189,7 @@ def relisted(text: str, cases: str) -> str:
 
 def unknown_case(text: str) -> str:
     """Deliberate test bug: the short list names a case that the table does not hold."""
-    return relisted(text, "c3 c14")
+    return relisted(text, "c3 c15")
 
 
 def no_startup_case(text: str) -> str:
@@ -249,7 +249,7 @@ def test_every_case_with_full_set(tmp_path):
 
 def test_short_list_leaves_out_the_long_cases(tmp_path):
     found = startup(bench(stand_in()), tmp_path)
-    assert "settle_c1_us" not in found and "settle_c2_us" not in found
+    assert all(f"settle_{case}_us" not in found for case in ("c1", "c2", "c14"))
 
 
 # ---- supply -----------------------------------------------------------------
@@ -361,7 +361,7 @@ def test_unknown_case_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         startup(bench(stand_in(), text=unknown_case(DECK.read_text())), tmp_path)
     log = (tmp_path / "startup.log").read_text()
-    assert "startup: unknown case c14" in log and "settle_us" not in log
+    assert "startup: unknown case c15" in log and "settle_us" not in log
 
 
 def test_list_without_a_startup_case_fails(tmp_path):
