@@ -346,6 +346,7 @@ def test_startup_deck_takes_the_case(monkeypatch, tmp_path):
     assert ".include median3.spice" in deck and "../design/params" not in deck
     assert not re.search(r"^\.(subckt|ends)", deck, re.M | re.I) and "print settle_us" in deck
     assert ".param vdd=3\n" in deck and ".param cload=5e-13 ibias=4e-08" in deck
+    assert ".param near=0\n" in deck and re.search(r"flags=0$", deck, re.M)
     assert window_of(deck) == 300
     assert measured["startup_us"] == pytest.approx(77.27)
     assert measured[check.STARTUP_CASES] == pytest.approx(SETTLED)
@@ -434,6 +435,20 @@ def test_startup_cases_reach_the_report():
     text = check.markdown(compared, 1)
     assert "| case | c3 | c4u | c4d | c5u | c5d |" in text
     assert "| one | 80 / 77.27 | - / 65.37 | - / 35.7 | - / 63.03 | - / 49.13 |" in text
+
+
+@pytest.mark.parametrize("order", [("c3", "c5d"), ("c5d", "c3")])
+def test_startup_is_compared_over_the_cases_that_ran(order):
+    # c9 reads longest in the model, but the bench left it out
+    predicted = {"startup_us": 90.0, "startup_c3_us": 80.0, "startup_c5d_us": 40.0, "startup_c9_us": 90.0}
+    assert check.predicted_startup(predicted, {name: 1.0 for name in order}) == 80.0
+    assert check.predicted_startup(predicted, {"c3": 1.0, "c9": 1.0}) == 90.0
+
+
+def test_startup_without_every_case_predicted_takes_the_worst():
+    predicted = {"startup_us": 90.0, "startup_c3_us": 80.0}
+    assert check.predicted_startup(predicted, {"c3": 1.0, "c4u": 1.0}) == 90.0
+    assert check.predicted_startup(predicted, {}) == 90.0
 
 
 def test_predicted_startup_cases_are_kept(monkeypatch):

@@ -182,8 +182,8 @@ def garbled_figure(text: str) -> str:
 
 
 def relisted(text: str, cases: str) -> str:
-    text, count = re.subn(r"^set cases = \( c[^$]*?\)$", f"set cases = ( {cases} )", text, count=1, flags=re.M)
-    assert count == 1, f"{DECK.name} holds no short list of cases"
+    text, count = re.subn(r"^(\s*)set cases = \( c[^$]*?\)$", rf"\g<1>set cases = ( {cases} )", text, flags=re.M)
+    assert count == 2, f"{DECK.name} holds no short list of cases with and without near"
     return text
 
 
@@ -245,6 +245,13 @@ def test_every_case_with_full_set(tmp_path):
     for case in EVERY:
         assert found[f"settle_{case}_us"] == pytest.approx(settle_time(case, 50.0, 50.0), rel=2e-3, abs=1e-3)
     assert found["settle_us"] == pytest.approx(settle_time("c1", 50.0, 50.0), rel=2e-3)
+
+
+def test_near_off_leaves_out_the_close_pairs(tmp_path):
+    # the prediction check runs the short list with near=0
+    found = startup(bench(stand_in(), ".param near=0\n"), tmp_path, SHORT[:5])
+    assert all(f"settle_{case}_us" not in found for case in SHORT[5:])
+    assert found["settle_us"] == pytest.approx(settle_time("c3", 50.0, 50.0), rel=2e-3)
 
 
 def test_short_list_leaves_out_the_long_cases(tmp_path):

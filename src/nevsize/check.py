@@ -516,8 +516,11 @@ def run_startup(case: Case, folder: Path, library: str, bench=STARTUP) -> dict:
         raise CheckError(f"start-up bench not found: {bench}")
     text = bench.read_text()
     window_us = startup_window(bench_parameter(text, "window_us"), case.predicted.get("startup_us"))
-    # the flag cases of defect_cmp are not compared, so they are left out
-    deck = bench_deck(case, library, text, "start-up bench", {"window_us": f"{window_us:.6g}", "flags": "0"})
+    # The flag cases of defect_cmp are not compared, so they are left out.
+    # So are the cases with two inputs close together: in a sized case their
+    # band can lie within the static error near a tie, which the tie row holds.
+    deck = bench_deck(case, library, text, "start-up bench",
+                      {"window_us": f"{window_us:.6g}", "flags": "0", "near": "0"})
     worst, cases = startup_figures(run(deck, folder, "startup"), window_us)
     return {"startup_us": worst, STARTUP_CASES: cases}
 
@@ -755,12 +758,22 @@ def passes(rows: list[Row], limit: float = SHARE) -> bool:
     return all(quantity_passes(inside, total, limit) for inside, total in shares(rows).values())
 
 
+def predicted_startup(predicted: dict, cases: dict) -> float | None:
+    """Worst predicted start-up over the cases that the bench ran, or the predicted worst of all."""
+    each = [predicted.get(f"startup_{name}_us") for name in cases]
+    if cases and all(value is not None for value in each):
+        return max(each)
+    return predicted.get("startup_us")
+
+
 def compare(case: Case, simulated: dict, failures: dict) -> list[Row]:
     rows = []
     for quantity in QUANTITIES:
         if quantity in COMPARATOR and not case.comparator:
             continue
         row = Row(case.name, quantity, case.predicted.get(quantity))
+        if quantity == "startup_us":
+            row.predicted = predicted_startup(case.predicted, simulated.get(STARTUP_CASES, {}))
         if quantity in failures:
             row.failure = failures[quantity]
         elif quantity not in simulated:
