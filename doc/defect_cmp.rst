@@ -94,9 +94,9 @@ that threshold at a few nA, however, so every edge of OUT draws 1 pC to
 EN low opens the footer switches of both tails and of the gain-stage load,
 which sit on the drain side so that the tail sources stay on VSS. The tail
 nodes float up to about 2 V in power-down, and when EN rises they kick
-NBIAS by 15 mV to 19 mV for about 5 µs, which moves median3's OUT by 6 mV
-to 8 mV. EN low also pulls A and B to VDD, so the mirror and the gain
-device are off and no current can pass from one drain node through the pairs
+NBIAS by 15 mV to 19 mV for about 5 µs, which moves median3's OUT out of
+its 10 mV band for some µs. EN low also pulls A and B to VDD, so the mirror
+and the gain device are off and no current can pass from one drain node through the pairs
 to the other, and it pulls X to VSS, so OUT is held low. No branch of the
 comparator conducts in power-down.
 
@@ -135,15 +135,18 @@ corners. The sizes are written into design/params/defect_cmp.spice.
 3  Enable order
 ----------------------------------------------------------------------------
 
-median3 is enabled first, and EN of defect_cmp is raised 200 µs after
-median3's EN. By then median3 has settled (its start-up limit is 100 µs) and
-its start-up boost has ended on its timer, which takes up to about 165 µs.
+EN of median3 is held low until VDD has risen, and start-up is timed from
+the rising edge of EN. median3 is enabled first, and EN of defect_cmp is
+raised 200 µs after median3's EN. By then median3 has settled (its start-up
+limit is 100 µs) and its start-up boost has ended, at OUT's arrival at the
+median or at the latest on its timer, which takes up to about 165 µs.
 Raised 100 µs after median3, defect_cmp added its 45 nA to the boost and
 the supply read up to 257 nA at tt. OUT stays low for the blanking time
-after EN of defect_cmp and is valid from then on. The sizing report gives
-the blanking at every corner (41 µs at ff_hot to 96 µs at ss_cold for the
-default specification), so a flag is valid at most 300 µs after median3's
-EN.
+after EN of defect_cmp and is valid from then on. The EN edge of defect_cmp
+kicks NBIAS (section 2), so median3's OUT is valid again only some µs after
+that edge. The sizing report gives the blanking at every corner (41 µs at
+ff_hot to 96 µs at ss_cold for the default specification), so a flag is
+valid at most 300 µs after median3's EN.
 
 Raised together, the comparator would compare the new centre pixel with the
 old median left on OUT, and a flat frame after a dark one would be flagged
@@ -167,8 +170,9 @@ about 0.3 pC.
 
 The table below gives the figures of the schematic at the five corners of
 the sign-off, read with ``signoff sim signoff/prefilter.toml BENCH
---schematic`` on commit bfa83d3. The three comparator rows of the
-specification are stretch rows.
+--schematic``, the supply and power-down rows on commit 1f48951 with the
+present median3 and the comparator rows on commit bfa83d3. The three
+comparator rows of the specification are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +188,17 @@ specification are stretch rows.
      - supply, static triples
    * - supply, largest 1 µs average
      - ≤ 250 nA
-     - 249.0 nA (ff_hot)
+     - 245.3 nA (ff_hot)
      - supply, start-up in the recommended order
    * - power-down current at 27 °C
      - ≤ 5 nA
-     - 0.92 nA to 1.03 nA
+     - 0.95 nA to 1.03 nA
      - powerdown
    * - power-down current at 85 °C
      - ≤ 20 nA (stretch)
-     - 1.20 nA to 1.71 nA
+     - 1.23 nA to 2.88 nA
      - powerdown
-   * - delay at 10 mV overdrive
+   * - delay at 10 mV overdrive, rising flag, zero threshold
      - ≤ 20 µs (stretch)
      - 36.2 µs to 44.5 µs, missed
      - cmp_delay
@@ -217,7 +221,9 @@ specification are stretch rows.
 
 The delay is set by B, which must slew about 0.8 V on the nA of the
 overdrive into the drains of the 40/4 mirror device and the 20/1 input
-devices. The offset is dominated by the mirror, whose high gm/ID at W/L = 10
+devices. The cmp_delay bench reads it on the rising flag at a zero
+threshold. The falling flag and larger thresholds are slower and also miss
+the row. The offset is dominated by the mirror, whose high gm/ID at W/L = 10
 is the price of the headroom. At a 300 mV threshold with mismatch, the trip
 point follows the tail ratio (σ near 25 mV in a 40-sample run of the review),
 which the corner row does not see.

@@ -529,7 +529,7 @@ tail of about 3.7 nA) senses where OUT stands. The pairs' drains are summed
 into two p-type diodes, UPS for the inputs above OUT and DNS for those below.
 An up comparator supplies the deficit of the UPS sum over 1.5 times the DNS
 sum and drives six p-type output units that source into OUT through seven
-limit units (about 45 nA in all). A down comparator does the same the other
+limit units (about 65 nA in all). A down comparator does the same the other
 way and drives an n-type output that discharges OUT. Each comparator is idle
 while the ratio of the two sums stays within 1.5. One cell against two gives
 2, and at rest the ratio is near 1. Every p-type ratio is built from repeated
@@ -541,10 +541,21 @@ a single-device deck).
 A MIM of 5 × 5 µm held at VDD in power-down is discharged by a gated 1.6 nA
 after EN. When it falls below the threshold of an n-type device, the boost
 ends: the gated line NBA that feeds every boost current is disconnected from
-NBIAS and grounded, and both outputs are held off. Two small latches record
-that each side of the assist has run. When both have, the assist has
-reversed once and the timer is dumped, so the boost ends at the first
-overshoot. In power-down NBIAS is grounded and the bleed line PB is held at
+NBIAS and grounded, and both outputs are held off. The timer is emptied
+earlier in two ways. Two memories, AME and AMG, are charged by replicas of
+the up and down output devices and leak slowly. When both are set, the
+assist has reversed, and the timer is dumped at once. When either is set and
+both assists are idle, the assist has arrived at the median, and the timer
+is emptied through a 16 nA limit on NBA within about 10 µs, so a short pause
+of the assist during a run only shortens the timer. The idle node IDLE is
+held up by a copy of the feed diode and pulled down by a mirrored replica of
+one up output unit and by a replica of one down output unit. The arrival end
+is needed because two inputs close together with the third far away give the
+sense sums, at the median, the ratio of one cell against two, so the assist
+fires there again and again without reversing. The inverter that turns TMB
+into TMBB is starved by a 1/20 device on PB, so its crossing current at the
+end of the boost, which can fall while the assist still draws, stays at
+a few nA. In power-down NBIAS is grounded and the bleed line PB is held at
 VDD. At enable a MIM of 8.5 × 8.5 µm charged from EN kicks NBIAS part of the
 way up, and a MIM of 5 × 5 µm from the inverted EN kicks PB part of the way
 down.
@@ -552,10 +563,10 @@ down.
 With the boost in its loop model the sizer moved median3 to a point with a
 lower enabled supply, which leaves more of the row to the up assist: input
 devices 20/0.5, steering tails of about 8 nA, 1/20 lower mirror devices, a
-22 × 22 µm MIM and a feed of 5.15/4, so the up limit is about 70 nA. The
+22 × 22 µm MIM and a feed of 4.7/4, so the up limit is about 65 nA. The
 start-up bench (benches/startup.spice) reads the figures below at this point,
 by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
-e363f28 (short list: cases 3, 4u, 4d, 5u, 5d and 6).
+1f48951 (short list: cases 3, 4u, 4d, 5u, 5d, 9 to 13 and 6).
 
 .. list-table::
    :header-rows: 1
@@ -568,61 +579,65 @@ e363f28 (short list: cases 3, 4u, 4d, 5u, 5d and 6).
      - charge_100us_pc
      - boost_overshoot_pct
    * - tt
-     - 54.9
+     - 59.5
      - 5u
-     - 240.7
-     - 19.3
-     - 16.2
+     - 238.7
+     - 17.5
+     - 4.8
    * - ss_cold
-     - 67.8
+     - 76.4
      - 3
-     - 234.5
-     - 18.2
-     - 52.7
+     - 234.4
+     - 17.1
+     - 140.0
    * - ff_hot
-     - 96.1
-     - 4d
-     - 248.9
-     - 19.9
-     - 51.0
+     - 51.5
+     - 5u
+     - 246.6
+     - 17.7
+     - 12.7
    * - sf
-     - 53.0
+     - 63.0
      - 5u
-     - 241.7
-     - 19.3
-     - 15.5
+     - 244.3
+     - 17.9
+     - 3.0
    * - fs
-     - 57.9
-     - 5u
-     - 234.6
-     - 18.7
-     - 15.4
+     - 65.5
+     - 9
+     - 235.9
+     - 17.1
+     - 15.6
 
 The start-up row holds at every corner, and the largest 1 µs supply average
-of median3 stays within 250 nA, by 1.1 nA at ff_hot. At ff_hot, case 4d is
-the worst because the assist cycles about the median 0.9 V (neighbour 0.8 V)
-without tripping the reversal latches, and the boost then ends on its timer
-after about 93 µs. The rows of the static and tracking benches hold at this
-point (``signoff sim`` of static and track on commit e363f28): static error
-1.04 mV at most (ff_hot), mean + 3σ 20.9 mV and offset −18.8 mV to 18.8 mV
-over 40 samples at tt, tracking error 21.5 mV to 23.8 mV (20.2 mV to
-23.2 mV with the second set of frequencies and phases of section 5), and the enabled
-supply 128.1 nA to 134.7 nA (139.2 nA at most over the samples). The tie
-error (stretch) reads 16.7 mV to 20.3 mV.
+of median3 stays within 250 nA, by 3.4 nA at ff_hot. Cases 9 to 13, with two
+inputs 25 mV to 100 mV apart, read 32.4 µs to 65.5 µs (case 9 at fs). Case
+6, a 20 mV step on three equal inputs during the boost, overshoots by 140 %
+at ss_cold, where the assist acts on the step. The rows of the static and
+tracking benches hold at this point (``signoff sim`` of static and track on
+commit 1f48951): static error 1.04 mV at most (ff_hot), mean + 3σ 20.7 mV
+and offset −20.3 mV to 20.3 mV over 40 samples at tt, tracking error
+21.5 mV to 23.8 mV (fs), and the enabled supply 128.1 nA to 134.7 nA
+(139.2 nA at most over the samples). The second set of frequencies and
+phases of section 5 read 20.2 mV to 23.2 mV on commit e363f28 and was not
+run again, because the boost is off while the bench tracks. The tie error
+reads 16.7 mV to 20.3 mV.
 
-The full list (``--at full=1``, same commit) read 25.1 µs to 48.3 µs for
-case 1 (100 ms of power-down, worst at ff_hot) and 22.8 µs to 35.8 µs for
-case 2, below the worst case of the short list at every corner, so the short
-list that ``signoff run`` uses holds the worst case of each corner (case 3 at
-ss_cold, case 4d at ff_hot and case 5u at tt, sf and fs).
+The full list (``--at full=1``, same commit) read 31.5 µs to 55.2 µs for
+case 1 (100 ms of power-down, worst at ff_hot) and 20.6 µs to 44.2 µs for
+case 2. Case 1 at ff_hot is longer than the worst case of the short list
+there (51.5 µs), so the short list that ``signoff run`` uses misses the
+worst case of ff_hot by 3.7 µs. At the other corners the short list holds
+the worst case of the cases it shares with the full list (case 3 at
+ss_cold, case 5u at tt and sf, case 9 at fs). Case 14, added to the full
+list later, misses the row (section 6.5, R1).
 
 The case check runs the start-up bench on each case's netlist, corner,
-supply, bias and load and compares settle_us with the loop model's start-up
-prediction. 14 of 17 cases agree within 25 % (prediction check report on
-commit e363f28). The three misses are ff_hot cases in which case 4d is the
-worst: the assist cycles about the median, the boost ends on its timer, and
-the model, which ends the boost at the first reversal, reads 36 % to 47 % of
-the bench.
+supply, bias and load, without cases 9 to 13, and compares settle_us with
+the loop model's worst prediction over the same cases. 16 of 17 cases agree
+within 25 % (prediction check report on commit 336b2fe). The miss is
+ff_hot_10na_300ff, whose cold start (case 3) reads 95.8 µs against 43.8 µs
+predicted, for a cause not found yet.
 
 6.3  Cases of the review of the changed slew plan
 -------------------------------------------------
@@ -643,20 +658,20 @@ changed slew plan are covered as below. The figures are those of section 6.2.
        every n-type line at 0 V and every p-type line (PB, the clamp line,
        the summing mirrors and the boost's own lines) at VDD, and case 1
        enables after 100 ms of power-down with the lines floating.
-     - settle_us at most 96.1 µs over cases 1 to 5 at every corner (full
-       list, commit e363f28), case 1 at most 48.3 µs and case 2 at most
-       35.8 µs.
+     - settle_us at most 76.4 µs over cases 1 to 5 and 9 to 13 at every
+       corner (full list, commit 1f48951), case 1 at most 55.2 µs and case 2
+       at most 44.2 µs.
    * - S2, T5
      - The assist is keyed on the ratio of the sense sums and is gated in
        time. It can act on a 20 mV step at a triple tie during the boost,
        which case 6 of the bench reports, and it is off after the boost.
-     - boost_overshoot_pct 15.4 % to 52.7 % (ss_cold).
+     - boost_overshoot_pct 3.0 % to 140.0 % (ss_cold).
    * - T1
-     - The bench prints the largest 1 µs average of the supply over cases 3
-       to 5 from EN to the end of its 300 µs window, boost included.
-     - 234.5 nA to 248.9 nA (ff_hot), within 250 nA for median3 alone. The
-       supply row itself waits for the supply bench with defect_cmp
-       (signoff/pending).
+     - The bench prints the largest 1 µs average of the supply over its
+       counted cases from EN to the end of its 300 µs window, boost included.
+     - 234.4 nA to 246.6 nA (ff_hot), within 250 nA for median3 alone. The
+       supply row itself is read by the supply bench with defect_cmp,
+       245.3 nA at most (ff_hot, commit 1f48951).
    * - T2
      - The boost does not change the currents of the median cells or the
        mirrors, so the poles of nevsize architecture, section 2.4 are those
@@ -667,8 +682,9 @@ changed slew plan are covered as below. The figures are those of section 6.2.
      - The preamplifier tails and bleeds are not boosted, so the gain does
        not change when the boost ends. The bench window runs 300 µs past EN,
        more than twice the longest boost.
-     - The timer ends the boost within about 150 µs at every corner, so a
-       glitch at its end falls inside the window and is counted.
+     - The arrival, the reversal or the timer ends the boost within about
+       150 µs at every corner, so a glitch at its end falls inside the
+       window and is counted.
 
 6.4  Review of the changed start-up plan
 ----------------------------------------
@@ -703,7 +719,7 @@ temperature, and the held-off outputs leak under 0.1 nA after the boost).
        about 24 µs, and wake-up, slew and finish add up to about 95 µs.
      - high
      - Confirmed at the first point: 99.6 µs at ss_cold. At the resized
-       point ss_cold reads 67.8 µs (section 6.2).
+       point ss_cold reads 76.4 µs (section 6.2).
    * - B3
      - The dead-zone ratio of 1.5 sits close to the ratio of 2 of one cell
        against two. With 1/4 units (σ of the ratio 15 % to 19 %) a
@@ -711,18 +727,19 @@ temperature, and the held-off outputs leak under 0.1 nA after the boost).
        samples, and OUT then slews at Is alone.
      - high
      - Open. A 10-sample Monte Carlo of the start-up bench at tt
-       (``--samples 10 --corner tt``, commit e363f28) read case 5u at
-       50.0 µs to 103.0 µs, case 5d at 45.2 µs to 50.9 µs and the largest
-       1 µs supply average at 229.7 nA to 262.1 nA. Cases 3, 4u and 4d read
-       the full window in some samples because the static offset of those
-       samples exceeds the 10 mV band of the bench, so the run does not
-       separate a missed assist from the offset. Listed in signoff/pending.
+       (``--samples 10 --corner tt``, commit 1f48951) read case 5u at
+       52.8 µs to 65.1 µs, case 5d at 44.2 µs to 51.4 µs and the largest
+       1 µs supply average at 227.9 nA to 261.8 nA. Cases 3, 4u, 4d and 9
+       to 13 read the full window in some samples because the static offset
+       of those samples exceeds the 10 mV band of the bench, so the run does
+       not separate a missed assist from the offset. Listed in
+       signoff/pending.
    * - B4
      - The boost adds 81 nA to 93 nA to 152 nA to 159 nA, so the supply
        during the up slew reaches 233 nA to 252 nA with no margin.
      - medium
      - Confirmed at the first point: 272 nA at ff_hot. The resized point
-       reads 248.9 nA at ff_hot, 1.1 nA of margin (section 6.2).
+       reads 246.6 nA at ff_hot, 3.4 nA of margin (section 6.2).
    * - B5
      - The NBIAS kick takes 0.38 pC to 0.47 pC from EN at each rising edge,
        which a driver on VDD would add to the first microsecond.
@@ -751,6 +768,56 @@ temperature, and the held-off outputs leak under 0.1 nA after the boost).
 The reviewer did not check the limit-cycle amplitude, spurious latch sets
 during the NBIAS rise, the case-6 step, charge injection at the end of the
 boost, the PB kick or any Monte Carlo run.
+
+6.5  Review of the arrival end
+------------------------------
+
+The end at the first arrival of section 6.2 was added for case A1 below.
+The changed plan (section 6.2 with its netlist and the cases of the start-up
+bench) was given to one fresh reviewer together with the user's request and
+nothing else. The reviewer worked the cases below with decks of the kit's
+models, including three tt_mm seeds and the crossings of section 8.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - failing case
+     - severity
+     - disposition
+   * - A1
+     - Two inputs 25 mV to 50 mV apart, the third far: the assist fires at
+       the median without reversing, start-up up to 156 µs (fs).
+     - high
+     - Ends at the first arrival (section 6.2), start-up bench cases 9 to 13.
+   * - R1
+     - OUT above every input, two of them close: (0.8, 1.475, 1.5) from
+       2.5 V. UPS wakes late from VDD, the down assist undershoots by about
+       0.6 V, the boost ends and the main loop climbs back, 107.3 µs at tt
+       and 127.3 µs at ss_cold.
+     - high
+     - Open. Case 14 of the start-up bench, in its full list only, reads
+       110.3 µs at tt, 130.6 µs at ss_cold and 135.7 µs at sf (``--at
+       full=1``, commit 335aeb8). Listed in signoff/pending.
+   * - R2
+     - Two inputs equal at the median and the third far, (1.2, 1.5, 1.5):
+       OUT ends 17.6 mV from the median at tt. Case 11 ends 10.4 mV off at
+       ss, 85 °C, 3.0 V, so its start-up reads the whole window there.
+     - high
+     - The static error of the median cells near a tie, which the tie row
+       holds (missed, signoff/pending), not a fault of the boost.
+   * - R3
+     - The 1 µs supply average, IREF included, reads 253.7 nA for case 5u at
+       ff, 85 °C, 3.0 V with high C, and 251.4 nA for (1.2, 1.475, 1.5)
+       from 2.4 V at ff_hot.
+     - medium
+     - Open, listed in signoff/pending. The cases of the benches read
+       246.6 nA at most at ff_hot (section 6.2).
+
+The reviewer found no memory set in the wrong direction before a slew, and
+no leakage path in power-down above 2.5 nA. Cases 1, 3 and 6, defect_cmp,
+extraction and the 40-sample Monte Carlo were not run in the review.
 
 
 ----------------------------------------------------------------------------
@@ -847,7 +914,9 @@ reviewer's decks unless a bench is named.
        about 1 nA.
      - low
      - Open. The 40/4 mirror made it longer: 36.2 µs to 44.5 µs in the
-       cmp_delay bench. The stretch row stays printed as missed.
+       cmp_delay bench, on the rising flag at a zero threshold. The falling
+       flag and larger thresholds are slower and also miss. The stretch row
+       stays printed as missed.
    * - D8
      - TB was released before A was within 1 mV in every case (ratio 0.72
        to 0.92), and A settled in 46.6 µs to 101.1 µs.
@@ -863,7 +932,8 @@ reviewer's decks unless a bench is named.
        the diode alone.
      - low
      - Open. With median3 on NBIAS the kick is 15 mV to 19 mV and moves
-       median3's OUT by 6 mV to 8 mV for a few µs. The claim that EN does
+       median3's OUT out of its 10 mV band for some µs, so OUT is valid
+       again only some µs after EN of defect_cmp. The claim that EN does
        not kick NBIAS is withdrawn.
    * - D10
      - With NBIAS grounded while EN is high, X drifts through the inverter
@@ -949,10 +1019,13 @@ closed together with it.
 --------------
 
 The shortest benches were run once, outside CI, at the crossings that the
-specification's ranges allow, on commit eba28ae with
+specification's ranges allow, with
 ``signoff sim CONFIG BENCH --schematic --corner NAME --samples 0``, where
 CONFIG is the project's configuration with the six corners below added. The
-table below gives the figures that matter at each crossing.
+start-up and supply columns come from the start-up bench on commit 1f48951,
+with the arrival end, and the other columns from commit eba28ae, whose median
+cells and comparator are the same. The table below gives the figures that
+matter at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -967,44 +1040,47 @@ table below gives the figures that matter at each crossing.
    * - ss, −40 °C, 3.6 V, R and C high
      - 0.80 mV
      - 15.2 mV
-     - 62.4 µs
-     - 235.2 nA
+     - 68.5 µs
+     - 238.2 nA
      - 17.7 mV
    * - ff, 85 °C, 3.0 V, R and C low
      - 1.30 mV
      - 22.8 mV
-     - 77.7 µs
-     - 245.1 nA
+     - 54.4 µs
+     - 242.5 nA
      - 7.1 mV
    * - ss, −40 °C, 3.0 V, R and C low
      - 1.01 mV
      - 16.7 mV
-     - 65.9 µs
-     - 225.8 nA
+     - 70.0 µs
+     - 233.7 nA
      - 31.7 mV
    * - ff, 85 °C, 3.6 V, R and C high
      - 1.04 mV
      - 20.3 mV
-     - 116.7 µs, missed
-     - 344.9 nA, missed
+     - 52.6 µs
+     - 289.9 nA, missed
      - 8.1 mV
    * - sf, −40 °C, 3.0 V
      - 1.12 mV
      - 17.2 mV
-     - 63.5 µs
-     - 234.9 nA
+     - 71.6 µs
+     - 246.7 nA
      - bench failed
    * - ss, 85 °C, 3.0 V
      - 1.33 mV
      - 24.7 mV
-     - 59.8 µs
-     - 238.0 nA
+     - whole window (case 11)
+     - 234.0 nA
      - 5.7 mV
 
-Fast transistors at 85 °C with high R and C break median3's start-up: case
-4d settles in 116.7 µs and case 3 draws 344.9 nA over 1 µs, because the
-higher MIM capacitance lengthens the boost and its assist. This is listed on
-signoff/pending, as is the cmp_offset bench at sf, −40 °C, 3.0 V, whose fine
+Fast transistors at 85 °C with high R and C break median3's supply row
+during start-up: the largest 1 µs average reads 289.9 nA, because the higher
+MIM capacitance lengthens the assist. At ss, 85 °C, 3.0 V, case 11 (two
+inputs 25 mV apart) ends 10.4 mV from the median, which is the static error
+near a tie (review case R2 of section 6.5), so its start-up reads the whole
+window. Both are listed on signoff/pending, as is the cmp_offset bench at
+sf, −40 °C, 3.0 V, whose fine
 search found no rising crossing near INP = 2.7 V (the trip read there lies
 above the input range, where defect_cmp's hold gives a wider hysteresis). The
 trip error at 300 mV of 31.7 mV at ss, −40 °C with low R and C is a stretch

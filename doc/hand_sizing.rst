@@ -389,7 +389,7 @@ sets. The table below gives the reasoning for each group.
      - six 1/0.5 units, seven 1/1 limit units, feed sized
      - The limit is what the supply row leaves above the enabled supply and
        the boost's own branches at the worst corner. It was about 45 nA
-       (feed 3/4) at the tracking point and is about 70 nA (feed 5.15/4) at
+       (feed 3/4) at the tracking point and is about 65 nA (feed 4.7/4) at
        the resized point below.
    * - down output and limit
      - 8/0.5 over 20/1
@@ -398,7 +398,14 @@ sets. The table below gives the reasoning for each group.
    * - timer
      - MIM 5 × 5 µm, sink 0.8/4
      - About 90 µs to 150 µs over the corners, longer than the slowest slew
-       at ss_cold, ended earlier at the first reversal.
+       at ss_cold, ended earlier at the first reversal or the first arrival.
+   * - arrival detector
+     - replicas 1/0.5 over 1/2 limits, mirror 1/0.5 to 2/0.5, reference
+       1/4, dump limit 8/4
+     - The replicas copy one output unit, so the memories and IDLE see what
+       moves OUT. The reference and the limits copy the feed diode and track
+       the assist. A mirror ratio of 8 let a weakly firing E hold IDLE low at
+       fs, and 2 does not. The 16 nA dump empties TM in about 10 µs.
    * - kicks
      - MIM 8.5 × 8.5 µm (NBIAS), 5 × 5 µm (PB)
      - The NBIAS kick reaches its operating point at ff_hot with 3.6 V
@@ -438,11 +445,11 @@ leaves more of the 250 nA to the assist during start-up.
      - 22 × 22 µm
    * - boost feed
      - 3/4
-     - 5.15/4
+     - 4.7/4
 
-The benches read the figures below at the resized point, by ``signoff sim
-signoff/prefilter.toml`` with static, track and startup and ``--schematic``
-on commit e363f28.
+The benches read the figures below at the resized point with the arrival
+detector, by ``signoff sim signoff/prefilter.toml`` with static, track and
+startup and ``--schematic`` on commit 1f48951.
 
 .. list-table::
    :header-rows: 1
@@ -455,26 +462,27 @@ on commit e363f28.
      - 1.04 mV (ff_hot)
      - 10 mV
    * - static error, mean + 3σ, 40 samples at tt
-     - 20.9 mV
+     - 20.7 mV
      - 25 mV
    * - static offset, mean ± 3σ, 40 samples at tt
-     - −18.8 mV to 18.8 mV
+     - −20.3 mV to 20.3 mV
      - ±25 mV
    * - tracking error
-     - 21.5 mV to 23.8 mV (fs), 20.2 mV to 23.2 mV with the second set
+     - 21.5 mV to 23.8 mV (fs)
      - 50 mV
-   * - start-up, cases 1 to 5
-     - 53.0 µs to 96.1 µs (ff_hot)
+   * - start-up, short list (cases 3 to 5 and 9 to 13)
+     - 51.5 µs to 76.4 µs (ss_cold)
      - 100 µs
    * - largest 1 µs supply average during start-up
-     - 234.5 nA to 248.9 nA (ff_hot)
+     - 234.4 nA to 246.6 nA (ff_hot)
      - 250 nA
    * - enabled supply with IBIAS
      - 128.1 nA to 134.7 nA, 139.2 nA over the samples
      - 190 nA (250 nA less 60 nA for defect_cmp)
-   * - tie error (stretch)
-     - 16.7 mV to 20.3 mV (ff_hot)
+   * - tie error
+     - 16.7 mV to 20.3 mV (ff_hot), missed
      - 10 mV
 
-The sizer predicts 19.65 % of step overshoot at ff_hot against 20 %, which
-the step bench of a later step has to confirm.
+The sizer predicts 19.65 % of step overshoot at ff_hot against 20 %, and
+the step bench reads 21.5 % there (``signoff sim signoff/prefilter.toml step
+--schematic`` on commit 1f48951), a miss listed in signoff/pending.

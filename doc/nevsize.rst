@@ -520,13 +520,13 @@ form, and the start-up model then moves it one step at a time. When even
 The model was run against the start-up bench on the drawn median3 at the
 committed sizes, over the ten counted cases of its short list at the five
 corners (``signoff sim signoff/prefilter.toml startup --schematic`` on
-commit COMMIT_A). The worst case agreed within 25 % at every corner (ratio
+commit 1f48951). The worst case agreed within 25 % at every corner (ratio
 0.84 at fs to 1.15 at ff_hot), and 27 of the 50 settling times did. The
-model reads most cases with a long final approach fast, c5u by 30 % to 46 %
-and c9 to c13 by up to 52 %, because it leaves out the turn-on of UPS and DNS
-from their rest and the dump ending early, and it reads c10 at ff_hot slow
-(59 µs against 33 µs), where it finds no arrival and the assist runs to the
-timer. The largest 1 µs supply average agreed within 4 %, with 246.6 nA
+model reads most cases fast, c5u by 33 % to 46 % and c9 to c13 by up to
+53 % (c13 at sf), because it leaves out the turn-on of UPS and DNS from
+their rest and ends the boost earlier than the bench after an arrival. It
+reads c10 slow at ff_hot (59 µs against 33 µs), where it finds no arrival
+and the assist runs to the timer. The largest 1 µs supply average agreed within 4 %, with 246.6 nA
 simulated at ff_hot (c3) against 249.8 nA predicted.
 
 tests/test_predict.py holds the wake-up of NBIAS against the gate charge
@@ -605,8 +605,9 @@ settle_us    IN2 steps from 1.65 V to 1.70 V at 10 µs with a 10 ns edge, time
 startup_us   the project's start-up bench (benches/startup.spice) with its
              own cells and sizes left out and the case's netlist, corner,
              supply, load and bias set in, settle_us as printed: the worst of
-             its short list of cases (3, 4u, 4d, 5u and 5d), each the time
-             from EN until OUT stays within 10 mV of the median
+             its short list of cases run with near=0 (3, 4u, 4d, 5u and 5d),
+             each the time from EN until OUT stays within 10 mV of the
+             median, against the worst prediction over the same cases
 tracking_mv  the project's tracking bench (benches/track.spice) with its
              own cells and sizes left out, the case's netlist, corner,
              supply and load set in, peak_error_mv as printed: three 1 Vpp
@@ -623,8 +624,14 @@ five times the prediction where that is longer, and the time at which OUT
 enters its band for the last time is interpolated between samples. The
 start-up bench runs its window of 300 µs, or three times the prediction where
 that is longer, and a case that reads the whole window has not settled and
-fails its row. The bench's short list has no case 2, so a prediction whose
-worst case is case 2 would be compared with another case's figure.
+fails its row. The prediction compared is the worst over the cases that
+the bench ran, so case 2, which the model runs and the short list does not,
+is left out of it. The cases with two inputs close together (9 to 13) are left out, because in a
+sized case other than the default their band can lie within the static
+error near a tie, which the tie row holds: case 11 ends 10.6 mV from the
+median in fs_30na_300ff (prediction check on commit 1f48951). The model's
+start-up of those cases is compared with the bench on the default
+specification in section 5.3.
 
 6.3  Agreement
 --------------
@@ -662,7 +669,8 @@ file, limits file and netlist fails. On the hand sizes at tt, 20 nA and
 the half tail current over n·UT. The start-up deck of a case must set vdd,
 cload, ibias and the window exactly once, and a log without settle_us, with a
 garbled or repeated figure, without its per-case lines or with a case at the
-window fails.
+window fails. The deck must set near=0, and the prediction is taken over
+the cases that ran, with the cases in both orders.
 The tracking deck of a case must drop the bench's cells and its include of
 the committed sizes and set vdd and cload exactly once, and a bench with an
 unclosed or nested .subckt, a missing .param line or no bench file fails.

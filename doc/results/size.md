@@ -1,6 +1,6 @@
 # median3 sizing report
 
-Written by `nevsize size` from spec/default.toml on commit a69a96f92dc0.
+Written by `nevsize size` from spec/default.toml on commit 336b2fed9269.
 
 ## Binding conditions
 
@@ -14,7 +14,7 @@ These conditions are not met by the best design:
 
 The tightest conditions that are met:
 
-- start-up boost supply, largest 1 us average, worst corner: 249.4 nA against 250 nA (0 % margin)
+- start-up boost supply, largest 1 us average, worst corner: 249.8 nA against 250 nA (0 % margin)
 - step overshoot, ff_hot: 19.65 % against 20 % (2 % margin)
 - mismatch, 3 sigma at tt: 19.33 mV against 20 mV (3 % margin)
 - lowest pole over the loop bandwidth at a triple tie: 2.685  against 2.5  (7 % margin)
@@ -33,30 +33,30 @@ The tightest conditions that are met:
 | output swing to the high input, ss_cold | 2.719 | 2.5 | V | +9 % |
 | output swing to the low input, ss_cold | 0.2326 | 0.8 | V | +71 % |
 | tail and steering column beside the input quad | 14.2 | 16.5 | um | +14 % |
-| start-up boost supply, largest 1 us average, worst corner | 249.4 | 250 | nA | +0 % |
+| start-up boost supply, largest 1 us average, worst corner | 249.8 | 250 | nA | +0 % |
 | static error, tt | 0.1209 | 10 | mV | +99 % |
 | step overshoot, tt | 14.34 | 20 | % | +28 % |
-| start-up, tt | 51.56 | 100 | us | +48 % |
+| start-up, tt | 56.14 | 100 | us | +44 % |
 | tie error (stretch), tt | 16.49 | 10 | mV | -65 % |
 | tracking error at a hand-over, tt | 20.5 | 40 | mV | +49 % |
 | static error, ss_cold | 0.1079 | 10 | mV | +99 % |
 | step overshoot, ss_cold | 8.449 | 20 | % | +58 % |
-| start-up, ss_cold | 65.49 | 100 | us | +35 % |
+| start-up, ss_cold | 71.54 | 100 | us | +28 % |
 | tie error (stretch), ss_cold | 14.54 | 10 | mV | -45 % |
 | tracking error at a hand-over, ss_cold | 21.59 | 40 | mV | +46 % |
 | static error, ff_hot | 0.09333 | 10 | mV | +99 % |
 | step overshoot, ff_hot | 19.65 | 20 | % | +2 % |
-| start-up, ff_hot | 44.91 | 100 | us | +55 % |
+| start-up, ff_hot | 59.12 | 100 | us | +41 % |
 | tie error (stretch), ff_hot | 18.06 | 10 | mV | -81 % |
 | tracking error at a hand-over, ff_hot | 19.48 | 40 | mV | +51 % |
 | static error, sf | 0.2443 | 10 | mV | +98 % |
 | step overshoot, sf | 16.92 | 20 | % | +15 % |
-| start-up, sf | 57.31 | 100 | us | +43 % |
+| start-up, sf | 60.26 | 100 | us | +40 % |
 | tie error (stretch), sf | 15.49 | 10 | mV | -55 % |
 | tracking error at a hand-over, sf | 19.82 | 40 | mV | +50 % |
 | static error, fs | 0.06185 | 10 | mV | +99 % |
 | step overshoot, fs | 10.55 | 20 | % | +47 % |
-| start-up, fs | 49.44 | 100 | us | +51 % |
+| start-up, fs | 54.95 | 100 | us | +45 % |
 | tie error (stretch), fs | 18.01 | 10 | mV | -80 % |
 | tracking error at a hand-over, fs | 22.51 | 40 | mV | +44 % |
 
@@ -102,18 +102,21 @@ The tightest conditions that are met:
 | w_nug | 3 |
 | l_pe | 1 |
 | l_ng | 4 |
-| l_copy | 1 |
+| l_copy | 0.5 |
 | l_leak | 20 |
 | l_out | 0.5 |
 | w_ngo | 8 |
 | l_lim | 1 |
-| w_feed | 5.15 |
+| w_feed | 4.7 |
 | w_nlim | 20 |
 | l_nlim | 1 |
 | w_timer | 5 |
 | w_tsink | 0.8 |
 | w_kick_n | 8.5 |
 | w_kick_p | 5 |
+| l_vlim | 2 |
+| w_idle | 2 |
+| w_dump | 8 |
 
 ## Predictions
 
@@ -147,20 +150,25 @@ The tightest conditions that are met:
 | mirror_pole_mrad_s | 1.755 | 2.049 | 1.585 | 1.817 | 1.699 |
 | handover_error_mv | 20.5 | 21.59 | 19.48 | 19.82 | 22.51 |
 | tracking_error_mv | 20.15 | 21.2 | 19.15 | 19.46 | 22.07 |
-| startup_us | 51.56 | 65.49 | 44.91 | 57.31 | 49.44 |
-| boost_supply_na | 245.2 | 234.4 | 249.4 | 242.1 | 244.6 |
-| boost_us | 105 | 118.6 | 92.64 | 80.82 | 136 |
-| nbias_wake_us | 0 | 5.306 | 0 | 0 | 1.337 |
-| pb_wake_us | 21.5 | 36.06 | 15.69 | 24.85 | 19.34 |
-| clamp_wake_us | 15.49 | 29.41 | 10.12 | 14.32 | 17.8 |
-| assist_up_na | 70.81 | 68.3 | 72.53 | 72.72 | 68.94 |
+| startup_us | 56.14 | 71.54 | 59.12 | 60.26 | 54.95 |
+| boost_supply_na | 247.2 | 236.2 | 249.8 | 245.4 | 243.5 |
+| boost_us | 107 | 120.8 | 94.55 | 82.21 | 138.9 |
+| nbias_wake_us | 1.181 | 7.181 | 0 | 0 | 2.959 |
+| pb_wake_us | 22.69 | 37.93 | 15.69 | 24.85 | 20.96 |
+| clamp_wake_us | 16.67 | 31.29 | 10.12 | 14.32 | 19.42 |
+| assist_up_na | 64.23 | 61.7 | 65.96 | 66.27 | 62.22 |
 | assist_down_na | 147.5 | 122.7 | 169.3 | 233.3 | 93.52 |
-| startup_c2_us | 23.46 | 0 | 20.24 | 26.81 | 0 |
-| startup_c3_us | 51.56 | 65.49 | 44.91 | 57.31 | 49.44 |
-| startup_c4u_us | 39.9 | 53.18 | 34.47 | 46.6 | 37.11 |
-| startup_c4d_us | 31.33 | 38.8 | 31.94 | 20.76 | 47.43 |
-| startup_c5u_us | 33.61 | 40.21 | 32.58 | 38.19 | 36.02 |
-| startup_c5d_us | 37.06 | 39.81 | 41.23 | 42.75 | 38.55 |
+| startup_c2_us | 24.33 | 0 | 20.23 | 26.81 | 0 |
+| startup_c3_us | 56.14 | 71.54 | 47.93 | 60.26 | 54.95 |
+| startup_c4u_us | 43.56 | 58.19 | 36.49 | 48.5 | 41.56 |
+| startup_c4d_us | 32.03 | 39.94 | 29.51 | 22.02 | 48.33 |
+| startup_c5u_us | 36.62 | 43.52 | 34.36 | 34.19 | 40.04 |
+| startup_c5d_us | 35.47 | 40.03 | 39.15 | 41.03 | 36.49 |
+| startup_c9_us | 29.4 | 42.24 | 30.65 | 28.77 | 51.73 |
+| startup_c10_us | 29.9 | 42.95 | 59.12 | 31.34 | 29.28 |
+| startup_c11_us | 34.27 | 47.09 | 28.91 | 34.99 | 35.16 |
+| startup_c12_us | 30.76 | 43.48 | 25.38 | 31.42 | 31.49 |
+| startup_c13_us | 29.86 | 39.31 | 28.45 | 20.16 | 47.34 |
 
 ## defect_cmp
 
