@@ -144,7 +144,10 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: netlists params resize layout benches test cases
+# The tests run mostly on one core, so they share the two cores of CI with
+# the sizing and the prediction check instead of running before them.
+check: netlists params layout benches
+	$(MAKE) --no-print-directory -j2 --output-sync=target resize test cases
 	@status=0; signoff run signoff/prefilter.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -97,12 +97,14 @@ value=".param vdd=3.3
 * cases c7 and c8 run with flags=1.
 .param refn=1.2 refp=1.3 order_us=100 flags=1
 
-* The cases c9 to c13 with two inputs close together run with near=1.
-.param near=1
+* The cases c9 to c13 with two inputs close together run with near=1, and
+* the step case c6 with step_case=1.
+.param near=1 step_case=1
 
 .csparam full=\{full\}
 .csparam flags=\{flags\}
 .csparam near=\{near\}
+.csparam step_case=\{step_case\}
 .csparam window_us=\{window_us\}
 .csparam step_us=\{step_us\}
 .csparam awake_us=\{awake_us\}
@@ -183,9 +185,12 @@ compose ordered   values 0     0     0     0     0     0     0     0     1     0
 compose counted   values 1     1     1     1     1     1     1     0     0     0     1     1     1     1     1     1
 
 * ---- short list, run unless full is set ----
-set cases = ( c3 c4u c4d c5u c5d c6 )
+set cases = ( c3 c4u c4d c5u c5d )
 if near ne 0
-  set cases = ( c3 c4u c4d c5u c5d c9 c10 c11 c12 c13 c6 )
+  set cases = ( c3 c4u c4d c5u c5d c9 c10 c11 c12 c13 )
+end
+if step_case ne 0
+  set cases = ( $cases c6 )
 end
 if flags ne 0
   set cases = ( $cases c7 c8 )

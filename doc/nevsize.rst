@@ -512,7 +512,10 @@ assist_down_na      XLD on NBA
 
 The sizer moves only w_feed of the boost. For every candidate it checks, it
 takes the widest w_feed in 0.05 µm steps from 0.45 µm to 20 µm whose
-boost_supply_na stays within supply_na at every corner. The plateau with
+boost_supply_na stays within supply_na at every corner, over the cases that
+can set the supply peak (c3, c4u, c5u, c5d, c11 and c12, the long slews of
+the up assist and the triple ties), and the full predictions of the
+candidate then hold every case. The plateau with
 every input above OUT, or every input below, gives a first width in closed
 form, and the start-up model then moves it one step at a time. When even
 0.45 µm misses, that width is kept and the miss reported.

@@ -346,7 +346,7 @@ def test_startup_deck_takes_the_case(monkeypatch, tmp_path):
     assert ".include median3.spice" in deck and "../design/params" not in deck
     assert not re.search(r"^\.(subckt|ends)", deck, re.M | re.I) and "print settle_us" in deck
     assert ".param vdd=3\n" in deck and ".param cload=5e-13 ibias=4e-08" in deck
-    assert ".param near=0\n" in deck and re.search(r"flags=0$", deck, re.M)
+    assert ".param near=0 step_case=0\n" in deck and re.search(r"flags=0$", deck, re.M)
     assert window_of(deck) == 300
     assert measured["startup_us"] == pytest.approx(77.27)
     assert measured[check.STARTUP_CASES] == pytest.approx(SETTLED)

@@ -462,6 +462,16 @@ def test_boost_ends_after_the_arrival(point):
     assert run["end"] < 0.6 * assist.timer_end
 
 
+def test_supply_cases_hold_the_supply_peak(point):
+    # the sizer sizes the feed on these cases alone
+    assert set(predict.SUPPLY_CASES) <= set(predict.STARTUP_CASES)
+    loop = predict.Loop(point)
+    every = predict.startup(loop, point)
+    some = predict.startup(loop, point, predict.SUPPLY_CASES)
+    assert some["boost_supply"] == pytest.approx(every["boost_supply"], rel=1e-9)
+    assert set(some["cases"]) == set(predict.SUPPLY_CASES)
+
+
 @pytest.mark.parametrize("times", [{"c3": 80e-6, "c5u": 60e-6, "c2": 20e-6}, {"c2": 20e-6, "c5u": 60e-6, "c3": 80e-6}])
 def test_worst_case_in_both_orders(times):
     assert predict.worst_case(times) == ("c3", 80e-6)

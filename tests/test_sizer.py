@@ -154,7 +154,7 @@ def committed():
     return params.read(ROOT / "design" / "params" / "median3.spice")
 
 
-def fake_startup(loop, op):
+def fake_startup(loop, op, cases=tuple(predict.STARTUP_CASES)):
     # a boost supply that grows by 8 nA per um of feed, the same at every corner
     return {"boost_supply": 200e-9 + 8e-9 * op.currents["feed"] / op.currents["feed_unit"]}
 
@@ -176,7 +176,7 @@ def test_feed_width_just_past_the_supply_limit(monkeypatch, spec, source, commit
 
 
 def test_narrowest_feed_when_the_supply_is_missed(monkeypatch, spec, source, committed):
-    monkeypatch.setattr(predict, "startup", lambda loop, op: {"boost_supply": 300e-9})
+    monkeypatch.setattr(predict, "startup", lambda loop, op, cases=(): {"boost_supply": 300e-9})
     where = sizer.corner_set(LIMITS)
     assert sizer.feed_width(committed, spec, source, where) == pytest.approx(0.45)
 

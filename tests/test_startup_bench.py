@@ -254,6 +254,12 @@ def test_near_off_leaves_out_the_close_pairs(tmp_path):
     assert found["settle_us"] == pytest.approx(settle_time("c3", 50.0, 50.0), rel=2e-3)
 
 
+def test_step_case_off_leaves_out_the_step(tmp_path):
+    found = startup(bench(stand_in(), ".param step_case=0\n"), tmp_path)
+    assert "boost_overshoot_pct" not in found
+    assert "boost_overshoot_pct" in startup(bench(stand_in()), tmp_path / "with")
+
+
 def test_short_list_leaves_out_the_long_cases(tmp_path):
     found = startup(bench(stand_in()), tmp_path)
     assert all(f"settle_{case}_us" not in found for case in ("c1", "c2", "c14"))

@@ -516,11 +516,12 @@ def run_startup(case: Case, folder: Path, library: str, bench=STARTUP) -> dict:
         raise CheckError(f"start-up bench not found: {bench}")
     text = bench.read_text()
     window_us = startup_window(bench_parameter(text, "window_us"), case.predicted.get("startup_us"))
-    # The flag cases of defect_cmp are not compared, so they are left out.
-    # So are the cases with two inputs close together: in a sized case their
-    # band can lie within the static error near a tie, which the tie row holds.
+    # The step case and the flag cases of defect_cmp are not compared, so they
+    # are left out. So are the cases with two inputs close together: in a sized
+    # case their band can lie within the static error near a tie, which the tie
+    # row holds.
     deck = bench_deck(case, library, text, "start-up bench",
-                      {"window_us": f"{window_us:.6g}", "flags": "0", "near": "0"})
+                      {"window_us": f"{window_us:.6g}", "flags": "0", "near": "0", "step_case": "0"})
     worst, cases = startup_figures(run(deck, folder, "startup"), window_us)
     return {"startup_us": worst, STARTUP_CASES: cases}
 

@@ -59,6 +59,9 @@ STARTUP_CASES   = {
     "c12": ((1.2, 1.275, 1.5), 0.9),
     "c13": ((0.8, 0.9, 2.5), 2.5),
 }
+# Cases that can set the largest supply average: long slews with the up
+# assist and the triple ties. The down assist draws nothing from VDD.
+SUPPLY_CASES    = ("c3", "c4u", "c5u", "c5d", "c11", "c12")
 # lowest share of their current at which the mirror poles are integrated
 SMALLEST_SHARE  = 1e-6
 CROSSING_V_MS   = 6.3
@@ -1164,11 +1167,12 @@ def worst_case(times: dict) -> tuple[str, float]:
     return name, times[name]
 
 
-def startup(loop: Loop, op: Point) -> dict:
-    """Settling of OUT into the band about the median after EN rises, for every start-up case."""
+def startup(loop: Loop, op: Point, cases=tuple(STARTUP_CASES)) -> dict:
+    """Settling of OUT into the band about the median after EN rises, for every start-up case or those named."""
     times, supply, ends = {}, 0.0, {}
     assist = Assist(op, loop)
-    for name, (levels, out) in STARTUP_CASES.items():
+    for name in cases:
+        levels, out = STARTUP_CASES[name]
         run = start_up(loop, levels, out, assist=assist)
         times[name] = settling_time(run["time"], run["out"], sorted(levels)[1], STARTUP_BAND)
         supply = max(supply, largest_average(run["time"], run["supply"]))

@@ -276,9 +276,10 @@ def feed_width(values: dict, spec: Spec, source: predict.Data, where: dict) -> f
     """Widest feed of the up-assist limit, in width steps, whose boost supply stays within supply_na.
 
     The plateau of the boost in closed form gives the first width, and the
-    start-up model at every corner then moves it a step at a time, so the
-    width returned is the widest that the start-up model passes. When even
-    the narrowest misses, the narrowest is returned and the miss reported.
+    start-up model at every corner, over the cases that can set the supply
+    peak, then moves it a step at a time, so the width returned is the
+    widest that the start-up model passes. When even the narrowest misses,
+    the narrowest is returned and the miss reported.
     """
     limit = spec.supply_na * 1e-9 * (1 + 1e-9)
 
@@ -286,8 +287,9 @@ def feed_width(values: dict, spec: Spec, source: predict.Data, where: dict) -> f
         return max(map(predict.boost_peak, points_of(dict(values, w_feed=step * WIDTH_STEP), spec, source,
                                                      where, boost=True).values()))
 
+    # The full predictions of the candidate check every case afterwards.
     def transient(step):
-        return max(predict.startup(predict.Loop(op), op)["boost_supply"]
+        return max(predict.startup(predict.Loop(op), op, predict.SUPPLY_CASES)["boost_supply"]
                    for op in points_of(dict(values, w_feed=step * WIDTH_STEP), spec, source, where,
                                        boost=True).values())
 

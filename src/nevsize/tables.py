@@ -343,6 +343,7 @@ class Table:
         # one array with the quantities last, so that a curve is one weighted sum
         self.stacked = np.stack([self.stored[name] for name in QUANTITIES], axis=-1)
         self.cache: OrderedDict[tuple, Curve] = OrderedDict()
+        self.gates: OrderedDict[tuple, float] = OrderedDict()
         self.vgs = self.axes["vgs"].copy()
         self.vgs.flags.writeable = False
 
@@ -459,6 +460,18 @@ class Table:
         """Gate-source voltage that gives a drain current to a W/L device."""
         if width <= 0 or current <= 0:
             raise TableError("current and width are magnitudes and must be positive")
+        key = (current, width, length, vds, vsb, temp)
+        if key in self.gates:
+            self.gates.move_to_end(key)
+            return self.gates[key]
+        vgs = self.solve_vgs(current, width, length, vds, vsb, temp)
+        self.gates[key] = vgs
+        if len(self.gates) > CURVE_CACHE:
+            self.gates.popitem(last=False)
+        return vgs
+
+    def solve_vgs(self, current: float, width: float, length: float, vds: float, vsb: float,
+                  temp: float) -> float:
         curve = self.curve(length, vds, vsb, temp, width=width)
         low = max(self.floor(length, width), float(curve["id"][0]))
         high = float(curve["id"][-1])
