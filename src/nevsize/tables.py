@@ -311,6 +311,17 @@ class Curve:
         return self.values["gm"] / self.values["id"]
 
 
+def remembered(cache: OrderedDict, key: tuple, make):
+    """The cached value of key, made and kept among the most recent CURVE_CACHE entries when absent."""
+    if key in cache:
+        cache.move_to_end(key)
+        return cache[key]
+    cache[key] = value = make()
+    if len(cache) > CURVE_CACHE:
+        cache.popitem(last=False)
+    return value
+
+
 def weights(axis: np.ndarray, value: float, transform=None) -> tuple[list[int], list[float]]:
     """Indices and linear weights of a value on one axis, in the transformed coordinate."""
     if axis.size == 1:
@@ -380,12 +391,10 @@ class Table:
         # The sizer asks for the same curves many times in a row, so the most
         # recent ones are kept read-only. The cache is bounded because a sizing
         # run visits thousands of distinct bias points.
-        if point in self.cache:
-            self.cache.move_to_end(point)
-            return self.cache[point]
+        return remembered(self.cache, point, lambda: self.interpolated(*point))
 
+    def interpolated(self, temp: float, length: float, width: float, vsb: float, vds: float) -> Curve:
         # multilinear in temperature, log L, 1/W, VSB and VDS
-        temp, length, width, vsb, vds = point
         located = [weights(self.axes["temp"], temp),
                    weights(self.axes["length"], length, np.log),
                    weights(self.axes["width"], width, np.reciprocal),
@@ -402,10 +411,7 @@ class Table:
             column = combined[:, position]
             values[quantity] = np.exp(column) * width if quantity in LOGARITHMIC else column.copy()
             values[quantity].flags.writeable = False
-        self.cache[point] = Curve(self.vgs, values)
-        if len(self.cache) > CURVE_CACHE:
-            self.cache.popitem(last=False)
-        return self.cache[point]
+        return Curve(self.vgs, values)
 
     def point(self, vgs: float, length: float, vds: float, vsb: float = 0.0, temp: float = 27.0, *,
               width: float) -> dict[str, float]:
@@ -460,15 +466,8 @@ class Table:
         """Gate-source voltage that gives a drain current to a W/L device."""
         if width <= 0 or current <= 0:
             raise TableError("current and width are magnitudes and must be positive")
-        key = (current, width, length, vds, vsb, temp)
-        if key in self.gates:
-            self.gates.move_to_end(key)
-            return self.gates[key]
-        vgs = self.solve_vgs(current, width, length, vds, vsb, temp)
-        self.gates[key] = vgs
-        if len(self.gates) > CURVE_CACHE:
-            self.gates.popitem(last=False)
-        return vgs
+        return remembered(self.gates, (current, width, length, vds, vsb, temp),
+                          lambda: self.solve_vgs(current, width, length, vds, vsb, temp))
 
     def solve_vgs(self, current: float, width: float, length: float, vds: float, vsb: float,
                   temp: float) -> float:
