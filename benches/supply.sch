@@ -202,10 +202,10 @@ compose in3       values 2.5   2.5   2.5   2.4   0.9
 compose out_start values 0     0.9   2.4   0.9   2.4
 compose cold      values 1     0     0     0     0
 
-* c5d draws the largest 1 us average at all five corners over the full list
-* of this bench, defect_cmp included, and c1 of the start-up bench comes
-* within 0.4 nA of it at ff_hot
-set cases = ( c5d )
+* c3 and c5d draw the largest 1 us averages of this list at the five
+* corners, defect_cmp included, and c4u and c5u come within 0.5 nA of them
+* at tt and fs
+set cases = ( c3 c5d )
 
 let startup_max_na = -1
 let runs = 0

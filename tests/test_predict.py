@@ -19,7 +19,7 @@ HAND = {"w_in": 25, "l_in": 0.5, "w_load": 2, "l_load": 2, "w_bleed": 2, "l_blee
         "w_sense": 4, "l_sense": 2, "w_acas": 4, "l_acas": 1, "w_atail": 4, "l_atail": 8, "w_unit": 1, "l_unit": 4,
         "w_nu": 2, "w_nug": 3, "l_pe": 1, "l_ng": 4, "l_copy": 1, "l_leak": 20, "l_out": 0.5, "w_ngo": 8,
         "l_lim": 1, "w_feed": 3, "w_nlim": 20, "l_nlim": 1, "w_timer": 5, "w_tsink": 0.8, "w_kick_n": 8.5,
-        "w_kick_p": 5, "l_vlim": 2, "w_idle": 2, "w_dump": 8}
+        "w_kick_p": 5, "l_vlim": 2, "l_mlim": 4, "w_idle": 2, "w_dump": 8}
 
 
 @pytest.fixture(scope="module")
@@ -358,13 +358,14 @@ def test_boost_supply_is_its_plateau_by_hand(point, figures):
     nu = boost["nu_copy"] * sense
     deficit = boost["e_sink"] * nu
     push = predict.series(boost["gain_up"] * deficit, currents["assist_up"])
-    memory = predict.series(boost["copy_up"] * deficit, currents["arrival_limit"])
+    memory = predict.series(boost["copy_up"] * deficit, currents["memory_limit"])
     replica = predict.series(boost["replica_up"] * deficit, currents["arrival_limit"])
     idle = predict.series(boost["idle_gain"] * replica, currents["idle_reference"])
     hand = (currents["supply"] + sense + nu + deficit + currents["feed"] + push + currents["starve"]
             + memory + replica + idle)
     assert push == pytest.approx(currents["assist_up"], rel=0.1)
-    assert memory + replica == pytest.approx(2 * currents["arrival_limit"], rel=0.1)
+    assert memory == pytest.approx(currents["memory_limit"], rel=0.1)
+    assert replica == pytest.approx(currents["arrival_limit"], rel=0.1)
     assert idle == pytest.approx(currents["idle_reference"], rel=0.2)
     assert predict.boost_peak(point) == pytest.approx(hand, rel=1e-9)
     assert figures["tt"]["boost_supply_na"] == pytest.approx(hand * 1e9, rel=0.03)
@@ -394,7 +395,7 @@ def test_boost_ends_at_the_timer_without_a_reversal(point):
 def test_arrival_detector_currents_by_hand(point):
     # XRC copies IBIAS by w_dump/w_nbias at the tail length, XVN mirrors
     # the diode XVD by w_idle/w_unit, and XVL and XVP copy the unit diode
-    # on PBST at lengths l_vlim and l_unit
+    # on PBST at lengths l_vlim and l_unit, and XAS at l_mlim
     currents, boost = point.currents, point.boost
     assert currents["dump"] == pytest.approx(20e-9 * HAND["w_dump"] / HAND["w_nbias"], rel=0.1)
     assert boost["idle_gain"] == pytest.approx(HAND["w_idle"] / HAND["w_unit"], rel=0.3)
@@ -402,6 +403,8 @@ def test_arrival_detector_currents_by_hand(point):
     # a long p-type copy carries less than its W/L share of a short diode in weak inversion
     share = currents["feed"] * HAND["l_lim"] / HAND["l_unit"]
     assert share / 2 < currents["idle_reference"] < share
+    share = currents["feed"] * HAND["l_lim"] / HAND["l_mlim"]
+    assert share / 2 < currents["memory_limit"] < share
 
 
 def test_arrival_end_by_hand(point):

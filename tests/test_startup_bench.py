@@ -19,14 +19,17 @@ NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct", "flag_")
 WORST   = ("settle_us", "supply_max_na", "charge_100us_pc")
 FLAGS   = ("flag_false_us", "flag_together_us")
-SHORT   = ("c3", "c4u", "c4d", "c5u", "c5d", "c9", "c10", "c11", "c12", "c13")
+BASE    = ("c3", "c4u", "c4d", "c5u", "c5d", "c15", "c16")
+SHORT   = (*BASE, "c9", "c10", "c11", "c12", "c13")
 EVERY   = ("c1", "c2", *SHORT, "c14")
 
 # OUT of each case as EN rises, and the median it must reach
 START   = {"c1": 0.0, "c2": 2.4, "c3": 0.0, "c4u": 0.9, "c4d": 2.4, "c5u": 0.9, "c5d": 2.4,
-           "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5, "c14": 2.5}
+           "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5, "c14": 2.5,
+           "c15": 0.0, "c16": 0.0}
 TARGET  = {"c1": 2.4, "c2": 2.4, "c3": 2.4, "c4u": 2.4, "c4d": 0.9, "c5u": 2.4, "c5d": 0.9,
-           "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9, "c14": 1.475}
+           "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9, "c14": 1.475,
+           "c15": 2.4, "c16": 2.45}
 
 # stand-in output capacitance and the voltage over which its slew fades out
 COUT    = 800e-15
@@ -182,14 +185,18 @@ def garbled_figure(text: str) -> str:
 
 
 def relisted(text: str, cases: str) -> str:
+    """The deck with its short list replaced by cases, whatever near is."""
     text, count = re.subn(r"^(\s*)set cases = \( c[^$]*?\)$", rf"\g<1>set cases = ( {cases} )", text, flags=re.M)
-    assert count == 2, f"{DECK.name} holds no short list of cases with and without near"
+    assert count == 1, f"{DECK.name} holds no short list of cases"
+    text, count = re.subn(r"^(\s*)set cases = \( \$cases c9 [^$]*?\)$", r"\g<1>set cases = ( $cases )", text,
+                          flags=re.M)
+    assert count == 1, f"{DECK.name} holds no close pairs added with near"
     return text
 
 
 def unknown_case(text: str) -> str:
     """Deliberate test bug: the short list names a case that the table does not hold."""
-    return relisted(text, "c3 c15")
+    return relisted(text, "c3 c17")
 
 
 def no_startup_case(text: str) -> str:
@@ -201,8 +208,8 @@ def no_startup_case(text: str) -> str:
 
 @pytest.mark.parametrize("up, down", [(20.0, 50.0), (50.0, 20.0)])
 def test_settling_of_each_case_and_the_slowest(up, down, tmp_path):
-    # c3 rises 2.4 V and is slowest with a slow rise; c13 falls 1.6 V and is
-    # slowest with a slow fall
+    # c16 rises 2.45 V and is slowest with a slow rise; c13 falls 1.6 V and
+    # is slowest with a slow fall
     found = startup(bench(stand_in(up, down)), tmp_path)
     for case in SHORT:
         assert found[f"settle_{case}_us"] == pytest.approx(settle_time(case, up, down), rel=2e-3)
@@ -212,7 +219,7 @@ def test_settling_of_each_case_and_the_slowest(up, down, tmp_path):
 
 def test_offset_just_inside_the_band_settles(tmp_path):
     found = startup(bench(stand_in(offset="0.0095")), tmp_path)
-    assert found["settle_us"] == pytest.approx(settle_time("c3", 50.0, 50.0), rel=2e-3)
+    assert found["settle_us"] == pytest.approx(settle_time("c16", 50.0, 50.0), rel=2e-3)
 
 
 def test_offset_just_past_the_band_reads_the_window(tmp_path):
@@ -227,7 +234,7 @@ def test_late_excursion_sets_the_settling_time(bump, expected_us, tmp_path):
     # OUT leaves for the median plus the bump 150 us after the edge and
     # returns 10 us later, falling at 50 mV/us
     found = startup(bench(stand_in(offset=f"{bump} * v(PULSE)", pulse=square(150, 160))), tmp_path)
-    expected = expected_us if expected_us else settle_time("c3", 50.0, 50.0)
+    expected = expected_us if expected_us else settle_time("c16", 50.0, 50.0)
     assert found["settle_us"] == pytest.approx(expected, rel=1e-3)
 
 
@@ -235,7 +242,7 @@ def test_step_case_is_left_out_of_settling(tmp_path):
     # three inputs near 1.65 V occur in c6 alone, and hold OUT 50 mV off there
     found = startup(bench(stand_in(offset="abs(v(IN1) - 1.65) < 0.05 ? 0.05 : 0")), tmp_path)
     assert "settle_c6_us" not in found
-    assert found["settle_us"] == pytest.approx(settle_time("c3", 50.0, 50.0), rel=2e-3)
+    assert found["settle_us"] == pytest.approx(settle_time("c16", 50.0, 50.0), rel=2e-3)
 
 
 def test_every_case_with_full_set(tmp_path):
@@ -244,14 +251,14 @@ def test_every_case_with_full_set(tmp_path):
     found = startup(bench(stand_in(), appended), tmp_path, EVERY)
     for case in EVERY:
         assert found[f"settle_{case}_us"] == pytest.approx(settle_time(case, 50.0, 50.0), rel=2e-3, abs=1e-3)
-    assert found["settle_us"] == pytest.approx(settle_time("c1", 50.0, 50.0), rel=2e-3)
+    assert found["settle_us"] == pytest.approx(settle_time("c16", 50.0, 50.0), rel=2e-3)
 
 
 def test_near_off_leaves_out_the_close_pairs(tmp_path):
     # the prediction check runs the short list with near=0
-    found = startup(bench(stand_in(), ".param near=0\n"), tmp_path, SHORT[:5])
-    assert all(f"settle_{case}_us" not in found for case in SHORT[5:])
-    assert found["settle_us"] == pytest.approx(settle_time("c3", 50.0, 50.0), rel=2e-3)
+    found = startup(bench(stand_in(), ".param near=0\n"), tmp_path, BASE)
+    assert all(f"settle_{case}_us" not in found for case in SHORT[len(BASE):])
+    assert found["settle_us"] == pytest.approx(settle_time("c16", 50.0, 50.0), rel=2e-3)
 
 
 def test_step_case_off_leaves_out_the_step(tmp_path):
@@ -374,7 +381,7 @@ def test_unknown_case_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         startup(bench(stand_in(), text=unknown_case(DECK.read_text())), tmp_path)
     log = (tmp_path / "startup.log").read_text()
-    assert "startup: unknown case c15" in log and "settle_us" not in log
+    assert "startup: unknown case c17" in log and "settle_us" not in log
 
 
 def test_list_without_a_startup_case_fails(tmp_path):

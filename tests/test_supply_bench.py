@@ -99,9 +99,9 @@ def test_startup_part_holds_the_drift_states_of_the_startup_bench():
 @pytest.mark.parametrize("width_us, startup_na, idd_na", [(1.0, 256.0, 256.0), (0.5, 206.0, 250.0)])
 def test_larger_part_is_the_supply(width_us, startup_na, idd_na, tmp_path):
     # Enabled, median3 draws 100 nA + 40 nA/V of IN1 (200 nA at 2.5 V) and
-    # defect_cmp 30 nA. The start-up case c5d holds IN1 at 0.9 V (136 nA)
-    # with defect_cmp off until its own EN, and adds 100 nA for width_us,
-    # read over 1 us.
+    # defect_cmp 30 nA. The start-up case c5d holds IN1 at 0.9 V (136 nA),
+    # above c3 at 0.8 V, with defect_cmp off until its own EN, and adds
+    # 100 nA for width_us, read over 1 us.
     drawn = "100n + 40n * v(IN1) + 100n * v(PULSE)"
     found = supply(bench(stand_ins(drawn, pulse=square(50, 50 + width_us))), tmp_path)
     assert found["dc_max_na"] == pytest.approx(200.0 + 30.0 + IREF_NA, rel=2e-3)
@@ -113,8 +113,9 @@ def test_operating_points_read_the_largest_triple(tmp_path):
     # IN1 takes 0.8 V and 2.5 V among the triples, so a falling slope peaks at 0.8 V
     found = supply(bench(stand_ins("100n + 40n * (3.3 - v(IN1))")), tmp_path)
     assert found["dc_max_na"] == pytest.approx(100.0 + 40.0 * 2.5 + 30.0 + IREF_NA, rel=2e-3)
-    # c5d holds IN1 at 0.9 V, and defect_cmp adds its 30 nA after its own EN
-    assert found["startup_max_na"] == pytest.approx(100.0 + 40.0 * 2.4 + 30.0 + IREF_NA, rel=2e-3)
+    # c3 holds IN1 at 0.8 V and c5d at 0.9 V, and defect_cmp adds its 30 nA
+    # after its own EN
+    assert found["startup_max_na"] == pytest.approx(100.0 + 40.0 * 2.5 + 30.0 + IREF_NA, rel=2e-3)
 
 
 @pytest.mark.parametrize("compare_na", [90.0, 10.0])
@@ -140,7 +141,7 @@ def test_missing_dut_fails(tmp_path):
 
 
 def test_unknown_case_fails(tmp_path):
-    text = replaced(DECK.read_text(), "set cases = ( c5d )", "set cases = ( c9 )")
+    text = replaced(DECK.read_text(), "set cases = ( c3 c5d )", "set cases = ( c9 )")
     with pytest.raises(spice.SpiceError):
         supply(bench(stand_ins(), text), tmp_path)
     log = (tmp_path / "supply.log").read_text()

@@ -44,7 +44,7 @@
 
 * ---- start-up boost: assist outputs and limits ------------------------------
 .param l_out     = 0.5       w_ngo     = 8
-.param l_lim     = 1         w_feed    = 4.7
+.param l_lim     = 1         w_feed    = 4.8
 .param w_nlim    = 20        l_nlim    = 1
 
 * ---- start-up boost: timer and wake-up kicks (MIM sides) --------------------
@@ -52,5 +52,5 @@
 .param w_kick_n  = 8.5       w_kick_p  = 5
 
 * ---- start-up boost: arrival detector ---------------------------------------
-.param l_vlim    = 2         w_idle    = 2
-.param w_dump    = 8
+.param l_vlim    = 2         l_mlim    = 4
+.param w_idle    = 2         w_dump    = 8

@@ -46,7 +46,7 @@ set l_leak    20
 set l_out     0.5
 set w_ngo     8
 set l_lim     1
-set w_feed    4.7
+set w_feed    4.8
 set w_nlim    20
 set l_nlim    1
 set w_timer   5
@@ -54,5 +54,6 @@ set w_tsink   0.8
 set w_kick_n  8.5
 set w_kick_p  5
 set l_vlim    2
+set l_mlim    4
 set w_idle    2
 set w_dump    8

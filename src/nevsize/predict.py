@@ -58,6 +58,8 @@ STARTUP_CASES   = {
     "c11": ((1.2, 1.225, 1.5), 0.9),
     "c12": ((1.2, 1.275, 1.5), 0.9),
     "c13": ((0.8, 0.9, 2.5), 2.5),
+    "c15": ((0.8, 2.4, 2.5), 0.0),
+    "c16": ((0.8, 2.45, 2.5), 0.0),
 }
 # Cases that can set the largest supply average: long slews with the up
 # assist and the triple ties. The down assist draws nothing from VDD.
@@ -302,7 +304,7 @@ REQUIRED = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp",
             "w_csink", "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp",
             "w_sense", "l_sense", "w_acas", "l_acas", "w_atail", "l_atail", "w_unit", "l_unit", "w_nu", "w_nug",
             "l_pe", "l_ng", "l_copy", "l_leak", "l_out", "w_ngo", "l_lim", "w_feed", "w_nlim", "l_nlim",
-            "w_timer", "w_tsink", "w_kick_n", "w_kick_p", "l_vlim", "w_idle", "w_dump")
+            "w_timer", "w_tsink", "w_kick_n", "w_kick_p", "l_vlim", "l_mlim", "w_idle", "w_dump")
 
 # Devices of the start-up boost drawn at fixed sizes (W, L), which the
 # parameter file does not name.
@@ -311,7 +313,8 @@ LATCH_DEVICE   = (1.0, 4.0)
 TRIP_DEVICE    = (1.0, 1.0)
 DUMP_DEVICE    = (1.0, 1.0)
 IDLE_RESET     = (1.0, 1.0)
-COPY_TAIL      = (1.0, 2.0)
+COPY_TAIL      = (2.0, 2.0)
+DOWN_COPY      = (2.0, 1.0)
 SWITCH_WIDTH   = 1.0
 NARROW_WIDTH   = 0.42
 # The reversal dumps the timer through two devices in series, and is taken
@@ -492,6 +495,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
     # Arrival detector: XVL limits the replica XVE of the up outputs and XAS
     # the memory copy XRE, and XVP, also a copy of PBST, is the idle reference.
     arrival_limit = point(p_table, feed_gate, unit, v["l_vlim"], 1.0, 0.0, temperature)["id"]
+    memory_limit = point(p_table, feed_gate, unit, v["l_mlim"], 1.0, 0.0, temperature)["id"]
     idle_reference = point(p_table, feed_gate, unit, unit_length, 1.0, 0.0, temperature)["id"]
 
     result.currents = {"pre": pre, "steer": steer, "bleed": bleed, "bleed_reference": reference_bleed,
@@ -500,7 +504,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                        "supply": ibias + 3 * pre + 3 * steer + reference_bleed + clamp_current + 3 * steer,
                        "sense": sense, "feed": feed, "assist_up": 7 * feed,
                        "assist_down": tail(v["w_nlim"], 1.0, v["l_nlim"]), "starve": starve,
-                       "arrival_limit": arrival_limit, "idle_reference": idle_reference,
+                       "arrival_limit": arrival_limit, "memory_limit": memory_limit, "idle_reference": idle_reference,
                        "dump": tail(v["w_dump"], 0.5)}
     result.voltages = {"nbias": nbias, "pre_source": common, "node": node, "steer_source": steer_source,
                        "clamp_gate": clamp_gate, "bleed_gate": vdd - bias_bleed, "up": vdd - up_gate,
@@ -578,7 +582,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                   + drain(n_table, v["w_nu"], vdd - e_gate) + drain(p_table, SWITCH_WIDTH, e_gate, count=2))
         node_g = (gate_at(n_table, g_gate, v["w_ngo"], v["l_out"]) + gate_at(n_table, g_gate, unit, v["l_out"])
                   + gate(g_diode, n_table, unit, sides=1)
-                  + gate_at(n_table, g_gate, unit, v["l_copy"]) + drain(n_table, v["w_nug"], g_gate)
+                  + gate_at(n_table, g_gate, *DOWN_COPY) + drain(n_table, v["w_nug"], g_gate)
                   + drain(p_table, unit, vdd - g_gate, count=2) + drain(n_table, unit, g_gate)
                   + drain(n_table, SWITCH_WIDTH, g_gate) + drain(n_table, NARROW_WIDTH, g_gate))
 
@@ -643,7 +647,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
             "gain_down":   (point(n_table, g_gate, v["w_ngo"], v["l_out"], 1.0, 0.0, temperature)["id"]
                             / g_diode["id"]),
             "copy_up":     point(p_table, e_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
-            "copy_down":   point(n_table, g_gate, unit, v["l_copy"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
+            "copy_down":   point(n_table, g_gate, *DOWN_COPY, 1.0, 0.0, temperature)["id"] / g_diode["id"],
             "replica_up":  point(p_table, e_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
             "replica_down": point(n_table, g_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
             "idle_gain":   idle_gain,
@@ -993,14 +997,15 @@ class Assist:
         self.replica_up, self.replica_down = boost["replica_up"], boost["replica_down"]
         self.idle_gain = boost["idle_gain"]
         self.arrival_limit, self.idle_reference = currents["arrival_limit"], currents["idle_reference"]
+        self.memory_limit = currents["memory_limit"]
         self.dump, self.timer_sink = currents["dump"], currents["timer_sink"]
         self.idle_delay = capacitances["idle"] * self.armed_level / self.idle_reference
         self.fastest = min(loop.tau_pre, loop.tau_p, loop.tau_n, min(self.charges) / self.sense)
 
     def shared(self, e_current, scale):
-        """Memory copy XRE and replica XVE of the up output, each over a limit like XVL."""
-        limit = self.arrival_limit * scale
-        return series(self.copy_up * e_current, limit), series(self.replica_up * e_current, limit)
+        """Memory copy XRE over the limit XAS and replica XVE of the up output over XVL."""
+        return (series(self.copy_up * e_current, self.memory_limit * scale),
+                series(self.replica_up * e_current, self.arrival_limit * scale))
 
     def activity(self, e_current, g_current, scale):
         """Current that pulls IDLE down: the mirrored replica of the up outputs and that of the down output."""
@@ -1080,7 +1085,7 @@ def boost_peak(op: Point) -> float:
     nu = boost["nu_copy"] * sense
     deficit = boost["e_sink"] * nu
     reference = op.currents["idle_reference"]
-    memory = series(boost["copy_up"] * deficit, op.currents["arrival_limit"])
+    memory = series(boost["copy_up"] * deficit, op.currents["memory_limit"])
     replica = series(boost["replica_up"] * deficit, op.currents["arrival_limit"])
     idle = series(boost["idle_gain"] * replica, reference)
     up = boost_supply(op, 1.0, nu, deficit, 0.0, memory + replica + idle,

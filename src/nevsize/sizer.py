@@ -111,14 +111,14 @@ FIXED = {
     "l_copy": 0.5, "l_leak": 20.0,
     "l_out": 0.5, "w_ngo": 8.0, "l_lim": 1.0, "w_feed": 3.0, "w_nlim": 20.0, "l_nlim": 1.0,
     "w_timer": 5.0, "w_tsink": 0.8, "w_kick_n": 8.5, "w_kick_p": 5.0,
-    "l_vlim": 2.0, "w_idle": 2.0, "w_dump": 8.0,
+    "l_vlim": 2.0, "l_mlim": 4.0, "w_idle": 2.0, "w_dump": 8.0,
 }
 BOOST = (("start-up boost: sense pairs and tails", ("w_sense", "l_sense", "w_acas", "l_acas", "w_atail", "l_atail")),
          ("start-up boost: sense mirrors and comparators", ("w_unit", "l_unit", "w_nu", "w_nug", "l_pe", "l_ng",
                                                             "l_copy", "l_leak")),
          ("start-up boost: assist outputs and limits", ("l_out", "w_ngo", "l_lim", "w_feed", "w_nlim", "l_nlim")),
          ("start-up boost: timer and wake-up kicks (MIM sides)", ("w_timer", "w_tsink", "w_kick_n", "w_kick_p")),
-         ("start-up boost: arrival detector", ("l_vlim", "w_idle", "w_dump")))
+         ("start-up boost: arrival detector", ("l_vlim", "l_mlim", "w_idle", "w_dump")))
 ORDER = ("w_in", "l_in", "w_load", "l_load", "w_bleed", "l_bleed", "w_clamp", "l_clamp", "w_steer", "l_steer",
          "w_ptail", "w_stail", "l_tail", "w_nbias", "w_pbleed", "w_cstack", "l_cstack", "w_csink",
          "w_switch", "l_switch", "w_mirror", "l_mirror", "w_mcas", "l_mcas", "w_comp", "l_comp",
