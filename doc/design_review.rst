@@ -547,7 +547,11 @@ the up and down output devices and leak slowly. When both are set, the
 assist has reversed, and the timer is dumped at once. When either is set and
 both assists are idle, the assist has arrived at the median, and the timer
 is emptied through a 16 nA limit on NBA within about 10 µs, so a short pause
-of the assist during a run only shortens the timer. The idle node IDLE is
+of the assist during a run only shortens the timer. AME charges through a
+1/4 limit, so that at the start of a slew IDLE falls before AME can open
+the dump. The replica of the down output is 2/1 over a 2/2 limit and the
+timer latch is 0.42/4, because at 85 °C shorter devices leak more than the
+timer's own 1.6 nA. The idle node IDLE is
 held up by a copy of the feed diode and pulled down by a mirrored replica of
 one up output unit and by a replica of one down output unit. The arrival end
 is needed because two inputs close together with the third far away give the
@@ -563,10 +567,10 @@ down.
 With the boost in its loop model the sizer moved median3 to a point with a
 lower enabled supply, which leaves more of the row to the up assist: input
 devices 20/0.5, steering tails of about 8 nA, 1/20 lower mirror devices, a
-22 × 22 µm MIM and a feed of 4.7/4, so the up limit is about 65 nA. The
+22 × 22 µm MIM and a feed of 4.8/4, so the up limit is about 66 nA. The
 start-up bench (benches/startup.spice) reads the figures below at this point,
 by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
-1f48951 (short list: cases 3, 4u, 4d, 5u, 5d, 9 to 13 and 6).
+550a6d5 (short list: cases 3, 4u, 4d, 5u, 5d, 15, 16, 9 to 13 and 6).
 
 .. list-table::
    :header-rows: 1
@@ -579,43 +583,45 @@ by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
      - charge_100us_pc
      - boost_overshoot_pct
    * - tt
-     - 59.5
-     - 5u
-     - 238.7
-     - 17.5
-     - 4.8
+     - 75.0
+     - 10
+     - 235.1
+     - 17.8
+     - 3.4
    * - ss_cold
-     - 76.4
-     - 3
-     - 234.4
-     - 17.1
-     - 140.0
+     - 85.9
+     - 16
+     - 232.4
+     - 17.3
+     - 144.1
    * - ff_hot
-     - 51.5
-     - 5u
-     - 246.6
-     - 17.7
-     - 12.7
+     - 66.4
+     - 16
+     - 247.4
+     - 18.2
+     - 52.0
    * - sf
-     - 63.0
-     - 5u
-     - 244.3
-     - 17.9
-     - 3.0
+     - 75.9
+     - 10
+     - 239.8
+     - 18.2
+     - 3.1
    * - fs
-     - 65.5
-     - 9
-     - 235.9
-     - 17.1
-     - 15.6
+     - 67.6
+     - 16
+     - 230.6
+     - 17.3
+     - 26.4
 
 The start-up row holds at every corner, and the largest 1 µs supply average
-of median3 stays within 250 nA, by 3.4 nA at ff_hot. Cases 9 to 13, with two
-inputs 25 mV to 100 mV apart, read 32.4 µs to 65.5 µs (case 9 at fs). Case
-6, a 20 mV step on three equal inputs during the boost, overshoots by 140 %
+of median3 stays within 250 nA, by 2.6 nA at ff_hot. Cases 15 and 16, a
+rise of OUT from 0 V with drifted lines, read 55.9 µs to 85.9 µs. Cases 9 to
+13, with two inputs 25 mV to 100 mV apart, read 33.4 µs to 75.9 µs (case 10
+at sf, where a weak firing of E keeps the boost on until AME has set). Case
+6, a 20 mV step on three equal inputs during the boost, overshoots by 144 %
 at ss_cold, where the assist acts on the step. The rows of the static and
-tracking benches hold at this point (``signoff sim`` of static and track on
-commit 1f48951): static error 1.04 mV at most (ff_hot), mean + 3σ 20.7 mV
+tracking benches hold on commit 1f48951, whose median cells and mirrors are
+those of this point (``signoff sim`` of static and track): static error 1.04 mV at most (ff_hot), mean + 3σ 20.7 mV
 and offset −20.3 mV to 20.3 mV over 40 samples at tt, tracking error
 21.5 mV to 23.8 mV (fs), and the enabled supply 128.1 nA to 134.7 nA
 (139.2 nA at most over the samples). The second set of frequencies and
@@ -623,14 +629,11 @@ phases of section 5 read 20.2 mV to 23.2 mV on commit e363f28 and was not
 run again, because the boost is off while the bench tracks. The tie error
 reads 16.7 mV to 20.3 mV.
 
-The full list (``--at full=1``, same commit) read 31.5 µs to 55.2 µs for
-case 1 (100 ms of power-down, worst at ff_hot) and 20.6 µs to 44.2 µs for
-case 2. Case 1 at ff_hot is longer than the worst case of the short list
-there (51.5 µs), so the short list that ``signoff run`` uses misses the
-worst case of ff_hot by 3.7 µs. At the other corners the short list holds
-the worst case of the cases it shares with the full list (case 3 at
-ss_cold, case 5u at tt and sf, case 9 at fs). Case 14, added to the full
-list later, misses the row (section 6.5, R1).
+The full list (``--at full=1``, commit 550a6d5) read 31.6 µs to 54.4 µs
+for case 1 (100 ms of power-down, worst at ff_hot) and 25.4 µs to 43.8 µs
+for case 2, so the short list holds the worst case of the full list at
+every corner but for case 14, which misses the row at ss_cold (122.3 µs) and
+sf (126.0 µs) and reads 50.9 µs to 92.0 µs elsewhere (section 6.5, R1).
 
 The case check runs the start-up bench on each case's netlist, corner,
 supply, bias and load, without cases 9 to 13, and compares settle_us with
@@ -658,20 +661,20 @@ changed slew plan are covered as below. The figures are those of section 6.2.
        every n-type line at 0 V and every p-type line (PB, the clamp line,
        the summing mirrors and the boost's own lines) at VDD, and case 1
        enables after 100 ms of power-down with the lines floating.
-     - settle_us at most 76.4 µs over cases 1 to 5 and 9 to 13 at every
-       corner (full list, commit 1f48951), case 1 at most 55.2 µs and case 2
-       at most 44.2 µs.
+     - settle_us at most 85.9 µs over cases 1 to 5, 9 to 13, 15 and 16 at
+       every corner (full list, commit 550a6d5), case 1 at most 54.4 µs and
+       case 2 at most 43.8 µs.
    * - S2, T5
      - The assist is keyed on the ratio of the sense sums and is gated in
        time. It can act on a 20 mV step at a triple tie during the boost,
        which case 6 of the bench reports, and it is off after the boost.
-     - boost_overshoot_pct 3.0 % to 140.0 % (ss_cold).
+     - boost_overshoot_pct 3.1 % to 144.1 % (ss_cold).
    * - T1
      - The bench prints the largest 1 µs average of the supply over its
        counted cases from EN to the end of its 300 µs window, boost included.
-     - 234.4 nA to 246.6 nA (ff_hot), within 250 nA for median3 alone. The
+     - 230.6 nA to 247.4 nA (ff_hot), within 250 nA for median3 alone. The
        supply row itself is read by the supply bench with defect_cmp,
-       245.3 nA at most (ff_hot, commit 1f48951).
+       246.9 nA at most (ff_hot, commit 550a6d5).
    * - T2
      - The boost does not change the currents of the median cells or the
        mirrors, so the poles of nevsize architecture, section 2.4 are those
@@ -798,8 +801,8 @@ models, including three tt_mm seeds and the crossings of section 8.2.
        and 127.3 µs at ss_cold.
      - high
      - Open. Case 14 of the start-up bench, in its full list only, reads
-       110.3 µs at tt, 130.6 µs at ss_cold and 135.7 µs at sf (``--at
-       full=1``, commit 335aeb8). Listed in signoff/pending.
+       92.0 µs at tt, 122.3 µs at ss_cold and 126.0 µs at sf (``--at
+       full=1``, commit 550a6d5). Listed in signoff/pending.
    * - R2
      - Two inputs equal at the median and the third far, (1.2, 1.5, 1.5):
        OUT ends 17.6 mV from the median at tt. Case 11 ends 10.4 mV off at
@@ -813,7 +816,15 @@ models, including three tt_mm seeds and the crossings of section 8.2.
        from 2.4 V at ff_hot.
      - medium
      - Open, listed in signoff/pending. The cases of the benches read
-       246.6 nA at most at ff_hot (section 6.2).
+       247.4 nA at most at ff_hot (section 6.2).
+   * - X1
+     - (0.8, 2.45, 2.5) from 0 V, lines drifted: the dump empties TM as the
+       assist starts, and XTL and XRN leak at 85 °C. 114 µs at sf, −40 °C,
+       3.0 V.
+     - medium
+     - Mended (section 6.2), cases 15 and 16.
+
+Case X1 was found after the review, at the crossings of section 8.2.
 
 The reviewer found no memory set in the wrong direction before a slew, and
 no leakage path in power-down above 2.5 nA. Cases 1, 3 and 6, defect_cmp,
@@ -1021,10 +1032,10 @@ closed together with it.
 The shortest benches were run once, outside CI, at the crossings that the
 specification's ranges allow, with
 ``signoff sim CONFIG BENCH --schematic --corner NAME --samples 0``, where
-CONFIG is the project's configuration with the six corners below added. The
-start-up and supply columns come from the start-up bench on commit 1f48951,
-with the arrival end, and the other columns from commit eba28ae, whose median
-cells and comparator are the same. The table below gives the figures that
+CONFIG is the project's configuration with the seven corners below added.
+The start-up and supply columns come from the start-up bench on commit
+550a6d5, and the other columns from commit eba28ae, whose median cells and
+comparator are the same. The table below gives the figures that
 matter at each crossing.
 
 .. list-table::
@@ -1040,42 +1051,48 @@ matter at each crossing.
    * - ss, −40 °C, 3.6 V, R and C high
      - 0.80 mV
      - 15.2 mV
-     - 68.5 µs
-     - 238.2 nA
+     - 80.8 µs
+     - 236.7 nA
      - 17.7 mV
    * - ff, 85 °C, 3.0 V, R and C low
      - 1.30 mV
      - 22.8 mV
-     - 54.4 µs
-     - 242.5 nA
+     - 60.4 µs
+     - 241.9 nA
      - 7.1 mV
    * - ss, −40 °C, 3.0 V, R and C low
      - 1.01 mV
      - 16.7 mV
-     - 70.0 µs
-     - 233.7 nA
+     - 78.2 µs
+     - 228.6 nA
      - 31.7 mV
    * - ff, 85 °C, 3.6 V, R and C high
      - 1.04 mV
      - 20.3 mV
-     - 52.6 µs
-     - 289.9 nA, missed
+     - 70.9 µs
+     - 285.9 nA, missed
      - 8.1 mV
    * - sf, −40 °C, 3.0 V
      - 1.12 mV
      - 17.2 mV
-     - 71.6 µs
-     - 246.7 nA
+     - 77.3 µs
+     - 241.4 nA
      - bench failed
    * - ss, 85 °C, 3.0 V
      - 1.33 mV
      - 24.7 mV
      - whole window (case 11)
-     - 234.0 nA
+     - 233.2 nA
      - 5.7 mV
+   * - sf, 85 °C, 3.6 V
+     - not run
+     - not run
+     - 68.3 µs
+     - 247.1 nA
+     - not run
 
 Fast transistors at 85 °C with high R and C break median3's supply row
-during start-up: the largest 1 µs average reads 289.9 nA, because the higher
+during start-up: the largest 1 µs average reads 285.9 nA, because the higher
 MIM capacitance lengthens the assist. At ss, 85 °C, 3.0 V, case 11 (two
 inputs 25 mV apart) ends 10.4 mV from the median, which is the static error
 near a tie (review case R2 of section 6.5), so its start-up reads the whole
@@ -1085,7 +1102,10 @@ search found no rising crossing near INP = 2.7 V (the trip read there lies
 above the input range, where defect_cmp's hold gives a wider hysteresis). The
 trip error at 300 mV of 31.7 mV at ss, −40 °C with low R and C is a stretch
 figure. The tie error misses at every crossing, as at every corner. Every
-other figure holds its row.
+other figure holds its row. The crossing sf, 85 °C, 3.6 V was added for case
+X1 of section 6.5, and only the start-up bench was run there. Cases 15 and
+16 read 73.0 µs and 77.3 µs at sf, −40 °C, 3.0 V and 65.4 µs and 68.3 µs at
+sf, 85 °C, 3.6 V.
 
 8.3  Faults
 -----------

@@ -499,9 +499,9 @@ feed, the up assist and the pull-up of TMB. The figures are listed below.
 ==================  ==========================================================
 figure              model
 ==================  ==========================================================
-startup_us          worst settling time of the eleven cases, and startup_case
+startup_us          worst settling time of the thirteen cases, and startup_case
 startup_c2_us ...   settling time of each case
-boost_supply_na     largest 1 µs average of the supply over the eleven cases
+boost_supply_na     largest 1 µs average of the supply over the thirteen cases
 boost_us            length of the timer
 nbias_wake_us       C·ΔV/IBIAS of NBIAS after its kick
 pb_wake_us          nbias_wake_us and C·ΔV of PB over the bleed reference
@@ -521,16 +521,16 @@ form, and the start-up model then moves it one step at a time. When even
 0.45 µm misses, that width is kept and the miss reported.
 
 The model was run against the start-up bench on the drawn median3 at the
-committed sizes, over the ten counted cases of its short list at the five
+committed sizes, over the twelve counted cases of its short list at the five
 corners (``signoff sim signoff/prefilter.toml startup --schematic`` on
-commit 1f48951). The worst case agreed within 25 % at every corner (ratio
-0.84 at fs to 1.15 at ff_hot), and 27 of the 50 settling times did. The
-model reads most cases fast, c5u by 33 % to 46 % and c9 to c13 by up to
-53 % (c13 at sf), because it leaves out the turn-on of UPS and DNS from
-their rest and ends the boost earlier than the bench after an arrival. It
-reads c10 slow at ff_hot (59 µs against 33 µs), where it finds no arrival
-and the assist runs to the timer. The largest 1 µs supply average agreed within 4 %, with 246.6 nA
-simulated at ff_hot (c3) against 249.8 nA predicted.
+commit 550a6d5). The worst case agreed within 25 % at every corner (ratio
+0.79 at tt to 0.89 at ff_hot), and 40 of the 60 settling times did. The
+model reads most cases fast, c5u by 37 % to 43 % and c10 by up to 60 %
+(tt), because it leaves out the turn-on of UPS and DNS from their rest and
+ends the boost earlier than the bench after an arrival. The model starts
+every case from the drift state, so it reads c3 as c15. The largest 1 µs
+supply average agreed within 6 %, with 247.4 nA simulated at ff_hot (c16)
+against 249.6 nA predicted.
 
 tests/test_predict.py holds the wake-up of NBIAS against the gate charge
 summed from table points 20 mV apart (within 5 %), the timer against C·ΔV/I

@@ -1,6 +1,6 @@
 # median3 sizing report
 
-Written by `nevsize size` from spec/default.toml on commit 336b2fed9269.
+Written by `nevsize size` from spec/default.toml on commit 550a6d57a4d0.
 
 ## Binding conditions
 
@@ -14,7 +14,7 @@ These conditions are not met by the best design:
 
 The tightest conditions that are met:
 
-- start-up boost supply, largest 1 us average, worst corner: 249.8 nA against 250 nA (0 % margin)
+- start-up boost supply, largest 1 us average, worst corner: 249.6 nA against 250 nA (0 % margin)
 - step overshoot, ff_hot: 19.65 % against 20 % (2 % margin)
 - mismatch, 3 sigma at tt: 19.33 mV against 20 mV (3 % margin)
 - lowest pole over the loop bandwidth at a triple tie: 2.685  against 2.5  (7 % margin)
@@ -33,30 +33,30 @@ The tightest conditions that are met:
 | output swing to the high input, ss_cold | 2.719 | 2.5 | V | +9 % |
 | output swing to the low input, ss_cold | 0.2326 | 0.8 | V | +71 % |
 | tail and steering column beside the input quad | 14.2 | 16.5 | um | +14 % |
-| start-up boost supply, largest 1 us average, worst corner | 249.8 | 250 | nA | +0 % |
+| start-up boost supply, largest 1 us average, worst corner | 249.6 | 250 | nA | +0 % |
 | static error, tt | 0.1209 | 10 | mV | +99 % |
 | step overshoot, tt | 14.34 | 20 | % | +28 % |
-| start-up, tt | 56.14 | 100 | us | +44 % |
+| start-up, tt | 59.18 | 100 | us | +41 % |
 | tie error (stretch), tt | 16.49 | 10 | mV | -65 % |
 | tracking error at a hand-over, tt | 20.5 | 40 | mV | +49 % |
 | static error, ss_cold | 0.1079 | 10 | mV | +99 % |
 | step overshoot, ss_cold | 8.449 | 20 | % | +58 % |
-| start-up, ss_cold | 71.54 | 100 | us | +28 % |
+| start-up, ss_cold | 74.72 | 100 | us | +25 % |
 | tie error (stretch), ss_cold | 14.54 | 10 | mV | -45 % |
 | tracking error at a hand-over, ss_cold | 21.59 | 40 | mV | +46 % |
 | static error, ff_hot | 0.09333 | 10 | mV | +99 % |
 | step overshoot, ff_hot | 19.65 | 20 | % | +2 % |
-| start-up, ff_hot | 59.12 | 100 | us | +41 % |
+| start-up, ff_hot | 59.21 | 100 | us | +41 % |
 | tie error (stretch), ff_hot | 18.06 | 10 | mV | -81 % |
 | tracking error at a hand-over, ff_hot | 19.48 | 40 | mV | +51 % |
 | static error, sf | 0.2443 | 10 | mV | +98 % |
 | step overshoot, sf | 16.92 | 20 | % | +15 % |
-| start-up, sf | 60.26 | 100 | us | +40 % |
+| start-up, sf | 63.11 | 100 | us | +37 % |
 | tie error (stretch), sf | 15.49 | 10 | mV | -55 % |
 | tracking error at a hand-over, sf | 19.82 | 40 | mV | +50 % |
 | static error, fs | 0.06185 | 10 | mV | +99 % |
 | step overshoot, fs | 10.55 | 20 | % | +47 % |
-| start-up, fs | 54.95 | 100 | us | +45 % |
+| start-up, fs | 58.09 | 100 | us | +42 % |
 | tie error (stretch), fs | 18.01 | 10 | mV | -80 % |
 | tracking error at a hand-over, fs | 22.51 | 40 | mV | +44 % |
 
@@ -107,7 +107,7 @@ The tightest conditions that are met:
 | l_out | 0.5 |
 | w_ngo | 8 |
 | l_lim | 1 |
-| w_feed | 4.7 |
+| w_feed | 4.8 |
 | w_nlim | 20 |
 | l_nlim | 1 |
 | w_timer | 5 |
@@ -115,6 +115,7 @@ The tightest conditions that are met:
 | w_kick_n | 8.5 |
 | w_kick_p | 5 |
 | l_vlim | 2 |
+| l_mlim | 4 |
 | w_idle | 2 |
 | w_dump | 8 |
 
@@ -150,25 +151,27 @@ The tightest conditions that are met:
 | mirror_pole_mrad_s | 1.755 | 2.049 | 1.585 | 1.817 | 1.699 |
 | handover_error_mv | 20.5 | 21.59 | 19.48 | 19.82 | 22.51 |
 | tracking_error_mv | 20.15 | 21.2 | 19.15 | 19.46 | 22.07 |
-| startup_us | 56.14 | 71.54 | 59.12 | 60.26 | 54.95 |
-| boost_supply_na | 247.2 | 236.2 | 249.8 | 245.4 | 243.5 |
+| startup_us | 59.18 | 74.72 | 59.21 | 63.11 | 58.09 |
+| boost_supply_na | 247 | 236.3 | 249.6 | 244.9 | 243.6 |
 | boost_us | 107 | 120.8 | 94.55 | 82.21 | 138.9 |
-| nbias_wake_us | 1.181 | 7.181 | 0 | 0 | 2.959 |
-| pb_wake_us | 22.69 | 37.93 | 15.69 | 24.85 | 20.96 |
-| clamp_wake_us | 16.67 | 31.29 | 10.12 | 14.32 | 19.42 |
-| assist_up_na | 64.23 | 61.7 | 65.96 | 66.27 | 62.22 |
+| nbias_wake_us | 1.31 | 7.339 | 0 | 0 | 3.096 |
+| pb_wake_us | 22.81 | 38.09 | 15.69 | 24.85 | 21.1 |
+| clamp_wake_us | 16.8 | 31.44 | 10.12 | 14.32 | 19.56 |
+| assist_up_na | 65.63 | 63.07 | 67.38 | 67.64 | 63.65 |
 | assist_down_na | 147.5 | 122.7 | 169.3 | 233.3 | 93.52 |
-| startup_c2_us | 24.33 | 0 | 20.23 | 26.81 | 0 |
-| startup_c3_us | 56.14 | 71.54 | 47.93 | 60.26 | 54.95 |
-| startup_c4u_us | 43.56 | 58.19 | 36.49 | 48.5 | 41.56 |
-| startup_c4d_us | 32.03 | 39.94 | 29.51 | 22.02 | 48.33 |
-| startup_c5u_us | 36.62 | 43.52 | 34.36 | 34.19 | 40.04 |
-| startup_c5d_us | 35.47 | 40.03 | 39.15 | 41.03 | 36.49 |
-| startup_c9_us | 29.4 | 42.24 | 30.65 | 28.77 | 51.73 |
-| startup_c10_us | 29.9 | 42.95 | 59.12 | 31.34 | 29.28 |
-| startup_c11_us | 34.27 | 47.09 | 28.91 | 34.99 | 35.16 |
-| startup_c12_us | 30.76 | 43.48 | 25.38 | 31.42 | 31.49 |
-| startup_c13_us | 29.86 | 39.31 | 28.45 | 20.16 | 47.34 |
+| startup_c2_us | 24.47 | 0 | 20.23 | 26.81 | 0 |
+| startup_c3_us | 55.45 | 70.78 | 47.22 | 59.53 | 54.29 |
+| startup_c4u_us | 43.13 | 57.73 | 36.01 | 48.08 | 41.19 |
+| startup_c4d_us | 33.37 | 40.66 | 32.74 | 29.11 | 48.16 |
+| startup_c5u_us | 36.65 | 43.31 | 33.5 | 36.28 | 39.49 |
+| startup_c5d_us | 30.25 | 35.02 | 32.8 | 38.42 | 37.5 |
+| startup_c9_us | 31.57 | 42.36 | 34.96 | 32.67 | 51.88 |
+| startup_c10_us | 30.1 | 43.13 | 59.21 | 31.34 | 29.5 |
+| startup_c11_us | 34.46 | 47.31 | 28.98 | 34.94 | 35.48 |
+| startup_c12_us | 30.98 | 43.79 | 25.45 | 31.42 | 31.91 |
+| startup_c13_us | 31.11 | 39.55 | 31.48 | 28.91 | 46.86 |
+| startup_c15_us | 55.45 | 70.78 | 47.22 | 59.53 | 54.29 |
+| startup_c16_us | 59.18 | 74.72 | 50.79 | 63.11 | 58.09 |
 
 ## defect_cmp
 
