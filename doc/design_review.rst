@@ -637,10 +637,16 @@ sf (126.0 µs) and reads 50.9 µs to 92.0 µs elsewhere (section 6.5, R1).
 
 The case check runs the start-up bench on each case's netlist, corner,
 supply, bias and load, without cases 9 to 13, and compares settle_us with
-the loop model's worst prediction over the same cases. 16 of 17 cases agree
-within 25 % (prediction check report on commit 336b2fe). The miss is
-ff_hot_10na_300ff, whose cold start (case 3) reads 95.8 µs against 43.8 µs
-predicted, for a cause not found yet.
+the loop model's worst prediction over the same cases. 13 of 17 cases agree
+within 25 % (prediction check report on commit 550a6d5), short of the 80 %
+of the proof. In ff_hot_15na_500ff and tt_10na_100ff the bench's worst
+case is c16, a long rise from drifted lines, which the model reads fast. The
+model reads c15 as c3 (tt_10na_100ff: 92.7 µs for c15 against 67.6 µs for
+c3 in the bench and 57.0 µs for both in the model). In ff_hot_10na_300ff the
+worst case is c4d, 88.4 µs against 57.7 µs. In ss_cold_30na_300ff the model finds no
+settling of c15 and c16 within its window, so the check runs the bench over
+300 µs only, where they have not settled. The misses are listed in
+signoff/pending.
 
 6.3  Cases of the review of the changed slew plan
 -------------------------------------------------
