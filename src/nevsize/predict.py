@@ -1176,9 +1176,13 @@ def startup(loop: Loop, op: Point, cases=tuple(STARTUP_CASES)) -> dict:
     """Settling of OUT into the band about the median after EN rises, for every start-up case or those named."""
     times, supply, ends = {}, 0.0, {}
     assist = Assist(op, loop)
+    # The model has no cold state, so c3 and c15 are one run.
+    runs = {}
     for name in cases:
         levels, out = STARTUP_CASES[name]
-        run = start_up(loop, levels, out, assist=assist)
+        if (levels, out) not in runs:
+            runs[levels, out] = start_up(loop, levels, out, assist=assist)
+        run = runs[levels, out]
         times[name] = settling_time(run["time"], run["out"], sorted(levels)[1], STARTUP_BAND)
         supply = max(supply, largest_average(run["time"], run["supply"]))
         ends[name] = run["end"]
