@@ -97,8 +97,8 @@ value=".param vdd=3.3
 * cases c7 and c8 run with flags=1.
 .param refn=1.2 refp=1.3 order_us=100 flags=1
 
-* The cases c9 to c13 with two inputs close together run with near=1, and
-* the step case c6 with step_case=1.
+* The cases c9 to c13 and c17 to c21 with two inputs close together run
+* with near=1, and the step case c6 with step_case=1.
 .param near=1 step_case=1
 
 .csparam full=\{full\}
@@ -142,6 +142,7 @@ value="* ---- bias lines at enable ---------------------------------------------
 .ic v(xdut.nu)=0
 .ic v(xdut.g)=0
 .ic v(xdut.nd)=0
+.ic v(xdut.ic)=0
 
 * p-type lines at VDD, or at 0 V in the cold start
 .ic v(xdut.pb)=\{ptype_start\}
@@ -172,23 +173,24 @@ set table = $curplot
 * order_us after that of median3 in c7 and together with it in c8, c9 to c13
 * two inputs 25 mV to 100 mV apart with the third away from them, c14 OUT
 * above every input, full list only, c15 and c16 a long rise of OUT from
-* 0 V with drifted lines
-set names = ( c1 c2 c3 c4u c4d c5u c5d c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 )
-compose in1       values 0.8   0.8   0.8   0.8   0.8   2.4   0.9   1.65  2.4   2.4   0.8   0.8   1.2   1.2   0.8   0.8   0.8   0.8
-compose in2       values 2.4   2.4   2.4   2.4   0.9   2.4   0.9   1.65  2.4   2.4   0.85  0.85  1.225 1.275 0.9   1.475 2.4   2.45
-compose in3       values 2.5   2.5   2.5   2.5   2.5   2.4   0.9   1.65  2.4   2.4   2.5   2.5   1.5   1.5   2.5   1.5   2.5   2.5
-compose out_start values 2.4   2.4   0     0.9   2.4   0.9   2.4   1.65  0.9   0.9   2.4   0.9   0.9   0.9   2.5   2.5   0     0
-compose cold      values 0     0     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0
-compose awake     values 1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0
-compose step_mv   values 0     0     0     0     0     0     0     20    0     0     0     0     0     0     0     0     0     0
-compose compare   values 0     0     0     0     0     0     0     0     1     1     0     0     0     0     0     0     0     0
-compose ordered   values 0     0     0     0     0     0     0     0     1     0     0     0     0     0     0     0     0     0
-compose counted   values 1     1     1     1     1     1     1     0     0     0     1     1     1     1     1     1     1     1
+* 0 V with drifted lines, c17 to c21 OUT 50 mV to 100 mV from the median
+* of two close inputs, where no assist fires
+set names = ( c1 c2 c3 c4u c4d c5u c5d c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 )
+compose in1       values 0.8   0.8   0.8   0.8   0.8   2.4   0.9   1.65  2.4   2.4   0.8   0.8   1.2   1.2   0.8   0.8   0.8   0.8   0.8   0.8   1.0   1.2   1.2
+compose in2       values 2.4   2.4   2.4   2.4   0.9   2.4   0.9   1.65  2.4   2.4   0.85  0.85  1.225 1.275 0.9   1.475 2.4   2.45  2.45  2.4   1.5   1.225 1.225
+compose in3       values 2.5   2.5   2.5   2.5   2.5   2.4   0.9   1.65  2.4   2.4   2.5   2.5   1.5   1.5   2.5   1.5   2.5   2.5   2.5   2.45  1.55  1.5   1.5
+compose out_start values 2.4   2.4   0     0.9   2.4   0.9   2.4   1.65  0.9   0.9   2.4   0.9   0.9   0.9   2.5   2.5   0     0     2.4   2.35  1.45  1.325 1.125
+compose cold      values 0     0     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0
+compose awake     values 1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0
+compose step_mv   values 0     0     0     0     0     0     0     20    0     0     0     0     0     0     0     0     0     0     0     0     0     0     0
+compose compare   values 0     0     0     0     0     0     0     0     1     1     0     0     0     0     0     0     0     0     0     0     0     0     0
+compose ordered   values 0     0     0     0     0     0     0     0     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0
+compose counted   values 1     1     1     1     1     1     1     0     0     0     1     1     1     1     1     1     1     1     1     1     1     1     1
 
 * ---- short list, run unless full is set ----
 set cases = ( c3 c4u c4d c5u c5d c15 c16 )
 if near ne 0
-  set cases = ( $cases c9 c10 c11 c12 c13 )
+  set cases = ( $cases c9 c10 c11 c12 c13 c17 c18 c19 c20 c21 )
 end
 if step_case ne 0
   set cases = ( $cases c6 )

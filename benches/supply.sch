@@ -116,6 +116,7 @@ value="* ---- bias lines at enable ---------------------------------------------
 .ic v(xdut.nu)=0
 .ic v(xdut.g)=0
 .ic v(xdut.nd)=0
+.ic v(xdut.ic)=0
 
 * p-type lines at VDD, or at 0 V in the cold start
 .ic v(xdut.pb)=\{ptype_start\}

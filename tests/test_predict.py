@@ -383,13 +383,65 @@ def test_assist_slews_three_equal_inputs(point):
     assert slew == pytest.approx((3 * currents["steer"] + push) / point.capacitances["output"], rel=0.1)
 
 
-def test_boost_ends_at_the_timer_without_a_reversal(point):
-    # OUT starts at the median, so the assist stays in its dead zone
-    run = predict.start_up(predict.Loop(point), (0.8, 2.4, 2.5), 2.4)
+def test_idle_end_shortens_the_timer_at_the_median(point):
+    # OUT starts 50 mV below the median of two close inputs (case c17), so
+    # the assist stays in its dead zone, and the idle end takes its share of
+    # the timer until the two together reach it
+    run = predict.start_up(predict.Loop(point), (0.8, 2.45, 2.5), 2.4)
     assist = run["assist"]
-    assert run["end"] == pytest.approx(point.boost["timer"] + assist.wake.time, rel=1e-6)
+    assert run["arrival"] is None
+    assert run["end"] < 0.6 * assist.timer_end
+    assert run["end"] + run["spent"] == pytest.approx(assist.timer_end, rel=1e-4)
     after = run["time"] > run["end"] + 1e-6
     assert np.max(run["supply"][after]) == pytest.approx(point.currents["supply"], rel=1e-3)
+
+
+def test_idle_end_currents_by_hand(point):
+    # XIC, one unit at twice the unit length, copies half of a DNS diode of
+    # two units: a long p-type copy carries about its W/L share in weak
+    # inversion, here a quarter of the DNS sum. XIS is two widths of XID.
+    boost = point.boost
+    share = (predict.IDLE_COPY[0] / predict.IDLE_COPY[1]) / (HAND["w_unit"] / HAND["l_unit"]) / 2
+    assert share / 2 < boost["idle_copy"] < 1.1 * share
+    ratio = predict.IDLE_SINK[0] / predict.IDLE_MIRROR[0]
+    assert boost["idle_drain"] == pytest.approx(ratio * boost["idle_copy"], rel=0.15)
+
+
+@pytest.mark.parametrize("factor", [0.0, 0.5, 0.97, 1.03, 2.0])
+def test_idle_end_rate_by_hand(point, factor):
+    # with every assist idle XIS sinks idle_drain times DNS from TM against
+    # the timer sink, opened as the activity falls below the idle reference,
+    # and closed once the activity reaches it
+    assist = predict.Assist(point, predict.Loop(point))
+    time = 2 * assist.bled_at
+    scale = assist.wake.share(time)
+    dns = 3 * point.currents["sense"]
+    e_current, g_current = 0.0, 0.0
+    if factor:
+        state = idle_state(assist, time, factor, (0.0, 0.0))
+        e_current, g_current = math.exp(state[10]), math.exp(state[11])
+    activity = assist.activity(e_current, g_current, scale)
+    opened = max(0.0, 1.0 - activity / (assist.idle_reference * scale))
+    assert (opened == 0.0) == (factor > 1.0)
+    hand = point.boost["idle_drain"] * dns / point.currents["timer_sink"]
+    assert assist.idle_spend(e_current, g_current, dns, scale) == pytest.approx(opened * hand, rel=1e-9, abs=1e-12)
+
+
+def test_sense_diodes_start_from_their_rails(point):
+    # the drift state holds UPS and DNS at VDD and NU at 0 V, so no diode
+    # carries the kicked share yet, and the memories and the idle end start empty
+    assist = predict.Assist(point, predict.Loop(point))
+    state = assist.first((0.8, 2.4, 2.5), 0.9)
+    assert state[6] == 0.9
+    assert state[7:12] == assist.floors
+    assert state[12:15] == [0.0, 0.0, 0.0]
+
+
+def test_no_idle_end_without_dns(point):
+    # OUT below every input: DNS carries nothing, so the idle end cannot
+    # take the timer while the bias wakes
+    assist = predict.Assist(point, predict.Loop(point))
+    assert assist.idle_spend(0.0, 0.0, 0.0, 1.0) == 0.0
 
 
 def test_arrival_detector_currents_by_hand(point):
@@ -430,7 +482,7 @@ def idle_state(assist, time, factor, memories):
     def excess(log_current):
         return assist.activity(math.exp(log_current), math.exp(floor), scale) - target
     level = brentq(excess, math.log(1e-15), 0.0)
-    state = np.zeros(14)
+    state = np.zeros(15)
     state[10], state[11] = level + math.log(factor), floor
     state[12:14] = memories
     return state
@@ -461,7 +513,7 @@ def test_boost_ends_after_the_arrival(point):
     run = predict.start_up(predict.Loop(point), (0.8, 0.85, 2.5), 2.4)
     assist = run["assist"]
     assert run["arrival"] is not None
-    assert run["end"] == pytest.approx(assist.arrival_end(run["arrival"]), rel=1e-6)
+    assert run["end"] == pytest.approx(assist.arrival_end(run["arrival"], run["spent_at_arrival"]), rel=1e-6)
     assert run["end"] < 0.6 * assist.timer_end
 
 

@@ -20,16 +20,16 @@ PREFIX  = ("settle_", "supply_max_na", "charge_100us_pc", "boost_overshoot_pct",
 WORST   = ("settle_us", "supply_max_na", "charge_100us_pc")
 FLAGS   = ("flag_false_us", "flag_together_us")
 BASE    = ("c3", "c4u", "c4d", "c5u", "c5d", "c15", "c16")
-SHORT   = (*BASE, "c9", "c10", "c11", "c12", "c13")
+SHORT   = (*BASE, "c9", "c10", "c11", "c12", "c13", "c17", "c18", "c19", "c20", "c21")
 EVERY   = ("c1", "c2", *SHORT, "c14")
 
 # OUT of each case as EN rises, and the median it must reach
 START   = {"c1": 0.0, "c2": 2.4, "c3": 0.0, "c4u": 0.9, "c4d": 2.4, "c5u": 0.9, "c5d": 2.4,
            "c9": 2.4, "c10": 0.9, "c11": 0.9, "c12": 0.9, "c13": 2.5, "c14": 2.5,
-           "c15": 0.0, "c16": 0.0}
+           "c15": 0.0, "c16": 0.0, "c17": 2.4, "c18": 2.35, "c19": 1.45, "c20": 1.325, "c21": 1.125}
 TARGET  = {"c1": 2.4, "c2": 2.4, "c3": 2.4, "c4u": 2.4, "c4d": 0.9, "c5u": 2.4, "c5d": 0.9,
            "c9": 0.85, "c10": 0.85, "c11": 1.225, "c12": 1.275, "c13": 0.9, "c14": 1.475,
-           "c15": 2.4, "c16": 2.45}
+           "c15": 2.4, "c16": 2.45, "c17": 2.45, "c18": 2.4, "c19": 1.5, "c20": 1.225, "c21": 1.225}
 
 # stand-in output capacitance and the voltage over which its slew fades out
 COUT    = 800e-15
@@ -196,7 +196,7 @@ def relisted(text: str, cases: str) -> str:
 
 def unknown_case(text: str) -> str:
     """Deliberate test bug: the short list names a case that the table does not hold."""
-    return relisted(text, "c3 c17")
+    return relisted(text, "c3 c99")
 
 
 def no_startup_case(text: str) -> str:
@@ -381,7 +381,7 @@ def test_unknown_case_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         startup(bench(stand_in(), text=unknown_case(DECK.read_text())), tmp_path)
     log = (tmp_path / "startup.log").read_text()
-    assert "startup: unknown case c17" in log and "settle_us" not in log
+    assert "startup: unknown case c99" in log and "settle_us" not in log
 
 
 def test_list_without_a_startup_case_fails(tmp_path):

@@ -44,7 +44,7 @@
 
 * ---- start-up boost: assist outputs and limits ------------------------------
 .param l_out     = 0.5       w_ngo     = 8
-.param l_lim     = 1         w_feed    = 4.8
+.param l_lim     = 1         w_feed    = 4.75
 .param w_nlim    = 20        l_nlim    = 1
 
 * ---- start-up boost: timer and wake-up kicks (MIM sides) --------------------

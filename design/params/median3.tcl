@@ -46,7 +46,7 @@ set l_leak    20
 set l_out     0.5
 set w_ngo     8
 set l_lim     1
-set w_feed    4.8
+set w_feed    4.75
 set w_nlim    20
 set l_nlim    1
 set w_timer   5

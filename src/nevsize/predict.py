@@ -315,6 +315,12 @@ DUMP_DEVICE    = (1.0, 1.0)
 IDLE_RESET     = (1.0, 1.0)
 COPY_TAIL      = (2.0, 2.0)
 DOWN_COPY      = (2.0, 1.0)
+# idle end: XIC copies one unit of DNS into the diode XID, XIS mirrors it
+# and XII passes it from TM while IDLE is high
+IDLE_COPY      = (1.0, 8.0)
+IDLE_MIRROR    = (1.0, 4.0)
+IDLE_SINK      = (2.0, 4.0)
+IDLE_SWITCH    = (1.0, 1.0)
 SWITCH_WIDTH   = 1.0
 NARROW_WIDTH   = 0.42
 # The reversal dumps the timer through two devices in series, and is taken
@@ -540,6 +546,14 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                     / point(n_table, nu_gate, v["w_nu"], unit_length, nu_gate, 0.0, temperature)["id"])
 
         e_diode = point(p_table, e_gate, unit, v["l_pe"], e_gate, 0.0, temperature)
+
+        # idle end: XIC carries idle_copy times the DNS sum, and XIS sinks
+        # idle_drain times it from TM through XII
+        idle_copy = (point(p_table, sum_gate, *IDLE_COPY, vdd / 2, 0.0, temperature)["id"]
+                     / point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)["id"] / 2)
+        ic_gate = diode_voltage(n_table, idle_copy * summed, *IDLE_MIRROR, 0.0, temperature)
+        idle_drain = idle_copy * (point(n_table, ic_gate, *IDLE_SINK, vdd / 2, 0.0, temperature)["id"]
+                                  / point(n_table, ic_gate, *IDLE_MIRROR, ic_gate, 0.0, temperature)["id"])
         g_diode = point(n_table, g_gate, unit, v["l_ng"], g_gate, 0.0, temperature)
         n_e = slope_factor(source, p_table, sense, unit, v["l_pe"], e_gate, 0.0, temperature)
         n_g = slope_factor(source, n_table, sense, unit, v["l_ng"], g_gate, 0.0, temperature)
@@ -550,7 +564,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
         timer = (mim(source, v["w_timer"], v["w_timer"], where.cap) + gate_at(n_table, trip, *TRIP_DEVICE)
                  + gate_at(n_table, vdd - nbias, SWITCH_WIDTH, 1.0, vsb=nbias) + drain(p_table, SWITCH_WIDTH, 0.5)
                  + drain(n_table, v["w_tsink"], vdd / 2) + drain(n_table, NARROW_WIDTH, vdd / 2)
-                 + drain(n_table, DUMP_DEVICE[0], vdd / 2, count=3))
+                 + drain(n_table, DUMP_DEVICE[0], vdd / 2, count=3) + drain(n_table, IDLE_SWITCH[0], vdd / 2))
 
         # reversal memories AME and AMG, charged by the comparator copies
         # against a leak on NBA; XRT on NBA limits the copy of G
@@ -568,7 +582,7 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                      / point(n_table, nd_gate, unit, v["l_out"], nd_gate, 0.0, temperature)["id"])
         node_idle = (drain(n_table, v["w_idle"], armed_level) + drain(n_table, unit, armed_level)
                      + drain(p_table, unit, vdd - armed_level) + drain(p_table, IDLE_RESET[0], vdd - armed_level)
-                     + gate_at(n_table, armed_level, *DUMP_DEVICE))
+                     + gate_at(n_table, armed_level, *DUMP_DEVICE) + gate_at(n_table, armed_level, *IDLE_SWITCH))
 
         # sense mirror and comparator nodes
         sum_unit = point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)
@@ -628,7 +642,8 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
             "node_ups": (2 * gate(sum_unit, p_table, unit, sides=1) + 2 * gate(sum_unit, p_table, unit)
                          + sense_drains + drain(p_table, unit, sum_gate, count=2)),
             "node_dns": (2 * gate(sum_unit, p_table, unit, sides=1) + 5 * gate(sum_unit, p_table, unit)
-                         + sense_drains + drain(p_table, unit, sum_gate, count=2)),
+                         + gate_at(p_table, sum_gate, *IDLE_COPY) + sense_drains
+                         + drain(p_table, unit, sum_gate, count=2)),
             "node_nu": node_nu, "node_e": node_e, "node_g": node_g, "timer": timer, "memory": memory,
             "idle": node_idle,
             "kick_n": kick_n, "kick_p": kick_p})
@@ -651,6 +666,8 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
             "replica_up":  point(p_table, e_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / e_diode["id"],
             "replica_down": point(n_table, g_gate, unit, v["l_out"], 1.0, 0.0, temperature)["id"] / g_diode["id"],
             "idle_gain":   idle_gain,
+            "idle_copy":   idle_copy,
+            "idle_drain":  idle_drain,
             "floor_sum":   p_table.floor(unit_length, 2 * unit),
             "floor_nu":    n_table.floor(unit_length, v["w_nu"]),
             "floor_e":     sense * math.exp(-e_gate / (n_e * thermal)),
@@ -784,7 +801,8 @@ class Loop:
         """Rates of the loop while the bias lines wake, with the assist of the start-up boost.
 
         The state holds the loop, then the logarithms of the currents in the
-        diodes UPS, DNS, NU, XED and XGD, then the reversal memories AME and AMG.
+        diodes UPS, DNS, NU, XED and XGD, then the reversal memories AME and
+        AMG, then the time that the idle end has taken from the timer.
         """
         scale = assist.wake.share(time)
         pre, steer = self.pre * scale, self.steer * scale
@@ -802,7 +820,7 @@ class Loop:
                   pole * (0.5 * steer * (3 - balance) - down) / self.tau_p, pole * (down - sink) / self.tau_n]
 
         if not running:
-            return rates + [(up - sink) / self.load] + [0.0] * 7
+            return rates + [(up - sink) / self.load] + [0.0] * 8
         rising, falling = assist.senses(levels, out, scale)
         ups, dns, nu, e_current, g_current = (math.exp(min(level, 0.0)) for level in state[7:12])
 
@@ -820,7 +838,8 @@ class Loop:
         copies = (assist.shared(e_current, scale)[0], min(assist.copy_down * g_current, assist.copy_limit * scale))
         memories = [(current * assist.headroom(assist.vdd - level) - leak * assist.headroom(level)) / assist.memory
                     for level, current in zip(state[12:14], copies)]
-        return rates + [(up - sink + push - pull) / self.load] + nodes + memories
+        return rates + [(up - sink + push - pull) / self.load] + nodes + memories + [
+            assist.idle_spend(e_current, g_current, dns, scale)]
 
     def static(self, difference: np.ndarray) -> np.ndarray:
         fraction = np.tanh(difference / self.width_pre)
@@ -996,6 +1015,7 @@ class Assist:
         self.armed_level = op.voltages["armed"]
         self.replica_up, self.replica_down = boost["replica_up"], boost["replica_down"]
         self.idle_gain = boost["idle_gain"]
+        self.idle_copy, self.idle_drain = boost["idle_copy"], boost["idle_drain"]
         self.arrival_limit, self.idle_reference = currents["arrival_limit"], currents["idle_reference"]
         self.memory_limit = currents["memory_limit"]
         self.dump, self.timer_sink = currents["dump"], currents["timer_sink"]
@@ -1011,6 +1031,16 @@ class Assist:
         """Current that pulls IDLE down: the mirrored replica of the up outputs and that of the down output."""
         return self.idle_gain * self.shared(e_current, scale)[1] + self.replica_down * g_current
 
+    def idle_spend(self, e_current, g_current, dns, scale) -> float:
+        """Timer time that the idle end takes per second: XIS sinks its copy of DNS from TM while IDLE is high.
+
+        IDLE is taken as open in proportion to how far the activity has
+        fallen below the idle reference.
+        """
+        reference = self.idle_reference * max(scale, SMALLEST_SHARE)
+        opened = min(max(1.0 - self.activity(e_current, g_current, scale) / reference, 0.0), 1.0)
+        return self.idle_drain * dns * opened / self.timer_sink
+
     def arrived(self, time: float, state) -> float:
         """Positive once a reversal memory can open the dump and IDLE is no longer pulled down."""
         e_current, g_current = (math.exp(min(level, 0.0)) for level in state[10:12])
@@ -1018,9 +1048,12 @@ class Assist:
         idle = self.idle_reference * scale - self.activity(e_current, g_current, scale)
         return min(max(state[12], state[13]) - self.armed_level, idle / self.idle_reference)
 
-    def arrival_end(self, time: float) -> float:
-        """End of the boost after the arrival: IDLE rises, then XRC empties what is left of TM with XTS."""
-        left = max(self.timer_end - time, 0.0)
+    def arrival_end(self, time: float, spent: float = 0.0) -> float:
+        """End of the boost after the arrival: IDLE rises, then XRC empties what is left of TM with XTS.
+
+        spent is the timer time that the idle end has already taken.
+        """
+        left = max(self.timer_end - time - spent, 0.0)
         return time + self.idle_delay + left * self.timer_sink / (self.timer_sink + self.dump)
 
     def senses(self, levels, out: float, scale: float) -> tuple[float, float]:
@@ -1038,11 +1071,9 @@ class Assist:
         return -math.expm1(-max(vds, 0.0) / self.thermal)
 
     def first(self, levels, out: float) -> list[float]:
-        """Drift state at EN: the sense mirrors carry what the kicked NBA gives, E and G are at their rails."""
-        rising, falling = self.senses(levels, out, self.wake.share(0.0))
-        senses = [math.log(max(current, math.exp(floor)))
-                  for current, floor in zip((rising, falling, self.nu_copy * rising), self.floors)]
-        return [0.0] * 6 + [out] + senses + self.floors[3:] + [0.0, 0.0]
+        """Drift state at EN: UPS and DNS at VDD, NU at 0 V and E and G at their rails, so every diode
+        starts at its floor and turns on as the sense tails charge its node."""
+        return [0.0] * 6 + [out] + list(self.floors) + [0.0, 0.0, 0.0]
 
     def supply(self, time: np.ndarray, states: np.ndarray, levels, running: np.ndarray) -> np.ndarray:
         """Supply current of median3 with the boost over a transient."""
@@ -1055,7 +1086,7 @@ class Assist:
         memory, replica = self.shared(e_current, scale)
         idle = series(self.idle_gain * replica + self.replica_down * g_current, self.idle_reference * scale)
         boost = boost_supply(op, scale, self.nu_copy * ups, self.e_sink * nu, self.g_source * dns,
-                             copy + memory + replica + idle, push, starve)
+                             copy + memory + replica + idle + self.idle_copy * dns, push, starve)
         return op.ibias + scale * (op.currents["supply"] - op.ibias) + np.where(running, boost, 0.0)
 
 
@@ -1074,7 +1105,8 @@ def boost_supply(op: Point, scale, nu, e_branch, g_branch, copy, push, starve):
     The sense tails draw through UPS and DNS, and the copy into NU, the
     branches of comparators E and G, the copies of the arrival detector
     (GP, XVL and XVP), the feed, the up assist and the starved pull-up of
-    TMB come on top. The down assist empties OUT and draws nothing.
+    TMB come on top, and with DNS the copy of the idle end. The down assist
+    empties OUT and draws nothing.
     """
     return (3 * op.currents["sense"] + op.currents["feed"]) * scale + nu + e_branch + g_branch + copy + push + starve
 
@@ -1092,7 +1124,8 @@ def boost_peak(op: Point) -> float:
                       series(boost["gain_up"] * deficit, op.currents["assist_up"]), starve)
     excess = boost["g_source"] * sense
     copy = min(boost["copy_down"] * excess, op.currents["copy_limit"])
-    down = boost_supply(op, 1.0, 0.0, 0.0, excess, copy + series(boost["replica_down"] * excess, reference), 0.0,
+    down = boost_supply(op, 1.0, 0.0, 0.0, excess,
+                        copy + series(boost["replica_down"] * excess, reference) + boost["idle_copy"] * sense, 0.0,
                         starve)
     return op.currents["supply"] + max(up, down)
 
@@ -1101,8 +1134,9 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
     """OUT and the supply after EN rises, with every bias line in its drift state.
 
     The run is cut where PB wakes and the bleeds come on, and where the boost
-    ends: at the timer, when both reversal memories have set, or after the
-    arrival, once a memory has set and both assists have gone idle.
+    ends: at the timer, which the idle end shortens while both assists are
+    idle, when both reversal memories have set, or after the arrival, once a
+    memory has set and both assists have gone idle.
     """
     assist = assist or Assist(loop.op, loop)
     levels = tuple(levels)
@@ -1111,47 +1145,56 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
         return min(state[12], state[13]) - assist.set_level
     reversal.terminal, reversal.direction = True, 1
 
+    def expired(time, state, *arguments):
+        return time + state[14] - assist.timer_end
+    expired.terminal, expired.direction = True, 1
+
     def arrival(time, state, *arguments):
         return assist.arrived(time, state)
     arrival.terminal, arrival.direction = True, 1
 
     state = np.array(assist.first(levels, out))
-    time, running, pieces, end, arrived = 0.0, True, [], None, None
+    time, running, pieces, end, arrived, finish, spent_then = 0.0, True, [], None, None, None, 0.0
     marks = sorted({mark for mark in (assist.bled_at, assist.timer_end) if 0 < mark < window} | {window})
     step = max(assist.fastest, window / 20000)
     while time < window * (1 - 1e-12):
-        # an arrival already standing where a piece starts has no crossing to find
+        # an expiry or an arrival already standing where a piece starts has no crossing to find
+        if running and time > 0 and expired(time, state) >= 0:
+            running, end = False, time
+            state[7:12] = assist.floors
         if running and arrived is None and time > 0 and arrival(time, state) > 0:
-            arrived = time
-            finish = assist.arrival_end(time)
+            arrived, spent_then = time, float(state[14])
+            finish = assist.arrival_end(time, spent_then)
             if finish < window:
                 marks = sorted(set(marks) | {finish})
         stop = next(mark for mark in marks if mark > time * (1 + 1e-12))
         bled = time >= assist.bled_at * (1 - 1e-12)
-        events = [reversal] + ([arrival] if arrived is None else []) if running else None
+        events = [reversal, expired] + ([arrival] if arrived is None else []) if running else None
         solution = solve_ivp(loop.boosted, (time, stop), state, args=(levels, assist, bled, running),
                              method="LSODA", max_step=step, rtol=1e-6,
-                             atol=[1e-6] * 3 + [1e-14] * 3 + [1e-7] + [1e-3] * 5 + [1e-4] * 2,
+                             atol=[1e-6] * 3 + [1e-14] * 3 + [1e-7] + [1e-3] * 5 + [1e-4] * 2 + [1e-9],
                              events=events)
         if solution.status < 0:
             raise PredictError(f"the start-up model did not integrate: {solution.message}")
         pieces.append((solution.t, solution.y, running))
         time, state = float(solution.t[-1]), solution.y[:, -1].copy()
-        if running and solution.status == 1 and solution.t_events[1:] and solution.t_events[1].size:
-            arrived = time
-            finish = assist.arrival_end(time)
+        if running and solution.status == 1 and len(solution.t_events) > 2 and solution.t_events[2].size:
+            arrived, spent_then = time, float(state[14])
+            finish = assist.arrival_end(time, spent_then)
             if finish < window:
                 marks = sorted(set(marks) | {finish})
             continue
-        if running and (solution.status == 1 or time >= assist.timer_end * (1 - 1e-12)
-                        or (arrived is not None and time >= assist.arrival_end(arrived) * (1 - 1e-12))):
+        if running and (solution.status == 1 or time + state[14] >= assist.timer_end * (1 - 1e-12)
+                        or (finish is not None and time >= finish * (1 - 1e-12))):
             running, end = False, time
             state[7:12] = assist.floors
     times = np.concatenate([piece[0] for piece in pieces])
     states = np.concatenate([piece[1] for piece in pieces], axis=1)
     active = np.concatenate([np.full(piece[0].size, piece[2]) for piece in pieces])
     return {"time": times, "out": states[6], "supply": assist.supply(times, states, levels, active),
-            "end": end if end is not None else window, "arrival": arrived, "assist": assist}
+            "end": end if end is not None else window, "arrival": arrived, "spent": float(states[14, -1]),
+            "spent_at_arrival": spent_then,
+            "assist": assist}
 
 
 def largest_average(time: np.ndarray, current: np.ndarray, span: float = SUPPLY_SPAN) -> float:
