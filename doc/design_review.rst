@@ -542,7 +542,7 @@ A MIM of 5 × 5 µm held at VDD in power-down is discharged by a gated 1.6 nA
 after EN. When it falls below the threshold of an n-type device, the boost
 ends: the gated line NBA that feeds every boost current is disconnected from
 NBIAS and grounded, and both outputs are held off. The timer is emptied
-earlier in two ways. Two memories, AME and AMG, are charged by replicas of
+earlier in three ways. Two memories, AME and AMG, are charged by replicas of
 the up and down output devices and leak slowly. When both are set, the
 assist has reversed, and the timer is dumped at once. When either is set and
 both assists are idle, the assist has arrived at the median, and the timer
@@ -556,7 +556,17 @@ held up by a copy of the feed diode and pulled down by a mirrored replica of
 one up output unit and by a replica of one down output unit. The arrival end
 is needed because two inputs close together with the third far away give the
 sense sums, at the median, the ratio of one cell against two, so the assist
-fires there again and again without reversing. The inverter that turns TMB
+fires there again and again without reversing. The third end, the idle end,
+acts when neither assist fires, so that neither memory is set. A p-type
+copy XIC (1/8) of one DNS unit feeds the diode XID (1/4), and XIS (2/4)
+sinks twice that current from TM through XII (1/1) while IDLE is high,
+1.0 to 1.45 times the current of one DNS unit over the corners. With OUT
+near the median DNS carries about half of the sense tails, so the timer
+empties two to three times as fast, while on a long rise from below DNS is
+empty and the timer keeps its length as the bias wakes. The idle end is
+needed because the down output XOD leaks through a G that rests near its
+trip at 85 °C and holds OUT about 14 mV below the median while the boost
+runs. The inverter that turns TMB
 into TMBB is starved by a 1/20 device on PB, so its crossing current at the
 end of the boost, which can fall while the assist still draws, stays at
 a few nA. In power-down NBIAS is grounded and the bleed line PB is held at
@@ -567,10 +577,11 @@ down.
 With the boost in its loop model the sizer moved median3 to a point with a
 lower enabled supply, which leaves more of the row to the up assist: input
 devices 20/0.5, steering tails of about 8 nA, 1/20 lower mirror devices, a
-22 × 22 µm MIM and a feed of 4.8/4, so the up limit is about 66 nA. The
+22 × 22 µm MIM and a feed of 4.75/4, so the up limit is about 65 nA. The
 start-up bench (benches/startup.spice) reads the figures below at this point,
 by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
-550a6d5 (short list: cases 3, 4u, 4d, 5u, 5d, 15, 16, 9 to 13 and 6).
+351c5e2 (short list: cases 3, 4u, 4d, 5u, 5d, 15, 16, 9 to 13, 17 to 21
+and 6).
 
 .. list-table::
    :header-rows: 1
@@ -583,57 +594,59 @@ by ``signoff sim signoff/prefilter.toml startup --schematic`` on commit
      - charge_100us_pc
      - boost_overshoot_pct
    * - tt
-     - 75.0
-     - 10
-     - 235.1
+     - 66.8
+     - 16
+     - 235.6
      - 17.8
-     - 3.4
+     - 6.0
    * - ss_cold
-     - 85.9
+     - 85.7
      - 16
-     - 232.4
+     - 228.8
      - 17.3
-     - 144.1
+     - 142.6
    * - ff_hot
-     - 66.4
+     - 67.7
      - 16
-     - 247.4
-     - 18.2
-     - 52.0
+     - 247.7
+     - 18.3
+     - 50.8
    * - sf
-     - 75.9
-     - 10
-     - 239.8
-     - 18.2
-     - 3.1
-   * - fs
-     - 67.6
+     - 68.1
      - 16
-     - 230.6
-     - 17.3
-     - 26.4
+     - 239.3
+     - 18.2
+     - 4.3
+   * - fs
+     - 70.5
+     - 10
+     - 230.9
+     - 17.4
+     - 20.1
 
-The start-up row holds at every corner, and the largest 1 µs supply average
-of median3 stays within 250 nA, by 2.6 nA at ff_hot. Cases 15 and 16, a
-rise of OUT from 0 V with drifted lines, read 55.9 µs to 85.9 µs. Cases 9 to
-13, with two inputs 25 mV to 100 mV apart, read 33.4 µs to 75.9 µs (case 10
-at sf, where a weak firing of E keeps the boost on until AME has set). Case
-6, a 20 mV step on three equal inputs during the boost, overshoots by 144 %
-at ss_cold, where the assist acts on the step. The rows of the static and
-tracking benches hold on commit 1f48951, whose median cells and mirrors are
-those of this point (``signoff sim`` of static and track): static error 1.04 mV at most (ff_hot), mean + 3σ 20.7 mV
-and offset −20.3 mV to 20.3 mV over 40 samples at tt, tracking error
-21.5 mV to 23.8 mV (fs), and the enabled supply 128.1 nA to 134.7 nA
-(139.2 nA at most over the samples). The second set of frequencies and
+The start-up row holds at every corner over the short list, and the largest
+1 µs supply average of median3 stays within 250 nA, by 2.3 nA at ff_hot.
+Cases 15 and 16, a rise of OUT from 0 V with drifted lines, read 56.4 µs to
+85.7 µs. Cases 9 to 13, with two inputs 25 mV to 100 mV apart, read 33.0 µs
+to 70.5 µs (case 10 at fs). Cases 17 to 21, with OUT 50 mV to 100 mV from
+the median of two close inputs, read 34.9 µs to 59.3 µs. Case 6, a 20 mV
+step on three equal inputs during the boost, overshoots by 143 % at
+ss_cold, where the assist acts on the step. The corners of the static,
+tracking and step benches read on commit 351c5e2 (``signoff sim`` of
+static, track and step, without samples): static error 1.04 mV at most
+(ff_hot), tracking error 21.5 mV to 23.8 mV (fs), and the enabled supply
+128.1 nA to 134.7 nA. The 40-sample rows hold on commit 1f48951, whose
+median cells and mirrors are those of this point: mean + 3σ 20.7 mV and
+offset −20.3 mV to 20.3 mV at tt (139.2 nA at most over the samples). The second set of frequencies and
 phases of section 5 read 20.2 mV to 23.2 mV on commit e363f28 and was not
 run again, because the boost is off while the bench tracks. The tie error
 reads 16.7 mV to 20.3 mV.
 
-The full list (``--at full=1``, commit 550a6d5) read 31.6 µs to 54.4 µs
-for case 1 (100 ms of power-down, worst at ff_hot) and 25.4 µs to 43.8 µs
+The full list (``--at full=1``, commit 351c5e2) read 31.6 µs to 54.8 µs
+for case 1 (100 ms of power-down, worst at ff_hot) and 33.9 µs to 53.0 µs
 for case 2, so the short list holds the worst case of the full list at
-every corner but for case 14, which misses the row at ss_cold (122.3 µs) and
-sf (126.0 µs) and reads 50.9 µs to 92.0 µs elsewhere (section 6.5, R1).
+every corner but for case 14, which misses the row at ss_cold (122.6 µs) and
+sf (127.6 µs) and reads 51.1 µs to 92.9 µs elsewhere (section 6.5, R1).
 
 The case check runs the start-up bench on each case's netlist, corner,
 supply, bias and load, without cases 9 to 13, and compares settle_us with
@@ -667,20 +680,20 @@ changed slew plan are covered as below. The figures are those of section 6.2.
        every n-type line at 0 V and every p-type line (PB, the clamp line,
        the summing mirrors and the boost's own lines) at VDD, and case 1
        enables after 100 ms of power-down with the lines floating.
-     - settle_us at most 85.9 µs over cases 1 to 5, 9 to 13, 15 and 16 at
-       every corner (full list, commit 550a6d5), case 1 at most 54.4 µs and
-       case 2 at most 43.8 µs.
+     - settle_us at most 85.7 µs over cases 1 to 5, 9 to 13 and 15 to 21
+       at every corner (full list, commit 351c5e2), case 1 at most 54.8 µs
+       and case 2 at most 53.0 µs.
    * - S2, T5
      - The assist is keyed on the ratio of the sense sums and is gated in
        time. It can act on a 20 mV step at a triple tie during the boost,
        which case 6 of the bench reports, and it is off after the boost.
-     - boost_overshoot_pct 3.1 % to 144.1 % (ss_cold).
+     - boost_overshoot_pct 4.3 % to 142.6 % (ss_cold).
    * - T1
      - The bench prints the largest 1 µs average of the supply over its
        counted cases from EN to the end of its 300 µs window, boost included.
-     - 230.6 nA to 247.4 nA (ff_hot), within 250 nA for median3 alone. The
+     - 228.8 nA to 247.7 nA (ff_hot), within 250 nA for median3 alone. The
        supply row itself is read by the supply bench with defect_cmp,
-       246.9 nA at most (ff_hot, commit 550a6d5).
+       247.3 nA at most (ff_hot, commit 351c5e2).
    * - T2
      - The boost does not change the currents of the median cells or the
        mirrors, so the poles of nevsize architecture, section 2.4 are those
@@ -807,8 +820,8 @@ models, including three tt_mm seeds and the crossings of section 8.2.
        and 127.3 µs at ss_cold.
      - high
      - Open. Case 14 of the start-up bench, in its full list only, reads
-       92.0 µs at tt, 122.3 µs at ss_cold and 126.0 µs at sf (``--at
-       full=1``, commit 550a6d5). Listed in signoff/pending.
+       92.9 µs at tt, 122.6 µs at ss_cold and 127.6 µs at sf (``--at
+       full=1``, commit 351c5e2). Listed in signoff/pending.
    * - R2
      - Two inputs equal at the median and the third far, (1.2, 1.5, 1.5):
        OUT ends 17.6 mV from the median at tt. Case 11 ends 10.4 mV off at
@@ -822,19 +835,110 @@ models, including three tt_mm seeds and the crossings of section 8.2.
        from 2.4 V at ff_hot.
      - medium
      - Open, listed in signoff/pending. The cases of the benches read
-       247.4 nA at most at ff_hot (section 6.2).
+       247.7 nA at most at ff_hot (section 6.2).
    * - X1
      - (0.8, 2.45, 2.5) from 0 V, lines drifted: the dump empties TM as the
        assist starts, and XTL and XRN leak at 85 °C. 114 µs at sf, −40 °C,
        3.0 V.
      - medium
      - Mended (section 6.2), cases 15 and 16.
+   * - X2
+     - (0.8, 2.45, 2.5) from 2.40 V: no assist fires, and the XOD leak holds
+       OUT 13.8 mV low until the timer ends, 104 µs at ff_hot.
+     - medium
+     - Mended by the idle end (section 6.2), cases 17 to 21.
 
-Case X1 was found after the review, at the crossings of section 8.2.
+Cases X1 and X2 were found after the review, X1 at the crossings of section
+8.2.
 
 The reviewer found no memory set in the wrong direction before a slew, and
 no leakage path in power-down above 2.5 nA. Cases 1, 3 and 6, defect_cmp,
 extraction and the 40-sample Monte Carlo were not run in the review.
+
+
+6.6  Review of the idle end
+--------------------------
+
+The changed plan (section 6.2 with its numeric netlists and the start-up
+bench, at a feed of 4.8/4) was given to one fresh reviewer together with the
+user's request and nothing else. The reviewer ran the bench with the kit's
+corner files at the five corners and twelve crossings, each with the idle
+end and with the gate of XII tied to VSS, seven mismatch draws, a DC deck of
+the copy ratio and a power-down deck. Every failing case below fails in the
+same way with the idle end cut, and where the idle end changed a result it
+shortened start-up but for one case at sf, 4.6 µs longer and within the
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - id
+     - failing case
+     - severity
+     - disposition
+   * - I1
+     - Case 14 at ss_cold (121.7 µs), sf (127.3 µs) and six crossings
+       (104.7 µs to 152.9 µs, sf, −40 °C, 3.0 V).
+     - high
+     - Open, case R1 of section 6.5, listed in signoff/pending.
+   * - I2
+     - A pause of the up assist on a long rise is read as an arrival. Case 3
+       at sf, 85 °C, 3.0 V stops at OUT 0.76 V and reads 243.4 µs. The tt_mm
+       draw of seed 1 reads 274.2 µs for case 4u, with the timer empty at
+       34 µs and OUT 1.15 V low.
+     - high
+     - Open, listed in signoff/pending. Neither the crossing nor the draw
+       is in a bench.
+   * - I3
+     - Under mismatch the static offset alone leaves OUT outside the 10 mV
+       band in most cases (tt_mm seed 2, sf_mm seed 4).
+     - high
+     - Open, part of the start-up Monte Carlo miss in signoff/pending.
+   * - I4
+     - The reviewer's decks read 251.2 nA for cases 15 and 16 at ff_hot and
+       252.8 nA at ff, −40 °C, 3.6 V, with defect_cmp off.
+     - high
+     - Open. The start-up bench reads 247.7 nA and less there through
+       ``signoff sim`` (section 8.2), and the difference was not traced.
+       Listed with R3 in signoff/pending.
+   * - I5
+     - With defect_cmp enabled together with median3 (case 8, counted), the
+       largest 1 µs supply average reads 278.4 nA at tt and 292.6 nA at
+       ff_hot. Case 7, in the recommended order, reads 248.5 nA at ff_hot.
+     - high
+     - Open, listed in signoff/pending. The recommended enable order of
+       defect_cmp avoids it.
+   * - I6
+     - Case 7 at ff_hot: the EN edge of defect_cmp at 100 µs moves OUT to
+       −12.2 mV, so OUT leaves the band until 104.5 µs.
+     - medium
+     - Open, case D9 of section 7.1, listed in signoff/pending.
+   * - I7
+     - Cases 11, 20 and 21 end 10.4 mV to 10.7 mV from the median at ss,
+       85 °C, 3.0 V with high R and C, and at fs, 85 °C, 3.0 V and 3.3 V.
+     - medium
+     - The static error near a tie (R2), listed in signoff/pending.
+   * - I8
+     - XIC adds 5.4 nA to 6.1 nA to the 1 µs supply average of cases 1, 2
+       and 17 while no assist fires, and about 1 nA where the assist runs.
+     - low
+     - Within the supply row. Power-down moves by 0.01 nA.
+   * - I9
+     - XIS carries 1.04 to 1.45 times one DNS unit, not the one unit first
+       planned, most at ss_cold.
+     - low
+     - The text of section 6.2 gives the measured range. No failing case.
+   * - I10
+     - After a real power-down IC rests at 0.31 V and DNS at 2.73 V, not at
+       the 0 V and VDD of the bench's drift state.
+     - low
+     - Case 1 starts from the real state and reads 32.9 µs to 61.8 µs.
+
+The reviewer did not run a short power-down before a new enable, case 1 at
+fs and at the crossings, case 6, case 14 under mismatch, the 40-sample Monte
+Carlo, the sf and fs crossings with high or low R and C, the static,
+tracking and defect_cmp benches, layout or extraction.
 
 
 ----------------------------------------------------------------------------
@@ -1038,10 +1142,10 @@ closed together with it.
 The shortest benches were run once, outside CI, at the crossings that the
 specification's ranges allow, with
 ``signoff sim CONFIG BENCH --schematic --corner NAME --samples 0``, where
-CONFIG is the project's configuration with the seven corners below added.
-The start-up and supply columns come from the start-up bench on commit
-550a6d5, and the other columns from commit eba28ae, whose median cells and
-comparator are the same. The table below gives the figures that
+CONFIG is the project's configuration with the nine corners below added.
+The start-up and supply columns come from the start-up bench with its short
+list on commit 351c5e2, and the other columns from commit eba28ae, whose
+median cells and comparator are the same. The table below gives the figures that
 matter at each crossing.
 
 .. list-table::
@@ -1057,61 +1161,75 @@ matter at each crossing.
    * - ss, −40 °C, 3.6 V, R and C high
      - 0.80 mV
      - 15.2 mV
-     - 80.8 µs
-     - 236.7 nA
+     - 77.3 µs
+     - 233.9 nA
      - 17.7 mV
    * - ff, 85 °C, 3.0 V, R and C low
      - 1.30 mV
      - 22.8 mV
-     - 60.4 µs
-     - 241.9 nA
+     - 64.4 µs
+     - 242.2 nA
      - 7.1 mV
    * - ss, −40 °C, 3.0 V, R and C low
      - 1.01 mV
      - 16.7 mV
-     - 78.2 µs
-     - 228.6 nA
+     - 78.1 µs
+     - 227.9 nA
      - 31.7 mV
    * - ff, 85 °C, 3.6 V, R and C high
      - 1.04 mV
      - 20.3 mV
-     - 70.9 µs
-     - 285.9 nA, missed
+     - 71.5 µs
+     - 284.4 nA, missed
      - 8.1 mV
    * - sf, −40 °C, 3.0 V
      - 1.12 mV
      - 17.2 mV
-     - 77.3 µs
-     - 241.4 nA
+     - 87.2 µs
+     - 240.6 nA
      - bench failed
    * - ss, 85 °C, 3.0 V
      - 1.33 mV
      - 24.7 mV
-     - whole window (case 11)
-     - 233.2 nA
+     - whole window (cases 11, 20 and 21)
+     - 232.9 nA
      - 5.7 mV
    * - sf, 85 °C, 3.6 V
      - not run
      - not run
-     - 68.3 µs
-     - 247.1 nA
+     - 68.0 µs
+     - 245.7 nA
+     - not run
+   * - ff, −40 °C, 3.6 V
+     - not run
+     - not run
+     - 70.7 µs
+     - 247.4 nA
+     - not run
+   * - fs, −40 °C, 3.0 V
+     - not run
+     - not run
+     - 79.1 µs
+     - 223.0 nA
      - not run
 
 Fast transistors at 85 °C with high R and C break median3's supply row
-during start-up: the largest 1 µs average reads 285.9 nA, because the higher
-MIM capacitance lengthens the assist. At ss, 85 °C, 3.0 V, case 11 (two
-inputs 25 mV apart) ends 10.4 mV from the median, which is the static error
-near a tie (review case R2 of section 6.5), so its start-up reads the whole
-window. Both are listed on signoff/pending, as is the cmp_offset bench at
+during start-up: the largest 1 µs average reads 284.4 nA, because the higher
+MIM capacitance lengthens the assist. At ss, 85 °C, 3.0 V, cases 11, 20 and
+21 (inputs 1.2 V and 1.225 V with 1.5 V) end more than 10 mV from the
+median, which is the static error near a tie (review case R2 of section
+6.5), so their start-up reads the whole window. Both are listed on signoff/pending, as is the cmp_offset bench at
 sf, −40 °C, 3.0 V, whose fine
 search found no rising crossing near INP = 2.7 V (the trip read there lies
 above the input range, where defect_cmp's hold gives a wider hysteresis). The
 trip error at 300 mV of 31.7 mV at ss, −40 °C with low R and C is a stretch
 figure. The tie error misses at every crossing, as at every corner. Every
-other figure holds its row. The crossing sf, 85 °C, 3.6 V was added for case
-X1 of section 6.5, and only the start-up bench was run there. Cases 15 and
-16 read 73.0 µs and 77.3 µs at sf, −40 °C, 3.0 V and 65.4 µs and 68.3 µs at
-sf, 85 °C, 3.6 V.
+other figure in the table holds its row. The crossing sf, 85 °C, 3.6 V was
+added for case X1 and the crossings ff, −40 °C, 3.6 V and fs, −40 °C, 3.0 V
+for case X2 of section 6.5, and only the start-up bench was run there.
+Cases 15 and 16 read 77.9 µs and 87.2 µs at sf, −40 °C, 3.0 V, and cases
+17 to 21 read 30.7 µs to 63.1 µs at every crossing of the table but ss,
+85 °C, 3.0 V, where cases 17 to 19 read 42.3 µs to 44.0 µs.
 
 8.3  Faults
 -----------

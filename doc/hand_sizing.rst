@@ -389,7 +389,7 @@ sets. The table below gives the reasoning for each group.
      - six 1/0.5 units, seven 1/1 limit units, feed sized
      - The limit is what the supply row leaves above the enabled supply and
        the boost's own branches at the worst corner. It was about 45 nA
-       (feed 3/4) at the tracking point and is about 66 nA (feed 4.8/4) at
+       (feed 3/4) at the tracking point and is about 65 nA (feed 4.75/4) at
        the resized point below.
    * - down output and limit
      - 8/0.5 over 20/1
@@ -445,12 +445,13 @@ leaves more of the 250 nA to the assist during start-up.
      - 22 × 22 µm
    * - boost feed
      - 3/4
-     - 4.8/4
+     - 4.75/4
 
 The benches read the figures below at the resized point with the arrival
 detector, by ``signoff sim signoff/prefilter.toml`` with static and track
-and ``--schematic`` on commit 1f48951, and with startup on commit 550a6d5,
-whose median cells and mirrors are the same.
+and ``--schematic`` on commit 1f48951, and with static, track and startup
+at the corners on commit 351c5e2, whose median cells and mirrors are the
+same.
 
 .. list-table::
    :header-rows: 1
@@ -471,11 +472,11 @@ whose median cells and mirrors are the same.
    * - tracking error
      - 21.5 mV to 23.8 mV (fs)
      - 50 mV
-   * - start-up, short list (cases 3 to 5, 9 to 13, 15 and 16)
-     - 66.4 µs to 85.9 µs (ss_cold)
+   * - start-up, short list (cases 3 to 5, 9 to 13 and 15 to 21)
+     - 66.8 µs to 85.7 µs (ss_cold)
      - 100 µs
    * - largest 1 µs supply average during start-up
-     - 230.6 nA to 247.4 nA (ff_hot)
+     - 228.8 nA to 247.7 nA (ff_hot)
      - 250 nA
    * - enabled supply with IBIAS
      - 128.1 nA to 134.7 nA, 139.2 nA over the samples

@@ -470,7 +470,10 @@ Each sense pair sends Ia·(1 + tanh((IN − OUT)/a))/2 into UPS and the rest
 into DNS, with a = 2n·UT of the sense device. UPS, DNS, NU and the comparator
 diodes XED and XGD are held as the logarithms of their currents, each node
 charged by what enters less what its diode passes, over C·n·UT. A node thus
-lags by C·n·UT/I and takes about C·V/I to turn on from its rail. Comparator E
+lags by C·n·UT/I and takes about C·V/I to turn on from its rail. Every
+diode starts at its floor, as in the bench's drift state with UPS and DNS
+at VDD and NU at 0 V, so UPS and DNS turn on from their rails as the woken
+sense tails charge them. Comparator E
 passes I_u − 1.5·I_d and G passes I_d − 1.5·I_u, and every copy is taken from
 the tables at its own VDS. An output over its limit device passes
 A·L/(A + L), where A is the diode current times the output gain from the
@@ -489,12 +492,18 @@ replica XVG of one down output unit. The model does not stop the dump when
 the assist fires again before it ends. Otherwise the boost ends at the
 timer, C_TM·(VDD − V_trip)/I_tsink after NBIAS is half awake, where V_trip is
 the gate voltage at which XTN carries the current of the starved pull-up.
+The idle end shortens the timer. While the current on IDLE is below the idle
+reference, XIS sinks idle_drain·I_DNS from TM, opened in proportion to how
+far that current lies below the reference, and the time it takes is an
+extra state of the integration. idle_drain is the copy of XIC (1/8) of one
+DNS unit at VDD/2 times the ratio of XIS to its diode XID. The boost ends
+where the elapsed time and the time taken by the idle end reach the timer.
 
 The supply is IBIAS plus the woken share of the rest of median3, and while
 the boost runs the sense tails, the copy into NU, the branches of E and G,
 the GP copy of G (limited by XRT), the memory copy and the replica of the up
 output over their limits, the idle reference while IDLE is pulled down, the
-feed, the up assist and the pull-up of TMB. The figures are listed below.
+copy XIC of DNS, the feed, the up assist and the pull-up of TMB. The figures are listed below.
 
 ==================  ==========================================================
 figure              model
@@ -521,24 +530,31 @@ form, and the start-up model then moves it one step at a time. When even
 0.45 µm misses, that width is kept and the miss reported.
 
 The model was run against the start-up bench on the drawn median3 at the
-committed sizes, over the twelve counted cases of its short list at the five
-corners (``signoff sim signoff/prefilter.toml startup --schematic`` on
-commit 550a6d5). The worst case agreed within 25 % at every corner (ratio
-0.79 at tt to 0.89 at ff_hot), and 40 of the 60 settling times did. The
-model reads most cases fast, c5u by 37 % to 43 % and c10 by up to 60 %
-(tt), because it leaves out the turn-on of UPS and DNS from their rest and
-ends the boost earlier than the bench after an arrival. The model starts
-every case from the drift state, so it reads c3 as c15. The largest 1 µs
-supply average agreed within 6 %, with 247.4 nA simulated at ff_hot (c16)
-against 249.6 nA predicted.
+committed sizes, over the twelve counted cases of its short list that the
+model holds (c3 to c5, c9 to c13, c15 and c16) at the five corners
+(``signoff sim signoff/prefilter.toml startup --schematic`` on commit
+351c5e2). The worst case agreed within 25 % at every corner (ratio 0.80 at
+ff_hot to 0.97 at sf, c16 the worst in both at every corner but fs, where
+the bench's worst is c10), and 34 of the 60 settling times did. The model
+reads most cases fast, c5u and c10 above all, because it ends the boost
+earlier than the bench after an arrival and leaves out the swing of OUT
+past the median that follows in the bench. The model starts every case
+from the drift state, so it reads c3 as c15. It holds no case of c17 to
+c21, because the leak of XOD through a G near its trip, which those cases
+show, is not modelled. The largest 1 µs
+supply average agreed within 6 %, with 247.7 nA simulated at ff_hot (c16)
+against 249.0 nA predicted.
 
 tests/test_predict.py holds the wake-up of NBIAS against the gate charge
 summed from table points 20 mV apart (within 5 %), the timer against C·ΔV/I
 of the MIM and the XTS copy of IBIAS, the up-assist limit against seven
 feed units, the largest 1 µs average against pulses of 2 µs and 0.5 µs, the
 boost supply against its plateau summed by hand, the slew of three equal
-inputs against (3Is + assist)/CL, the end of the boost at the timer, and the
-worst case picked in both orders. For the arrival it holds the dump and the
+inputs against (3Is + assist)/CL, and the worst case picked in both orders.
+For the idle end it holds the copy and sink ratios by hand, its rate against
+idle_drain·I_DNS/I_tsink on either side of the idle reference, no rate
+without DNS current, and the end of case c17 where the elapsed time and
+the time taken reach the timer, well before it. For the arrival it holds the dump and the
 idle reference against their copy ratios, the end against the rise of IDLE
 and the charge left on TM by hand, the arrival just either side of the idle
 reference with either memory set, none just below the armed level, and the

@@ -1,6 +1,6 @@
 # median3 sizing report
 
-Written by `nevsize size` from spec/default.toml on commit 550a6d57a4d0.
+Written by `nevsize size` from spec/default.toml on commit 351c5e2349c6.
 
 ## Binding conditions
 
@@ -14,7 +14,7 @@ These conditions are not met by the best design:
 
 The tightest conditions that are met:
 
-- start-up boost supply, largest 1 us average, worst corner: 249.6 nA against 250 nA (0 % margin)
+- start-up boost supply, largest 1 us average, worst corner: 249.5 nA against 250 nA (0 % margin)
 - step overshoot, ff_hot: 19.65 % against 20 % (2 % margin)
 - mismatch, 3 sigma at tt: 19.33 mV against 20 mV (3 % margin)
 - lowest pole over the loop bandwidth at a triple tie: 2.685  against 2.5  (7 % margin)
@@ -33,30 +33,30 @@ The tightest conditions that are met:
 | output swing to the high input, ss_cold | 2.719 | 2.5 | V | +9 % |
 | output swing to the low input, ss_cold | 0.2326 | 0.8 | V | +71 % |
 | tail and steering column beside the input quad | 14.2 | 16.5 | um | +14 % |
-| start-up boost supply, largest 1 us average, worst corner | 249.6 | 250 | nA | +0 % |
+| start-up boost supply, largest 1 us average, worst corner | 249.5 | 250 | nA | +0 % |
 | static error, tt | 0.1209 | 10 | mV | +99 % |
 | step overshoot, tt | 14.34 | 20 | % | +28 % |
-| start-up, tt | 59.18 | 100 | us | +41 % |
+| start-up, tt | 62.16 | 100 | us | +38 % |
 | tie error (stretch), tt | 16.49 | 10 | mV | -65 % |
 | tracking error at a hand-over, tt | 20.5 | 40 | mV | +49 % |
 | static error, ss_cold | 0.1079 | 10 | mV | +99 % |
 | step overshoot, ss_cold | 8.449 | 20 | % | +58 % |
-| start-up, ss_cold | 74.72 | 100 | us | +25 % |
+| start-up, ss_cold | 76.64 | 100 | us | +23 % |
 | tie error (stretch), ss_cold | 14.54 | 10 | mV | -45 % |
 | tracking error at a hand-over, ss_cold | 21.59 | 40 | mV | +46 % |
 | static error, ff_hot | 0.09333 | 10 | mV | +99 % |
 | step overshoot, ff_hot | 19.65 | 20 | % | +2 % |
-| start-up, ff_hot | 59.21 | 100 | us | +41 % |
+| start-up, ff_hot | 54.24 | 100 | us | +46 % |
 | tie error (stretch), ff_hot | 18.06 | 10 | mV | -81 % |
 | tracking error at a hand-over, ff_hot | 19.48 | 40 | mV | +51 % |
 | static error, sf | 0.2443 | 10 | mV | +98 % |
 | step overshoot, sf | 16.92 | 20 | % | +15 % |
-| start-up, sf | 63.11 | 100 | us | +37 % |
+| start-up, sf | 66.11 | 100 | us | +34 % |
 | tie error (stretch), sf | 15.49 | 10 | mV | -55 % |
 | tracking error at a hand-over, sf | 19.82 | 40 | mV | +50 % |
 | static error, fs | 0.06185 | 10 | mV | +99 % |
 | step overshoot, fs | 10.55 | 20 | % | +47 % |
-| start-up, fs | 58.09 | 100 | us | +42 % |
+| start-up, fs | 61.01 | 100 | us | +39 % |
 | tie error (stretch), fs | 18.01 | 10 | mV | -80 % |
 | tracking error at a hand-over, fs | 22.51 | 40 | mV | +44 % |
 
@@ -107,7 +107,7 @@ The tightest conditions that are met:
 | l_out | 0.5 |
 | w_ngo | 8 |
 | l_lim | 1 |
-| w_feed | 4.8 |
+| w_feed | 4.75 |
 | w_nlim | 20 |
 | l_nlim | 1 |
 | w_timer | 5 |
@@ -151,27 +151,27 @@ The tightest conditions that are met:
 | mirror_pole_mrad_s | 1.755 | 2.049 | 1.585 | 1.817 | 1.699 |
 | handover_error_mv | 20.5 | 21.59 | 19.48 | 19.82 | 22.51 |
 | tracking_error_mv | 20.15 | 21.2 | 19.15 | 19.46 | 22.07 |
-| startup_us | 59.18 | 74.72 | 59.21 | 63.11 | 58.09 |
-| boost_supply_na | 247 | 236.3 | 249.6 | 244.9 | 243.6 |
-| boost_us | 107 | 120.8 | 94.55 | 82.21 | 138.9 |
-| nbias_wake_us | 1.31 | 7.339 | 0 | 0 | 3.096 |
-| pb_wake_us | 22.81 | 38.09 | 15.69 | 24.85 | 21.1 |
-| clamp_wake_us | 16.8 | 31.44 | 10.12 | 14.32 | 19.56 |
-| assist_up_na | 65.63 | 63.07 | 67.38 | 67.64 | 63.65 |
+| startup_us | 62.16 | 76.64 | 54.24 | 66.11 | 61.01 |
+| boost_supply_na | 246.6 | 237.7 | 249 | 249.5 | 242.9 |
+| boost_us | 108 | 121.8 | 95.51 | 82.9 | 140.4 |
+| nbias_wake_us | 1.3 | 7.327 | 0 | 0 | 3.085 |
+| pb_wake_us | 22.8 | 38.08 | 15.69 | 24.85 | 21.09 |
+| clamp_wake_us | 16.79 | 31.43 | 10.12 | 14.32 | 19.55 |
+| assist_up_na | 64.93 | 62.38 | 66.67 | 66.96 | 62.94 |
 | assist_down_na | 147.5 | 122.7 | 169.3 | 233.3 | 93.52 |
-| startup_c2_us | 24.47 | 0 | 20.23 | 26.81 | 0 |
-| startup_c3_us | 55.45 | 70.78 | 47.22 | 59.53 | 54.29 |
-| startup_c4u_us | 43.13 | 57.73 | 36.01 | 48.08 | 41.19 |
-| startup_c4d_us | 33.37 | 40.66 | 32.74 | 29.11 | 48.16 |
-| startup_c5u_us | 36.65 | 43.31 | 33.5 | 36.28 | 39.49 |
-| startup_c5d_us | 30.25 | 35.02 | 32.8 | 38.42 | 37.5 |
-| startup_c9_us | 31.57 | 42.36 | 34.96 | 32.67 | 51.88 |
-| startup_c10_us | 30.1 | 43.13 | 59.21 | 31.34 | 29.5 |
-| startup_c11_us | 34.46 | 47.31 | 28.98 | 34.94 | 35.48 |
-| startup_c12_us | 30.98 | 43.79 | 25.45 | 31.42 | 31.91 |
-| startup_c13_us | 31.11 | 39.55 | 31.48 | 28.91 | 46.86 |
-| startup_c15_us | 55.45 | 70.78 | 47.22 | 59.53 | 54.29 |
-| startup_c16_us | 59.18 | 74.72 | 50.79 | 63.11 | 58.09 |
+| startup_c2_us | 28.39 | 0 | 41.95 | 53.31 | 32.39 |
+| startup_c3_us | 58.44 | 72.66 | 50.6 | 62.47 | 57.26 |
+| startup_c4u_us | 47 | 59.75 | 40.77 | 52.03 | 44.86 |
+| startup_c4d_us | 31.17 | 39.68 | 32.47 | 27.77 | 45.09 |
+| startup_c5u_us | 40.19 | 46.67 | 38.41 | 38.64 | 42.95 |
+| startup_c5d_us | 32.64 | 36.43 | 35.84 | 41.4 | 39.55 |
+| startup_c9_us | 29.67 | 41.28 | 35.21 | 31.92 | 48.78 |
+| startup_c10_us | 31.1 | 41.92 | 27.78 | 29.73 | 24.49 |
+| startup_c11_us | 40.96 | 49.38 | 35.02 | 36.97 | 45.05 |
+| startup_c12_us | 35.84 | 45.69 | 31.08 | 32.14 | 40.4 |
+| startup_c13_us | 30.39 | 39.2 | 32.7 | 20.32 | 45.07 |
+| startup_c15_us | 58.44 | 72.66 | 50.6 | 62.47 | 57.26 |
+| startup_c16_us | 62.16 | 76.64 | 54.24 | 66.11 | 61.01 |
 
 ## defect_cmp
 
