@@ -649,16 +649,19 @@ every corner but for case 14, which misses the row at ss_cold (122.6 µs) and
 sf (127.6 µs) and reads 51.1 µs to 92.9 µs elsewhere (section 6.5, R1).
 
 The case check runs the start-up bench on each case's netlist, corner,
-supply, bias and load, without cases 9 to 13, and compares settle_us with
-the loop model's worst prediction over the same cases. 13 of 17 cases agree
-within 25 % (prediction check report on commit 550a6d5), short of the 80 %
-of the proof. In ff_hot_15na_500ff and tt_10na_100ff the bench's worst
-case is c16, a long rise from drifted lines, which the model reads fast. The
-model reads c15 as c3 (tt_10na_100ff: 92.7 µs for c15 against 67.6 µs for
-c3 in the bench and 57.0 µs for both in the model). In ff_hot_10na_300ff the
-worst case is c4d, 88.4 µs against 57.7 µs. In ss_cold_30na_300ff the model finds no
-settling of c15 and c16 within its window, so the check runs the bench over
-300 µs only, where they have not settled. The misses are listed in
+supply, bias and load, without cases 9 to 13 and 17 to 21, and compares
+settle_us with the loop model's worst prediction over the same cases. 13 of
+17 cases agree within 25 % (prediction check report on commit 351c5e2),
+short of the 80 % of the proof, and 9 of the 11 cases of CI agree. In
+ff_hot_10na_300ff, ff_hot_15na_500ff and tt_10na_100ff the bench's worst
+case is c16, a long rise from drifted lines, which the model reads fast.
+The model reads c15 as c3 (tt_10na_100ff: 114.3 µs for c15 against
+67.4 µs for c3 in the bench and 63.0 µs for both in the model). At 10 nA
+the gate of XIC on DNS slows that rise: c16 of tt_10na_100ff reads
+121.1 µs, and 95.1 µs with the four devices of the idle end taken out of
+the case's netlist. In ss_cold_30na_300ff the model finds no settling of
+c15 and c16 within its window, so the check runs the bench over 300 µs
+only, where they have not settled. The misses are listed in
 signoff/pending.
 
 6.3  Cases of the review of the changed slew plan
