@@ -431,7 +431,7 @@ def test_sense_diodes_start_from_their_rails(point):
     # the drift state holds UPS and DNS at VDD and NU at 0 V, so no diode
     # carries the kicked share yet, and the memories and the idle end start empty
     assist = predict.Assist(point, predict.Loop(point))
-    state = assist.first((0.8, 2.4, 2.5), 0.9)
+    state = assist.first(0.9)
     assert state[6] == 0.9
     assert state[7:12] == assist.floors
     assert state[12:15] == [0.0, 0.0, 0.0]

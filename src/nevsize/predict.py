@@ -546,14 +546,6 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
                     / point(n_table, nu_gate, v["w_nu"], unit_length, nu_gate, 0.0, temperature)["id"])
 
         e_diode = point(p_table, e_gate, unit, v["l_pe"], e_gate, 0.0, temperature)
-
-        # idle end: XIC carries idle_copy times the DNS sum, and XIS sinks
-        # idle_drain times it from TM through XII
-        idle_copy = (point(p_table, sum_gate, *IDLE_COPY, vdd / 2, 0.0, temperature)["id"]
-                     / point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)["id"] / 2)
-        ic_gate = diode_voltage(n_table, idle_copy * summed, *IDLE_MIRROR, 0.0, temperature)
-        idle_drain = idle_copy * (point(n_table, ic_gate, *IDLE_SINK, vdd / 2, 0.0, temperature)["id"]
-                                  / point(n_table, ic_gate, *IDLE_MIRROR, ic_gate, 0.0, temperature)["id"])
         g_diode = point(n_table, g_gate, unit, v["l_ng"], g_gate, 0.0, temperature)
         n_e = slope_factor(source, p_table, sense, unit, v["l_pe"], e_gate, 0.0, temperature)
         n_g = slope_factor(source, n_table, sense, unit, v["l_ng"], g_gate, 0.0, temperature)
@@ -586,6 +578,13 @@ def operating_point(values: dict, ibias: float, load: float, corner_name: str = 
 
         # sense mirror and comparator nodes
         sum_unit = point(p_table, sum_gate, unit, unit_length, sum_gate, 0.0, temperature)
+
+        # idle end: XIC carries idle_copy times the DNS sum, and XIS sinks
+        # idle_drain times it from TM through XII
+        idle_copy = point(p_table, sum_gate, *IDLE_COPY, vdd / 2, 0.0, temperature)["id"] / sum_unit["id"] / 2
+        ic_gate = diode_voltage(n_table, idle_copy * summed, *IDLE_MIRROR, 0.0, temperature)
+        idle_drain = idle_copy * (point(n_table, ic_gate, *IDLE_SINK, vdd / 2, 0.0, temperature)["id"]
+                                  / point(n_table, ic_gate, *IDLE_MIRROR, ic_gate, 0.0, temperature)["id"])
         sense_drains = drain(n_table, v["w_sense"], vdd - sum_gate - sense_source, count=3)
         node_nu = (gate_at(n_table, nu_gate, v["w_nu"], unit_length, sides=1)
                    + gate_at(n_table, nu_gate, v["w_nu"], unit_length)
@@ -1070,7 +1069,7 @@ class Assist:
         """Saturation of a weak-inversion drain current, 1 - exp(-VDS/UT)."""
         return -math.expm1(-max(vds, 0.0) / self.thermal)
 
-    def first(self, levels, out: float) -> list[float]:
+    def first(self, out: float) -> list[float]:
         """Drift state at EN: UPS and DNS at VDD, NU at 0 V and E and G at their rails, so every diode
         starts at its floor and turns on as the sense tails charge its node."""
         return [0.0] * 6 + [out] + list(self.floors) + [0.0, 0.0, 0.0]
@@ -1153,7 +1152,14 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
         return assist.arrived(time, state)
     arrival.terminal, arrival.direction = True, 1
 
-    state = np.array(assist.first(levels, out))
+    def arrive(time, state):
+        nonlocal arrived, spent_then, finish, marks
+        arrived, spent_then = time, float(state[14])
+        finish = assist.arrival_end(time, spent_then)
+        if finish < window:
+            marks = sorted(set(marks) | {finish})
+
+    state = np.array(assist.first(out))
     time, running, pieces, end, arrived, finish, spent_then = 0.0, True, [], None, None, None, 0.0
     marks = sorted({mark for mark in (assist.bled_at, assist.timer_end) if 0 < mark < window} | {window})
     step = max(assist.fastest, window / 20000)
@@ -1163,10 +1169,7 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
             running, end = False, time
             state[7:12] = assist.floors
         if running and arrived is None and time > 0 and arrival(time, state) > 0:
-            arrived, spent_then = time, float(state[14])
-            finish = assist.arrival_end(time, spent_then)
-            if finish < window:
-                marks = sorted(set(marks) | {finish})
+            arrive(time, state)
         stop = next(mark for mark in marks if mark > time * (1 + 1e-12))
         bled = time >= assist.bled_at * (1 - 1e-12)
         events = [reversal, expired] + ([arrival] if arrived is None else []) if running else None
@@ -1179,10 +1182,7 @@ def start_up(loop: Loop, levels, out: float, window: float = STARTUP_WINDOW, ass
         pieces.append((solution.t, solution.y, running))
         time, state = float(solution.t[-1]), solution.y[:, -1].copy()
         if running and solution.status == 1 and len(solution.t_events) > 2 and solution.t_events[2].size:
-            arrived, spent_then = time, float(state[14])
-            finish = assist.arrival_end(time, spent_then)
-            if finish < window:
-                marks = sorted(set(marks) | {finish})
+            arrive(time, state)
             continue
         if running and (solution.status == 1 or time + state[14] >= assist.timer_end * (1 - 1e-12)
                         or (finish is not None and time >= finish * (1 - 1e-12))):
